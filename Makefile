@@ -1,0 +1,77 @@
+# ------------------------------------------------------------------------------
+# Makefile
+# Benches, tests and sign-off of the wesplit balun
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+VENV    := .venv
+VPYTHON := $(VENV)/bin/python
+CONFIG  := signoff/wesplit.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+VDD     ?= 1.8
+TEMP    ?= 27
+
+SIM = signoff sim $(CONFIG)
+
+.PHONY: all venv typical corners mismatch tuning test check \
+        layout extract model datasheet wideband twotone clean
+
+all: typical
+
+# ==============================================================================
+# Python environment
+# ==============================================================================
+
+venv: $(VPYTHON)
+
+$(VPYTHON): requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VPYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $(VPYTHON)
+
+# ==============================================================================
+# Benches
+# ==============================================================================
+
+typical: venv
+	@for bench in ac sp noise current; do \
+	    $(SIM) $$bench --corner tt | head -n 1 || exit 1; \
+	done
+
+corners: venv
+	@for corner in $(CORNERS); do \
+	    for bench in ac sp noise current; do \
+	        $(SIM) $$bench --corner $$corner --at vdd=$(VDD) --at temp=$(TEMP) | head -n 1 || exit 1; \
+	    done; \
+	done
+
+mismatch: venv
+	$(SIM) ripple --corner tt
+	$(SIM) ac --corner tt --samples 20
+
+tuning: venv
+	$(SIM) tuning --corner tt
+
+# ==============================================================================
+# Tests and sign-off
+# ==============================================================================
+
+test: venv
+	$(VPYTHON) -m pytest -q tests
+
+check: test
+	@for config in $(CONFIGS); do \
+	    signoff run $$config || exit 1; \
+	done
+
+# ==============================================================================
+# Not built yet
+# ==============================================================================
+
+layout extract model datasheet wideband twotone:
+	@echo "make $@: not built yet; see signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,45 @@
+wesplit compression: input 1 dB compression
+* ------------------------------------------------------------------------------
+* compression.sp
+* Input power steps at 2.44 GHz
+* ------------------------------------------------------------------------------
+
+.include spice/wesplit.spice
+.include benches/mixer_load.spice
+
+.param amp=10m
+
+* ==============================================================================
+* Balun and load
+* ==============================================================================
+XDUT rf_in out_p out_n en iref vdd 0 wesplit
+XMIX out_p out_n vmix vmixb 0 mixer_load
+
+* ==============================================================================
+* Supplies and reference
+* ==============================================================================
+VDD   vdd   0 {vdd}
+VMIX  vmix  0 1.8
+VMIXB vmixb 0 0.8
+VEN   en    0 {vdd}
+IREF  vdd iref 20u
+
+* ==============================================================================
+* 50 ohm source
+* ==============================================================================
+VS src   0 dc 0 sin(0 {amp} 2.44e9 0 0 0)
+RS src rf_in 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+* available power in dBm, stepped by 2.5 dB
+foreach dbm -35 -32.5 -30 -27.5 -25 -22.5 -20 -17.5 -15 -12.5 -10 -7.5 -5 -2.5 0
+  let emf = sqrt(8*50*1e-3*10^($dbm/10))
+  alterparam amp = $&emf
+  reset
+  tran 2p 22n 12n 4p
+  wrdata compression_{$dbm}.txt v(out_p) v(out_n) v(src)
+end
+.endc
+.end

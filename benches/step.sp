@@ -1,0 +1,40 @@
+wesplit step: step response of both modes
+* ------------------------------------------------------------------------------
+* step.sp
+* 1 mV input step, ringing of both modes
+* ------------------------------------------------------------------------------
+
+.include spice/wesplit.spice
+.include benches/mixer_load.spice
+
+* ==============================================================================
+* Balun and load
+* ==============================================================================
+XDUT rf_in out_p out_n en iref vdd 0 wesplit
+XMIX out_p out_n vmix vmixb 0 mixer_load
+
+* ==============================================================================
+* Supplies and reference
+* ==============================================================================
+VDD   vdd   0 {vdd}
+VMIX  vmix  0 1.8
+VMIXB vmixb 0 0.8
+VEN   en    0 {vdd}
+IREF  vdd iref 20u
+
+* ==============================================================================
+* 50 ohm source
+* ==============================================================================
+* 1 mV step at 1 ns with a 50 ps edge
+VS src   0 pwl(0 0 1n 0 1.05n 1m)
+RS src rf_in 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2p 31n 0 5p
+let tail = v(xdut.xstage1.tail)
+let dnode = v(xdut.dnode)
+wrdata step.txt v(out_p) v(out_n) tail dnode
+.endc
+.end

@@ -1,0 +1,130 @@
+wesplit tuning: common-node admittances of both pairs
+* ------------------------------------------------------------------------------
+* tuning.sp
+* Common-node admittances against -Z21odd/2
+* ------------------------------------------------------------------------------
+* The pair devices are copied at the operating point of the whole circuit.
+* The copies' sizes must follow wesplit_stage1 and wesplit_stage2.
+
+.include spice/wesplit.spice
+.include benches/mixer_load.spice
+
+.param vg_dc=1.5 vtail_dc=0.6 vdrain_dc=1.35 vbt_dc=1.0 vdnode_dc=1.6 vsrc_dc=0.5
+
+* ==============================================================================
+* Balun and load
+* ==============================================================================
+XDUT rf_in out_p out_n en iref vdd 0 wesplit
+XMIX out_p out_n vmix vmixb 0 mixer_load
+
+VDD   vdd   0 {vdd}
+VMIX  vmix  0 1.8
+VMIXB vmixb 0 0.8
+VEN   en    0 {vdd}
+IREF  vdd iref 20u
+VS src   0 dc 0
+RS src rf_in 50
+
+* ==============================================================================
+* Odd-mode half of stage 1
+* ==============================================================================
+* copy of M1, gate port 1, drain port 2, source grounded
+XQ1 q1d q1g q1s 0 sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=16
++ ad=18.56 as=18.56 pd=137.28 ps=137.28
+VQ1G q1g 0 dc {vg_dc} ac 0 portnum 1 z0 50
+VQ1D q1d 0 dc {vdrain_dc} ac 0 portnum 2 z0 50
+VQ1S q1s 0 dc {vtail_dc}
+
+* ==============================================================================
+* Odd-mode half of stage 2
+* ==============================================================================
+* copy of Mf1, gate port 3, source port 4, drain grounded
+XQF qfd qfg qfs 0 sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8
++ ad=9.28 as=9.28 pd=68.64 ps=68.64
+VQFG qfg 0 dc {vdrain_dc} ac 0 portnum 3 z0 50
+VQFS qfs 0 dc {vsrc_dc} ac 0 portnum 4 z0 50
+VQFD qfd 0 dc {vdnode_dc}
+
+* ==============================================================================
+* Tail sink and both elements
+* ==============================================================================
+* copy of Mt
+XQT qt qtg 0 0 sky130_fd_pr__nfet_01v8 w=300 l=1 nf=60
++ ad=43.5 as=43.5 pd=334.8 ps=334.8
+VQT qt 0 dc {vtail_dc} ac 1
+VQTG qtg 0 dc {vbt_dc}
+* copy of C_blk and the tail coil
+XEC e1 e2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=2 m=2
+XEL e2 0 wesplit_coil l={l_tail} q=10
+VE e1 0 dc 0 ac 1
+* copy of C_drn and the drain coil
+XDC d1 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XDL d1 0 wesplit_coil l={l_drn} q=10
+VD d1 0 dc 0 ac 1
+
+.control
+op
+let vg_op    = v(xdut.g_p)
+let vtail_op = v(xdut.xstage1.tail)
+let vd_op    = v(xdut.d_p)
+let vbt_op   = v(xdut.vb_tail)
+let vdn_op   = v(xdut.dnode)
+let vsrc_op  = v(xdut.xstage2.src_p)
+alterparam vg_dc = $&vg_op
+alterparam vtail_dc = $&vtail_op
+alterparam vdrain_dc = $&vd_op
+alterparam vbt_dc = $&vbt_op
+alterparam vdnode_dc = $&vdn_op
+alterparam vsrc_dc = $&vsrc_op
+reset
+
+* what each node holds, and each element as built
+ac lin 1 2.44e9 2.44e9
+let omega    = 2*pi*2.44e9
+let ms       = 1e3
+let cbs_pair = @m.xdut.xstage1.xm1.msky130_fd_pr__nfet_01v8[capbs] + @m.xdut.xstage1.xm2.msky130_fd_pr__nfet_01v8[capbs]
+let cbd_fol  = @m.xdut.xstage2.xmf1.msky130_fd_pr__nfet_01v8[capbd] + @m.xdut.xstage2.xmf2.msky130_fd_pr__nfet_01v8[capbd]
+* wire estimates as in the schematics: 10 fF on the tail and on dnode
+let tail_node_g_ms  = real(-i(VQT))*ms
+let tail_node_b_ms  = (imag(-i(VQT)) + omega*(cbs_pair + 10e-15))*ms
+let dnode_node_b_ms = omega*(cbd_fol + 10e-15)*ms
+let tail_elem_g_ms  = real(-i(VE))*ms
+let tail_elem_b_ms  = imag(-i(VE))*ms
+let dnode_elem_g_ms = real(-i(VD))*ms
+let dnode_elem_b_ms = imag(-i(VD))*ms
+let mt_gds_ms = @m.xdut.xstage1.xmt.msky130_fd_pr__nfet_01v8[gds]*ms
+let m1_gm_ms  = @m.xdut.xstage1.xm1.msky130_fd_pr__nfet_01v8[gm]*ms
+echo "tail_node_g_ms = $&tail_node_g_ms"
+echo "tail_node_b_ms = $&tail_node_b_ms"
+echo "tail_elem_g_ms = $&tail_elem_g_ms"
+echo "tail_elem_b_ms = $&tail_elem_b_ms"
+echo "dnode_node_b_ms = $&dnode_node_b_ms"
+echo "dnode_elem_g_ms = $&dnode_elem_g_ms"
+echo "dnode_elem_b_ms = $&dnode_elem_b_ms"
+echo "mt_gds_ms = $&mt_gds_ms"
+echo "m1_gm_ms = $&m1_gm_ms"
+set tail_node_b = "$&tail_node_b_ms"
+set dnode_node_b = "$&dnode_node_b_ms"
+
+* -Z21odd/2 of each pair, and the element that each node needs
+sp lin 1 2.44e9 2.44e9
+let zcp_tail  = -Z_2_1/2
+let zcp_dnode = -Z_4_3/2
+let tail_zcp_re_ohm      = real(zcp_tail)
+let tail_zcp_im_ohm      = imag(zcp_tail)
+let tail_need_b_ms       = imag(1/zcp_tail)*1e3
+let tail_elem_need_b_ms  = tail_need_b_ms - $tail_node_b
+let dnode_zcp_re_ohm     = real(zcp_dnode)
+let dnode_zcp_im_ohm     = imag(zcp_dnode)
+let dnode_need_b_ms      = imag(1/zcp_dnode)*1e3
+let dnode_elem_need_b_ms = dnode_need_b_ms - $dnode_node_b
+echo "tail_zcp_re_ohm = $&tail_zcp_re_ohm"
+echo "tail_zcp_im_ohm = $&tail_zcp_im_ohm"
+echo "tail_need_b_ms = $&tail_need_b_ms"
+echo "tail_elem_need_b_ms = $&tail_elem_need_b_ms"
+echo "dnode_zcp_re_ohm = $&dnode_zcp_re_ohm"
+echo "dnode_zcp_im_ohm = $&dnode_zcp_im_ohm"
+echo "dnode_need_b_ms = $&dnode_need_b_ms"
+echo "dnode_elem_need_b_ms = $&dnode_elem_need_b_ms"
+.endc
+.end

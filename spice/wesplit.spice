@@ -1,0 +1,41 @@
+* ------------------------------------------------------------------------------
+* wesplit.spice
+* Active balun top level with its three coils
+* ------------------------------------------------------------------------------
+* Coils are lumped with a Q of 10 at 2.44 GHz and lie outside the drawn core.
+* Their values are global so that the tuning bench can copy them.
+
+.param l_in   = 9.5n
+.param l_tail = 25n
+.param l_drn  = 27n
+
+.subckt wesplit rf_in out_p out_n en iref vdd vss
+
+* ==============================================================================
+* Blocks
+* ==============================================================================
+XINPUT rf_in rf_x g_p g_n vg vss wesplit_input
+XSTAGE1 g_p g_n d_p d_n tail_x vb_tail vdd vss wesplit_stage1
+XSTAGE2 d_p d_n dnode out_p out_n vb_fol vdd vss wesplit_stage2
+XBIAS iref en vb_tail vb_fol vg vdd vss wesplit_bias
+
+* ==============================================================================
+* Coils
+* ==============================================================================
+* L-section series arm, net of C_in
+XLIN rf_x g_p wesplit_coil l={l_in} q=10
+* resonates the tail just below 2.40 GHz
+XLTAIL tail_x vss wesplit_coil l={l_tail} q=10
+* feeds the followers and tunes dnode
+XLDRN vdd_drn dnode wesplit_coil l={l_drn} q=10
+
+* ==============================================================================
+* Supply filter of the drain coil
+* ==============================================================================
+* Ripple on dnode reaches both drains through the followers' Cgd and then
+* the driven gate. 25 ohm and 20 pF take 10 dB off it at 2.44 GHz for a
+* 75 mV drop.
+XRD vdd vdd_drn vss sky130_fd_pr__res_high_po w=5.73 l=0.48 mult=4 m=4
+XCD vdd_drn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=11 m=11
+
+.ends wesplit

@@ -1,0 +1,56 @@
+* ------------------------------------------------------------------------------
+* wesplit_stage1.spice
+* Common-source pair with the tuned tail
+* ------------------------------------------------------------------------------
+* g_p is driven and g_n is held at AC ground, so M1's drain is the anti-phase
+* output d_n. The tail is returned to vss at 2.44 GHz through C_blk and the
+* external coil on tail_x, tuned to leave 2Cgd of net capacitance.
+
+.subckt wesplit_stage1 g_p g_n d_p d_n tail_x vb_tail vdd vss
+
+* ==============================================================================
+* Pair
+* ==============================================================================
+* 3 mA a side, gm near 32 mS (gm/Id 10.6), 16 fingers of 8 um
+XM1 d_n g_p tail vss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=16
++ ad=18.56 as=18.56 pd=137.28 ps=137.28
+XM2 d_p g_n tail vss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=16
++ ad=18.56 as=18.56 pd=137.28 ps=137.28
+
+* ==============================================================================
+* Loads
+* ==============================================================================
+* 101 ohm each: one 58.7 ohm head plus 0.48 um of 5.73 um body
+XRL1 vdd_load d_n vss sky130_fd_pr__res_high_po w=5.73 l=0.48
+XRL2 vdd_load d_p vss sky130_fd_pr__res_high_po w=5.73 l=0.48
+
+* ==============================================================================
+* Load supply filter
+* ==============================================================================
+* 25 ohm and 29 pF put the filter corner near 220 MHz. Ripple on the drains
+* reaches the driven gate through Cgd, and g_n is bypassed, so without the
+* filter a 10 mV ripple at 2.44 GHz becomes a differential input.
+* four 101 ohm segments in parallel
+XRF vdd vdd_load vss sky130_fd_pr__res_high_po w=5.73 l=0.48 mult=4 m=4
+* sixteen units of 30 x 30 um, 1.82 pF each
+XCF vdd_load vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=16 m=16
+
+* ==============================================================================
+* Tail sink and first element
+* ==============================================================================
+* 6 mA at 0.6 V. L of 1 um holds gds near 0.5 mS. 60 fingers of 5 um keep
+* the tail capacitance, and so the coil's loss, low.
+XMT tail vb_tail vss vss sky130_fd_pr__nfet_01v8 w=300 l=1 nf=60
++ ad=43.5 as=43.5 pd=334.8 ps=334.8
+* DC block in series with the tail coil, 3.6 pF
+XCBLK tail tail_x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=2 m=2
+
+* ==============================================================================
+* Estimated wire loads
+* ==============================================================================
+* Schematic estimates until the core is drawn
+CWDP d_p vss 8f
+CWDN d_n vss 8f
+CWT  tail vss 10f
+
+.ends wesplit_stage1

@@ -1,0 +1,49 @@
+* ------------------------------------------------------------------------------
+* wesplit_stage2.spice
+* Source-follower pair with the shared drain node
+* ------------------------------------------------------------------------------
+* The followers' drains meet at dnode, which the external coil feeds from vdd.
+* That node is the second element and is tuned to look slightly inductive.
+
+.subckt wesplit_stage2 d_p d_n dnode out_p out_n vb_fol vdd vss
+
+* ==============================================================================
+* Followers
+* ==============================================================================
+* 1.5 mA each, gm near 16 mS, 8 fingers of 8 um
+XMF1 dnode d_p src_p vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8
++ ad=9.28 as=9.28 pd=68.64 ps=68.64
+XMF2 dnode d_n src_n vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8
++ ad=9.28 as=9.28 pd=68.64 ps=68.64
+
+* ==============================================================================
+* Sinks
+* ==============================================================================
+* Quarter of the tail sink at the same density, 1.5 mA
+XMS1 src_p vb_fol vss vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=15
++ ad=10.88 as=10.88 pd=83.7 ps=83.7
+XMS2 src_n vb_fol vss vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=15
++ ad=10.88 as=10.88 pd=83.7 ps=83.7
+
+* ==============================================================================
+* Drain node trim
+* ==============================================================================
+* 0.1 pF lets a 27 nH coil tune dnode, against 60 nH for the node alone
+XCDRN vdd dnode sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* ==============================================================================
+* Output coupling
+* ==============================================================================
+* 1.0 pF, 65 ohm at 2.44 GHz against the mixer gate's 1.6 kohm
+XCC1 src_p out_p sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+XCC2 src_n out_n sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+
+* ==============================================================================
+* Estimated wire loads
+* ==============================================================================
+* Schematic estimates until the core is drawn
+CWSP src_p vss 8f
+CWSN src_n vss 8f
+CWDN dnode vss 10f
+
+.ends wesplit_stage2

@@ -1,0 +1,599 @@
+# ------------------------------------------------------------------------------
+# measure.py
+# Figures from the balun's ngspice results
+# ------------------------------------------------------------------------------
+
+import argparse
+import contextlib
+import glob
+import math
+import os
+import sys
+import warnings
+
+import numpy as np
+
+# ==============================================================================
+# Constants
+# ==============================================================================
+
+BOLTZMANN          = 1.380649e-23
+CENTER_HZ          = 2.44e9
+BAND_LOW_HZ        = 2.40e9
+BAND_HIGH_HZ       = 2.48e9
+RIPPLE_LOW_HZ      = 100e6
+POINT_TOLERANCE_HZ = 1e3
+EDGE_TOLERANCE_HZ  = 1e6
+MIN_BAND_POINTS    = 3
+SOURCE_OHMS        = 50.0
+POINTS_PER_PERIOD  = 64
+MIN_RECORD_POINTS  = 8
+MIN_WINDOW_SAMPLES = 10
+RING_FLOOR         = 0.01
+TOUCHSTONE_FIELDS  = 9
+
+# An exact zero common mode would give an infinite CMRR. It is printed as
+# 200 dB instead, far above any limit, so the sign-off tool gets a number.
+CMRR_CAP_DB        = 200.0
+
+# ==============================================================================
+# Errors
+# ==============================================================================
+
+
+class DataError(ValueError):
+    pass
+
+
+class MeasureError(Exception):
+    def __init__(self, path, problem):
+        super().__init__(f"{path}: {problem}")
+        self.path = path
+        self.problem = problem
+
+
+@contextlib.contextmanager
+def blame(path):
+    try:
+        yield
+    except DataError as error:
+        raise MeasureError(path, str(error)) from None
+
+
+def finite(figures):
+    checked = {}
+    for name, value in figures.items():
+        value = float(value)
+        if not math.isfinite(value):
+            raise DataError(f"{name} is not finite ({value})")
+        checked[name] = value
+    return checked
+
+# ==============================================================================
+# wrdata tables
+# ==============================================================================
+
+
+class Table:
+    def __init__(self, names, data):
+        self.columns = {}
+        for index, name in enumerate(names):
+            self.columns.setdefault(name.lower(), []).append(index)
+        self.data = data
+
+    @property
+    def scale(self):
+        return self.data[:, 0]
+
+    def lookup(self, name):
+        columns = self.columns.get(name.lower())
+        if columns is None:
+            raise DataError(f"no vector {name} in the header")
+        if len(columns) > 2 or (len(columns) == 2 and columns[1] != columns[0] + 1):
+            raise DataError(f"{name} appears in {len(columns)} header places, "
+                            "expected one (real) or two side by side (complex)")
+        return columns
+
+    def real(self, name):
+        columns = self.lookup(name)
+        if len(columns) != 1:
+            raise DataError(f"{name} is complex, expected a real vector")
+        return self.data[:, columns[0]]
+
+    def complex(self, name):
+        columns = self.lookup(name)
+        if len(columns) != 2:
+            raise DataError(f"{name} is real, expected a complex vector")
+        return self.data[:, columns[0]] + 1j * self.data[:, columns[1]]
+
+
+def read_lines(path):
+    try:
+        with open(path, encoding="utf-8", errors="replace") as stream:
+            text = stream.read()
+    except FileNotFoundError:
+        raise DataError("file not found") from None
+    except OSError as error:
+        raise DataError(f"cannot read the file ({error.strerror})") from None
+    lines = [(number, line.split())
+             for number, line in enumerate(text.splitlines(), start=1)
+             if line.strip()]
+    if not lines:
+        raise DataError("file is empty")
+    return lines
+
+
+def parse_number(field, number):
+    try:
+        value = float(field)
+    except ValueError:
+        raise DataError(f"line {number}: '{field[:24]}' is not a number") from None
+    if not math.isfinite(value):
+        raise DataError(f"line {number}: value '{field}' is not finite")
+    return value
+
+
+def read_table(path, scale_name):
+    lines = read_lines(path)
+    header_number, names = lines[0]
+    if names[0].lower() != scale_name:
+        raise DataError(f"line {header_number}: header starts with '{names[0][:24]}', "
+                        f"expected '{scale_name}'")
+
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(names):
+            raise DataError(f"line {number} has {len(fields)} numbers, "
+                            f"expected {len(names)} as in the header")
+        rows.append([parse_number(field, number) for field in fields])
+    if len(rows) < 2:
+        raise DataError(f"{len(rows)} data rows, expected at least 2")
+
+    data = np.array(rows)
+    backwards = np.nonzero(np.diff(data[:, 0]) < 0)[0]
+    if len(backwards):
+        raise DataError(f"{scale_name} goes backwards at data row {backwards[0] + 2}")
+    return Table(names, data)
+
+# ==============================================================================
+# Touchstone
+# ==============================================================================
+
+
+def check_touchstone_rows(path):
+    options = 0
+    rows = 0
+    for number, fields in read_lines(path):
+        if fields[0].startswith("!"):
+            continue
+        if fields[0].startswith("#"):
+            options += 1
+            continue
+        if options != 1:
+            raise DataError(f"line {number}: data before the option line or "
+                            f"{options} option lines")
+        if "!" in fields:
+            fields = fields[:fields.index("!")]
+        if len(fields) != TOUCHSTONE_FIELDS:
+            raise DataError(f"line {number} has {len(fields)} numbers, "
+                            f"expected {TOUCHSTONE_FIELDS}")
+        for field in fields:
+            parse_number(field, number)
+        rows += 1
+    if rows == 0:
+        raise DataError("no data rows")
+
+
+def read_s11(path):
+    check_touchstone_rows(path)
+
+    # Imported here because scikit-rf is slow to load and only this kind needs it
+    import skrf
+
+    # The parser belongs to scikit-rf, so every failure it raises is reported
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore")
+        try:
+            network = skrf.Network(path)
+        except Exception as error:
+            raise DataError(f"scikit-rf cannot read it ({error})") from None
+
+    if network.nports != 2:
+        raise DataError(f"{network.nports}-port network, expected a 2-port")
+    if not np.allclose(network.z0, SOURCE_OHMS):
+        raise DataError("reference impedance is not 50 ohm")
+    return network.f, network.s[:, 0, 0]
+
+# ==============================================================================
+# Frequency points
+# ==============================================================================
+
+
+def describe_hz(frequency):
+    if frequency >= 1e9:
+        return f"{frequency / 1e9:g} GHz"
+    return f"{frequency / 1e6:g} MHz"
+
+
+def index_at(frequency, target):
+    offset = np.abs(frequency - target)
+    index = int(np.argmin(offset))
+    if offset[index] > POINT_TOLERANCE_HZ:
+        raise DataError(f"no point within 1 kHz of {describe_hz(target)}")
+    return index
+
+
+def band_mask(frequency):
+    return ((frequency >= BAND_LOW_HZ - POINT_TOLERANCE_HZ)
+            & (frequency <= BAND_HIGH_HZ + POINT_TOLERANCE_HZ))
+
+
+def check_band_edges(frequency, band):
+    for edge in (BAND_LOW_HZ, BAND_HIGH_HZ):
+        if not np.any(np.abs(frequency[band] - edge) <= EDGE_TOLERANCE_HZ):
+            raise DataError(f"sweep has no point within 1 MHz of the band edge "
+                            f"{describe_hz(edge)}")
+
+# ==============================================================================
+# Balance, gain, noise
+# ==============================================================================
+
+
+def ratio_db(numerator, denominator):
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return 20 * np.log10(np.abs(numerator) / np.abs(denominator))
+
+
+def wrap_deg(angle):
+    return angle - 360 * np.ceil((np.asarray(angle) - 180) / 360)
+
+
+def differential_gain_db(v_p, v_n, v_in):
+    return ratio_db(v_p - v_n, v_in)
+
+
+def cmrr_db(v_p, v_n):
+    return np.minimum(ratio_db(v_p - v_n, v_p + v_n), CMRR_CAP_DB)
+
+
+def amp_imbalance_db(v_p, v_n):
+    return ratio_db(v_n, v_p)
+
+
+def phase_imbalance_deg(v_p, v_n):
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return wrap_deg(np.degrees(np.angle(v_n / v_p)) - 180)
+
+
+def worst_magnitude(values):
+    return float(np.max(np.abs(values)))
+
+
+def worst_highest(values):
+    return float(np.max(values))
+
+
+def s11_db(s11):
+    return ratio_db(s11, 1.0)
+
+
+# The bench's source resistor is noiseless, so inoise holds the added noise
+# alone, and the source's own 4kT0R at 290 K is added here.
+def noise_factor(inoise, rs=SOURCE_OHMS, t0=290.0):
+    return 1 + inoise ** 2 / (4 * BOLTZMANN * t0 * rs)
+
+
+def noise_figure_db(inoise, rs=SOURCE_OHMS, t0=290.0):
+    with np.errstate(divide="ignore"):
+        return 10 * np.log10(noise_factor(inoise, rs, t0))
+
+
+def ripple_db(v_p, v_n, v_supply):
+    return ratio_db(v_p - v_n, v_supply)
+
+# ==============================================================================
+# Transient tones
+# ==============================================================================
+
+
+def window_grid(time, frequency, periods):
+    start = time[-1] - periods / frequency
+
+    # A record of exactly the window length may land a rounding error early
+    if start < time[0] - 1e-6 / frequency:
+        raise DataError(f"the last {periods} periods start at {start:.4g} s, "
+                        f"before the record starts at {time[0]:.4g} s")
+
+    # Linear interpolation of a sparse record would bend the tone unseen
+    recorded = np.count_nonzero(time >= start)
+    if recorded < MIN_RECORD_POINTS * periods:
+        raise DataError(f"{recorded} time points in the last {periods} periods, "
+                        f"expected at least {MIN_RECORD_POINTS} a period")
+
+    count = periods * POINTS_PER_PERIOD
+    return start + np.arange(count) / (frequency * POINTS_PER_PERIOD)
+
+
+def dft_at(samples, grid, frequency):
+    return 2 / len(samples) * np.sum(samples * np.exp(-2j * np.pi * frequency * grid))
+
+
+def tone(time, signal, grid, frequency):
+    return dft_at(np.interp(grid, time, signal), grid, frequency)
+
+
+def available_power_dbm(emf_amplitude):
+    with np.errstate(divide="ignore"):
+        return 10 * np.log10(np.abs(emf_amplitude) ** 2 / (8 * SOURCE_OHMS) / 1e-3)
+
+
+def input_p1db(power_dbm, gain_db):
+    order = np.argsort(power_dbm, kind="stable")
+    power = np.asarray(power_dbm, dtype=float)[order]
+    gain = np.asarray(gain_db, dtype=float)[order]
+    small_signal = gain[0]
+    target = small_signal - 1
+
+    compressed = np.nonzero(gain <= target)[0]
+    if len(compressed) == 0:
+        raise DataError(f"gain falls at most {small_signal - gain.min():.3g} dB up to "
+                        f"the highest level, {power[-1]:.3g} dBm, so the sweep "
+                        "stopped short of the 1 dB point")
+
+    index = compressed[0]
+    fraction = (gain[index - 1] - target) / (gain[index - 1] - gain[index])
+    p1db = power[index - 1] + fraction * (power[index] - power[index - 1])
+    return float(p1db), float(small_signal)
+
+# ==============================================================================
+# Step response
+# ==============================================================================
+
+
+def step_windows(time, t_step, window):
+    early = (t_step, t_step + window)
+    late = (time[-1] - window, time[-1])
+    if t_step < time[0]:
+        raise DataError(f"step at {t_step:.4g} s is before the record starts "
+                        f"at {time[0]:.4g} s")
+    if early[1] > late[0]:
+        raise DataError(f"early window {early[0]:.4g}..{early[1]:.4g} s and late "
+                        f"window {late[0]:.4g}..{late[1]:.4g} s overlap")
+    return early, late
+
+
+def peak_to_peak(time, signal, start, stop):
+    inside = (time >= start) & (time <= stop)
+    count = np.count_nonzero(inside)
+    if count < MIN_WINDOW_SAMPLES:
+        raise DataError(f"{count} samples in {start:.4g}..{stop:.4g} s, "
+                        f"expected at least {MIN_WINDOW_SAMPLES}")
+    return float(np.ptp(signal[inside]))
+
+
+def ring_ratio(early_pp, late_pp, floor):
+    return late_pp / max(early_pp, floor)
+
+
+def ring_ratios(time, signals, t_step, window):
+    early, late = step_windows(time, t_step, window)
+    early_pp = {name: peak_to_peak(time, signal, *early) for name, signal in signals.items()}
+    late_pp = {name: peak_to_peak(time, signal, *late) for name, signal in signals.items()}
+
+    if early_pp["diff"] == 0:
+        raise DataError("differential output does not move after the step")
+    floor = RING_FLOOR * early_pp["diff"]
+    return {name: ring_ratio(early_pp[name], late_pp[name], floor) for name in signals}
+
+
+def worst_ratio(ratios):
+    return max(ratios.values())
+
+# ==============================================================================
+# Kinds
+# ==============================================================================
+
+
+def measure_ac(directory):
+    path = os.path.join(directory, "ac_band.txt")
+    with blame(path):
+        table = read_table(path, "frequency")
+        frequency = table.scale
+        v_p = table.complex("v(out_p)")
+        v_n = table.complex("v(out_n)")
+        v_in = table.complex("v(rf_in)")
+
+        center = index_at(frequency, CENTER_HZ)
+        band = band_mask(frequency)
+        check_band_edges(frequency, band)
+
+        return finite({
+            "gain_db":             differential_gain_db(v_p[center], v_n[center], v_in[center]),
+            "cmrr_db":             cmrr_db(v_p[center], v_n[center]),
+            "phase_imbalance_deg": worst_magnitude(phase_imbalance_deg(v_p[band], v_n[band])),
+            "amp_imbalance_db":    worst_magnitude(amp_imbalance_db(v_p[band], v_n[band])),
+        })
+
+
+def measure_sp(directory):
+    path = os.path.join(directory, "sp.s2p")
+    with blame(path):
+        frequency, s11 = read_s11(path)
+
+        band = band_mask(frequency)
+        if np.count_nonzero(band) < MIN_BAND_POINTS:
+            raise DataError(f"{np.count_nonzero(band)} points in 2.4..2.48 GHz, "
+                            f"expected at least {MIN_BAND_POINTS}")
+        center = index_at(frequency, CENTER_HZ)
+        check_band_edges(frequency, band)
+
+        return finite({
+            "s11_db":      worst_highest(s11_db(s11[band])),
+            "s11_2g44_db": s11_db(s11[center]),
+        })
+
+
+def measure_noise(directory, rs, t0):
+    path = os.path.join(directory, "noise.txt")
+    with blame(path):
+        table = read_table(path, "frequency")
+        inoise = table.real("inoise_spectrum")
+        center = index_at(table.scale, CENTER_HZ)
+        return finite({"nf_db": noise_figure_db(inoise[center], rs, t0)})
+
+
+def measure_ripple(directory):
+    path = os.path.join(directory, "ripple.txt")
+    with blame(path):
+        table = read_table(path, "frequency")
+        v_p = table.complex("v(out_p)")
+        v_n = table.complex("v(out_n)")
+        v_supply = table.complex("v(vdd)")
+
+        low = index_at(table.scale, RIPPLE_LOW_HZ)
+        center = index_at(table.scale, CENTER_HZ)
+
+        return finite({
+            "ripple_100m_db": ripple_db(v_p[low], v_n[low], v_supply[low]),
+            "ripple_2g44_db": ripple_db(v_p[center], v_n[center], v_supply[center]),
+        })
+
+
+def measure_function(directory, frequency, periods):
+    path = os.path.join(directory, "function.txt")
+    with blame(path):
+        table = read_table(path, "time")
+        time = table.scale
+        grid = window_grid(time, frequency, periods)
+        v_p = tone(time, table.real("v(out_p)"), grid, frequency)
+        v_n = tone(time, table.real("v(out_n)"), grid, frequency)
+        v_in = tone(time, table.real("v(rf_in)"), grid, frequency)
+
+        return finite({
+            "tran_gain_db": differential_gain_db(v_p, v_n, v_in),
+            "tran_cmrr_db": cmrr_db(v_p, v_n),
+            "tran_vout_mv": 1e3 * abs(v_p - v_n),
+        })
+
+
+def measure_step(directory, t_step, window):
+    path = os.path.join(directory, "step.txt")
+    with blame(path):
+        table = read_table(path, "time")
+        v_p = table.real("v(out_p)")
+        v_n = table.real("v(out_n)")
+        signals = {
+            "diff":   v_p - v_n,
+            "common": v_p + v_n,
+            "tail":   table.real("tail"),
+            "dnode":  table.real("dnode"),
+        }
+
+        ratios = ring_ratios(table.scale, signals, t_step, window)
+        figures = {"ring_ratio": worst_ratio(ratios)}
+        figures.update({f"ring_ratio_{name}": ratio for name, ratio in ratios.items()})
+        return finite(figures)
+
+
+def measure_compression(directory, frequency, periods):
+    pattern = os.path.join(glob.escape(directory), "compression_*.txt")
+    paths = sorted(glob.glob(pattern))
+    if not paths:
+        raise MeasureError(pattern, "no files match")
+
+    powers = []
+    gains = []
+    for path in paths:
+        with blame(path):
+            table = read_table(path, "time")
+            time = table.scale
+            grid = window_grid(time, frequency, periods)
+            v_p = tone(time, table.real("v(out_p)"), grid, frequency)
+            v_n = tone(time, table.real("v(out_n)"), grid, frequency)
+            v_src = tone(time, table.real("v(src)"), grid, frequency)
+
+            level = finite({
+                "input power": available_power_dbm(v_src),
+                "gain":        ratio_db(v_p - v_n, v_src),
+            })
+            powers.append(level["input power"])
+            gains.append(level["gain"])
+
+    with blame(pattern):
+        p1db, small_signal = input_p1db(powers, gains)
+        return finite({"ip1db_dbm": p1db, "gain_small_db": small_signal})
+
+# ==============================================================================
+# Command line
+# ==============================================================================
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        print(f"measure: {' '.join(message.split())}", file=sys.stderr)
+        sys.exit(1)
+
+
+def positive_float(text):
+    value = float(text)
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number above zero")
+    return value
+
+
+def positive_int(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number above zero")
+    return value
+
+
+def build_parser():
+    parser = Parser(prog="python -m wesplit.measure",
+                    description="Print balun figures from ngspice results.")
+    kinds = parser.add_subparsers(dest="kind", required=True, metavar="KIND")
+    directory = os.environ.get("SIGNOFF_DIR", ".")
+
+    subparsers = {}
+    for kind in ("ac", "sp", "noise", "ripple", "function", "step", "compression"):
+        subparsers[kind] = kinds.add_parser(kind)
+        subparsers[kind].add_argument("--dir", dest="directory", default=directory)
+
+    subparsers["noise"].add_argument("--rs", type=positive_float, default=SOURCE_OHMS)
+    subparsers["noise"].add_argument("--t0", type=positive_float, default=290.0)
+    subparsers["function"].add_argument("--freq", type=positive_float, default=CENTER_HZ)
+    subparsers["function"].add_argument("--periods", type=positive_int, default=40)
+    subparsers["step"].add_argument("--t-step", type=positive_float, default=1e-9)
+    subparsers["step"].add_argument("--window", type=positive_float, default=2e-9)
+    subparsers["compression"].add_argument("--freq", type=positive_float, default=CENTER_HZ)
+    subparsers["compression"].add_argument("--periods", type=positive_int, default=20)
+    return parser
+
+
+KINDS = {
+    "ac":          lambda args: measure_ac(args.directory),
+    "sp":          lambda args: measure_sp(args.directory),
+    "noise":       lambda args: measure_noise(args.directory, args.rs, args.t0),
+    "ripple":      lambda args: measure_ripple(args.directory),
+    "function":    lambda args: measure_function(args.directory, args.freq, args.periods),
+    "step":        lambda args: measure_step(args.directory, args.t_step, args.window),
+    "compression": lambda args: measure_compression(args.directory, args.freq, args.periods),
+}
+
+
+def main(argv=None):
+    args = build_parser().parse_args(argv)
+    try:
+        figures = KINDS[args.kind](args)
+    except MeasureError as error:
+        problem = " ".join(error.problem.split())
+        print(f"measure: {error.path}: {problem}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value!r}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
