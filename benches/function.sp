@@ -4,22 +4,12 @@ wesplit function: whole balun from enable with a 2.44 GHz tone
 * Whole circuit from enable, -30 dBm tone
 * ------------------------------------------------------------------------------
 
-.include spice/wesplit.spice
-.include benches/mixer_load.spice
+.include benches/fixture.spice
 
 * ==============================================================================
-* Balun and load
-* ==============================================================================
-XDUT rf_in out_p out_n en iref vdd 0 wesplit
-XMIX out_p out_n vmix vmixb 0 mixer_load
-
-* ==============================================================================
-* Supplies, reference and enable
+* Supply and enable
 * ==============================================================================
 VDD   vdd   0 {vdd}
-VMIX  vmix  0 1.8
-VMIXB vmixb 0 0.8
-IREF  vdd iref 20u
 * en rises at 20 ns with a 100 ps edge
 VEN   en    0 pulse(0 {vdd} 20n 100p 100p 10u 20u)
 

@@ -4,24 +4,14 @@ wesplit ripple: supply ripple to differential output
 * Supply ripple to the differential output
 * ------------------------------------------------------------------------------
 
-.include spice/wesplit.spice
-.include benches/mixer_load.spice
+.include benches/fixture.spice
 
 * ==============================================================================
-* Balun and load
+* Supply and enable
 * ==============================================================================
-XDUT rf_in out_p out_n en iref vdd 0 wesplit
-XMIX out_p out_n vmix vmixb 0 mixer_load
-
-* ==============================================================================
-* Supplies and reference
-* ==============================================================================
-* 10 mV of ripple on vdd alone; the mixer copy keeps a clean supply
+* 10 mV of ripple on vdd alone. The mixer copy keeps its own clean supply.
 VDD   vdd   0 dc {vdd} ac 0.01
-VMIX  vmix  0 1.8
-VMIXB vmixb 0 0.8
 VEN   en    0 {vdd}
-IREF  vdd iref 20u
 
 * ==============================================================================
 * 50 ohm source, quiet

@@ -4,23 +4,13 @@ wesplit step: step response of both modes
 * 1 mV input step, ringing of both modes
 * ------------------------------------------------------------------------------
 
-.include spice/wesplit.spice
-.include benches/mixer_load.spice
+.include benches/fixture.spice
 
 * ==============================================================================
-* Balun and load
-* ==============================================================================
-XDUT rf_in out_p out_n en iref vdd 0 wesplit
-XMIX out_p out_n vmix vmixb 0 mixer_load
-
-* ==============================================================================
-* Supplies and reference
+* Supply and enable
 * ==============================================================================
 VDD   vdd   0 {vdd}
-VMIX  vmix  0 1.8
-VMIXB vmixb 0 0.8
 VEN   en    0 {vdd}
-IREF  vdd iref 20u
 
 * ==============================================================================
 * 50 ohm source

@@ -6,22 +6,15 @@ wesplit tuning: common-node admittances of both pairs
 * The pair devices are copied at the operating point of the whole circuit.
 * The copies' sizes must follow wesplit_stage1 and wesplit_stage2.
 
-.include spice/wesplit.spice
-.include benches/mixer_load.spice
+.include benches/fixture.spice
 
 .param vg_dc=1.5 vtail_dc=0.6 vdrain_dc=1.35 vbt_dc=1.0 vdnode_dc=1.6 vsrc_dc=0.5
 
 * ==============================================================================
-* Balun and load
+* Supply, enable and quiet source
 * ==============================================================================
-XDUT rf_in out_p out_n en iref vdd 0 wesplit
-XMIX out_p out_n vmix vmixb 0 mixer_load
-
 VDD   vdd   0 {vdd}
-VMIX  vmix  0 1.8
-VMIXB vmixb 0 0.8
 VEN   en    0 {vdd}
-IREF  vdd iref 20u
 VS src   0 dc 0
 RS src rf_in 50
 

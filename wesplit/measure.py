@@ -459,15 +459,17 @@ def measure_ripple(directory):
         })
 
 
+def read_tones(path, names, frequency, periods):
+    table = read_table(path, "time")
+    time = table.scale
+    grid = window_grid(time, frequency, periods)
+    return [tone(time, table.real(name), grid, frequency) for name in names]
+
+
 def measure_function(directory, frequency, periods):
     path = os.path.join(directory, "function.txt")
     with blame(path):
-        table = read_table(path, "time")
-        time = table.scale
-        grid = window_grid(time, frequency, periods)
-        v_p = tone(time, table.real("v(out_p)"), grid, frequency)
-        v_n = tone(time, table.real("v(out_n)"), grid, frequency)
-        v_in = tone(time, table.real("v(rf_in)"), grid, frequency)
+        v_p, v_n, v_in = read_tones(path, ("v(out_p)", "v(out_n)", "v(rf_in)"), frequency, periods)
 
         return finite({
             "tran_gain_db": differential_gain_db(v_p, v_n, v_in),
@@ -505,12 +507,7 @@ def measure_compression(directory, frequency, periods):
     gains = []
     for path in paths:
         with blame(path):
-            table = read_table(path, "time")
-            time = table.scale
-            grid = window_grid(time, frequency, periods)
-            v_p = tone(time, table.real("v(out_p)"), grid, frequency)
-            v_n = tone(time, table.real("v(out_n)"), grid, frequency)
-            v_src = tone(time, table.real("v(src)"), grid, frequency)
+            v_p, v_n, v_src = read_tones(path, ("v(out_p)", "v(out_n)", "v(src)"), frequency, periods)
 
             level = finite({
                 "input power": available_power_dbm(v_src),

@@ -1,0 +1,22 @@
+* ------------------------------------------------------------------------------
+* fixture.spice
+* Balun, mixer load and reference shared by benches
+* ------------------------------------------------------------------------------
+* Each bench adds its own supply VDD on vdd, enable VEN on en and 50 ohm
+* source on rf_in.
+
+.include spice/wesplit.spice
+.include benches/mixer_load.spice
+
+* ==============================================================================
+* Balun and load
+* ==============================================================================
+XDUT rf_in out_p out_n en iref vdd 0 wesplit
+XMIX out_p out_n vmix vmixb 0 mixer_load
+
+* ==============================================================================
+* Mixer supply and reference
+* ==============================================================================
+VMIX  vmix  0 1.8
+VMIXB vmixb 0 0.8
+IREF  vdd iref 20u
