@@ -120,6 +120,7 @@ name. The compression bench writes ``compression_{$dbm}.txt``.
 4 Open points
 =============
 
-At ss_cold the follower sources sit at 0.26 V (bench current), below the
-sinks' saturation voltage. Every row still holds there, but the sinks are
-compressed, and this is listed in signoff/pending for the corner work.
+At ss_cold the follower sources sit at 0.26 V (bench current), only 13 mV
+above the sinks' saturation voltage of 0.25 V read from the operating point
+there. Every row holds at that corner, but the margin is listed in
+signoff/pending for the corner work.

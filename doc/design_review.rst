@@ -89,7 +89,8 @@ The findings of the first review are listed in the table below.
      - minor
      - With en low an nfet shunts iref to vss and every bias line is pulled
        to vss.
-     - Bench current prints iref_off_v (7.8 mV at tt) and idd_off_ua. Bench
+     - Bench current prints iref_off_v (7.8 mV at tt) and idd_off_ua (20 uA
+       at tt, which is the bench's own reference shunted to vss). Bench
        function starts with en low.
    * - DR-9
      - L_drn ties dnode to vdd, so supply ripple at 2.44 GHz reaches dnode

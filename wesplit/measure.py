@@ -322,6 +322,13 @@ def tone(time, signal, grid, frequency):
     return dft_at(np.interp(grid, time, signal), grid, frequency)
 
 
+def read_tones(path, names, frequency, periods):
+    table = read_table(path, "time")
+    time = table.scale
+    grid = window_grid(time, frequency, periods)
+    return [tone(time, table.real(name), grid, frequency) for name in names]
+
+
 def available_power_dbm(emf_amplitude):
     with np.errstate(divide="ignore"):
         return 10 * np.log10(np.abs(emf_amplitude) ** 2 / (8 * SOURCE_OHMS) / 1e-3)
@@ -457,13 +464,6 @@ def measure_ripple(directory):
             "ripple_100m_db": ripple_db(v_p[low], v_n[low], v_supply[low]),
             "ripple_2g44_db": ripple_db(v_p[center], v_n[center], v_supply[center]),
         })
-
-
-def read_tones(path, names, frequency, periods):
-    table = read_table(path, "time")
-    time = table.scale
-    grid = window_grid(time, frequency, periods)
-    return [tone(time, table.real(name), grid, frequency) for name in names]
 
 
 def measure_function(directory, frequency, periods):
