@@ -10,7 +10,8 @@ wesplit current: supply current and DC levels from enable
 * Supply and enable
 * ==============================================================================
 VDD   vdd   0 {vdd}
-* en rises at 50 ns with a 100 ps edge
+* en rises at 50 ns with a 100 ps edge. The disabled state is read from
+* 30 to 45 ns, and the enabled one over the last 100 ns.
 VEN   en    0 pulse(0 {vdd} 50n 100p 100p 10u 20u)
 
 * ==============================================================================
@@ -20,30 +21,21 @@ VS src   0 dc 0
 RS src rf_in 50
 
 .control
+set wr_singlescale
+set wr_vecnames
 tran 100p 1.15u 0 1n
 
-* disabled, before en rises
-meas tran idd_off avg i(VDD) from=30n to=45n
-meas tran viref_off avg v(iref) from=30n to=45n
-* enabled, 1 us after en rises
-meas tran idd_on avg i(VDD) from=1.05u to=1.15u
-meas tran vdp avg v(xdut.d_p) from=1.05u to=1.15u
-meas tran vdn avg v(xdut.d_n) from=1.05u to=1.15u
-meas tran vtail avg v(xdut.xstage1.tail) from=1.05u to=1.15u
-meas tran vdnode avg v(xdut.dnode) from=1.05u to=1.15u
-meas tran vsrcp avg v(xdut.xstage2.src_p) from=1.05u to=1.15u
-meas tran vgate avg v(xdut.vg) from=1.05u to=1.15u
-
-let idd_ma = -idd_on*1e3
-let idd_off_ua = abs(idd_off)*1e6
-echo "idd_ma = $&idd_ma"
-echo "idd_off_ua = $&idd_off_ua"
-echo "iref_off_v = $&viref_off"
-echo "drain_p_v = $&vdp"
-echo "drain_n_v = $&vdn"
-echo "tail_v = $&vtail"
-echo "dnode_v = $&vdnode"
-echo "follower_source_v = $&vsrcp"
-echo "vg_v = $&vgate"
+let supply      = -i(VDD)
+let iref        = v(iref)
+let drain_p     = v(xdut.xcore.d_p)
+let drain_n     = v(xdut.xcore.d_n)
+let tail        = v(xdut.xcore.tail)
+let dnode       = v(xdut.dnode)
+let source_p    = v(xdut.xcore.src_p)
+let source_n    = v(xdut.xcore.src_n)
+let vg          = v(xdut.vg)
+let mixer_pair  = -i(VMIX)
+let mixer_tail  = v(xmix.tail)
+wrdata current.txt supply iref drain_p drain_n tail dnode source_p source_n vg mixer_pair mixer_tail
 .endc
 .end

@@ -5,6 +5,12 @@
 * Each bench adds its own supply VDD on vdd, enable VEN on en and 50 ohm
 * source on rf_in.
 
+.include spice/wesplit_coil.spice
+.include spice/wesplit_input.spice
+.include spice/wesplit_stage1.spice
+.include spice/wesplit_stage2.spice
+.include spice/wesplit_core.spice
+.include spice/wesplit_bias.spice
 .include spice/wesplit.spice
 .include benches/mixer_load.spice
 
@@ -12,11 +18,11 @@
 * Balun and load
 * ==============================================================================
 XDUT rf_in out_p out_n en iref vdd 0 wesplit
-XMIX out_p out_n vmix vmixb 0 mixer_load
+XMIX out_p out_n vmix vmixref 0 mixer_load
 
 * ==============================================================================
 * Mixer supply and reference
 * ==============================================================================
 VMIX  vmix  0 1.8
-VMIXB vmixb 0 0.8
+VMIXR vmixref 0 1.8
 IREF  vdd iref 20u

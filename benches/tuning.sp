@@ -22,8 +22,8 @@ RS src rf_in 50
 * Odd-mode half of stage 1
 * ==============================================================================
 * copy of M1, gate port 1, drain port 2, source grounded
-XQ1 q1d q1g q1s 0 sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=16
-+ ad=18.56 as=18.56 pd=137.28 ps=137.28
+XQ1 q1d q1g q1s 0 sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=32
++ ad=18.56 as=18.56 pd=146.56 ps=146.56
 VQ1G q1g 0 dc {vg_dc} ac 0 portnum 1 z0 50
 VQ1D q1d 0 dc {vdrain_dc} ac 0 portnum 2 z0 50
 VQ1S q1s 0 dc {vtail_dc}
@@ -32,7 +32,7 @@ VQ1S q1s 0 dc {vtail_dc}
 * Odd-mode half of stage 2
 * ==============================================================================
 * copy of Mf1, gate port 3, source port 4, drain grounded
-XQF qfd qfg qfs 0 sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8
+XQF qfd qfg qfs 0 sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8
 + ad=9.28 as=9.28 pd=68.64 ps=68.64
 VQFG qfg 0 dc {vdrain_dc} ac 0 portnum 3 z0 50
 VQFS qfs 0 dc {vsrc_dc} ac 0 portnum 4 z0 50
@@ -58,11 +58,11 @@ VD d1 0 dc 0 ac 1
 .control
 op
 let vg_op    = v(xdut.g_p)
-let vtail_op = v(xdut.xstage1.tail)
-let vd_op    = v(xdut.d_p)
+let vtail_op = v(xdut.xcore.tail)
+let vd_op    = v(xdut.xcore.d_p)
 let vbt_op   = v(xdut.vb_tail)
 let vdn_op   = v(xdut.dnode)
-let vsrc_op  = v(xdut.xstage2.src_p)
+let vsrc_op  = v(xdut.xcore.src_p)
 alterparam vg_dc = $&vg_op
 alterparam vtail_dc = $&vtail_op
 alterparam vdrain_dc = $&vd_op
@@ -75,8 +75,8 @@ reset
 ac lin 1 2.44e9 2.44e9
 let omega    = 2*pi*2.44e9
 let ms       = 1e3
-let cbs_pair = @m.xdut.xstage1.xm1.msky130_fd_pr__nfet_01v8[capbs] + @m.xdut.xstage1.xm2.msky130_fd_pr__nfet_01v8[capbs]
-let cbd_fol  = @m.xdut.xstage2.xmf1.msky130_fd_pr__nfet_01v8[capbd] + @m.xdut.xstage2.xmf2.msky130_fd_pr__nfet_01v8[capbd]
+let cbs_pair = @m.xdut.xcore.xstage1.xm1.msky130_fd_pr__nfet_01v8[capbs] + @m.xdut.xcore.xstage1.xm2.msky130_fd_pr__nfet_01v8[capbs]
+let cbd_fol  = @m.xdut.xcore.xstage2.xmf1.msky130_fd_pr__nfet_01v8_lvt[capbd] + @m.xdut.xcore.xstage2.xmf2.msky130_fd_pr__nfet_01v8_lvt[capbd]
 * wire estimates as in the schematics: 10 fF on the tail and on dnode
 let tail_node_g_ms  = real(-i(VQT))*ms
 let tail_node_b_ms  = (imag(-i(VQT)) + omega*(cbs_pair + 10e-15))*ms
@@ -85,8 +85,8 @@ let tail_elem_g_ms  = real(-i(VE))*ms
 let tail_elem_b_ms  = imag(-i(VE))*ms
 let dnode_elem_g_ms = real(-i(VD))*ms
 let dnode_elem_b_ms = imag(-i(VD))*ms
-let mt_gds_ms = @m.xdut.xstage1.xmt.msky130_fd_pr__nfet_01v8[gds]*ms
-let m1_gm_ms  = @m.xdut.xstage1.xm1.msky130_fd_pr__nfet_01v8[gm]*ms
+let mt_gds_ms = @m.xdut.xcore.xstage1.xmt.msky130_fd_pr__nfet_01v8[gds]*ms
+let m1_gm_ms  = @m.xdut.xcore.xstage1.xm1.msky130_fd_pr__nfet_01v8[gm]*ms
 echo "tail_node_g_ms = $&tail_node_g_ms"
 echo "tail_node_b_ms = $&tail_node_b_ms"
 echo "tail_elem_g_ms = $&tail_elem_g_ms"

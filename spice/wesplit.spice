@@ -8,6 +8,7 @@
 .param l_in   = 9.5n
 .param l_tail = 25n
 .param l_drn  = 27n
+.param r_gate = 5
 
 .subckt wesplit rf_in out_p out_n en iref vdd vss
 
@@ -15,9 +16,17 @@
 * Blocks
 * ==============================================================================
 XINPUT rf_in rf_x g_p g_n vg vss wesplit_input
-XSTAGE1 g_p g_n d_p d_n tail_x vb_tail vdd vss wesplit_stage1
-XSTAGE2 d_p d_n dnode out_p out_n vb_fol vdd vss wesplit_stage2
+XCORE gate_p gate_n out_p out_n tail_x dnode vb_tail vb_fol vdd_load vdd vss wesplit_core
 XBIAS iref en vb_tail vb_fol vg vdd vss wesplit_bias
+
+* ==============================================================================
+* Gate resistance of the pair
+* ==============================================================================
+* The kit's models have no gate resistance and the extraction is capacitance
+* only, so each gate's resistance, computed from the drawn fingers, is carried
+* here.
+RGP g_p gate_p {r_gate}
+RGN g_n gate_n {r_gate}
 
 * ==============================================================================
 * Coils
@@ -30,8 +39,14 @@ XLTAIL tail_x vss wesplit_coil l={l_tail} q=10
 XLDRN vdd_drn dnode wesplit_coil l={l_drn} q=10
 
 * ==============================================================================
-* Supply filter of the drain coil
+* Supply filters
 * ==============================================================================
+* Ripple on the drains reaches the driven gate through Cgd, and g_n is
+* bypassed, so drain ripple becomes a differential input. 25 ohm and 29 pF
+* put the load filter's corner near 220 MHz.
+XRF vdd vdd_load vss sky130_fd_pr__res_high_po w=5.73 l=0.48 mult=4 m=4
+XCF vdd_load vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=16 m=16
+
 * Ripple on dnode reaches both drains through the followers' Cgd and then
 * the driven gate. 25 ohm and 20 pF take 10 dB off it at 2.44 GHz for a
 * 75 mV drop.

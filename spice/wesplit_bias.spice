@@ -54,8 +54,8 @@ XMPR vg      vp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=9
 XMDT vb_tail vb_tail vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 * one finger of Ms, 1/15 of its 1.5 mA
-XMDF vb_fol  vb_fol  vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
-+ ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMDF vb_fol  vb_fol  vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2
++ ad=1.45 as=1.45 pd=11.16 ps=11.16
 
 * ==============================================================================
 * Gate replica

@@ -6,34 +6,25 @@
 * output d_n. The tail is returned to vss at 2.44 GHz through C_blk and the
 * external coil on tail_x, tuned to leave 2Cgd of net capacitance.
 
-.subckt wesplit_stage1 g_p g_n d_p d_n tail_x vb_tail vdd vss
+.subckt wesplit_stage1 g_p g_n d_p d_n tail tail_x vb_tail vdd_load vss
 
 * ==============================================================================
 * Pair
 * ==============================================================================
-* 3 mA a side, gm near 32 mS (gm/Id 10.6), 16 fingers of 8 um
-XM1 d_n g_p tail vss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=16
-+ ad=18.56 as=18.56 pd=137.28 ps=137.28
-XM2 d_p g_n tail vss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=16
-+ ad=18.56 as=18.56 pd=137.28 ps=137.28
+* 3 mA a side, gm near 30 mS (gm/Id 10). Fingers of 4 um, contacted at both
+* ends, keep the gate resistance near 3 ohm.
+XM1 d_n g_p tail vss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=32
++ ad=18.56 as=18.56 pd=146.56 ps=146.56
+XM2 d_p g_n tail vss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=32
++ ad=18.56 as=18.56 pd=146.56 ps=146.56
 
 * ==============================================================================
 * Loads
 * ==============================================================================
-* 101 ohm each: one 58.7 ohm head plus 0.48 um of 5.73 um body
-XRL1 vdd_load d_n vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRL2 vdd_load d_p vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-
-* ==============================================================================
-* Load supply filter
-* ==============================================================================
-* 25 ohm and 29 pF put the filter corner near 220 MHz. Ripple on the drains
-* reaches the driven gate through Cgd, and g_n is bypassed, so without the
-* filter a 10 mV ripple at 2.44 GHz becomes a differential input.
-* four 101 ohm segments in parallel
-XRF vdd vdd_load vss sky130_fd_pr__res_high_po w=5.73 l=0.48 mult=4 m=4
-* sixteen units of 30 x 30 um, 1.82 pF each
-XCF vdd_load vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=16 m=16
+* 100 ohm each as four 400 ohm segments in parallel. A single short segment
+* is mostly contact head, whose mismatch set the common-mode spread.
+XRL1 vdd_load d_n vss sky130_fd_pr__res_high_po w=5.73 l=5.77 mult=4 m=4
+XRL2 vdd_load d_p vss sky130_fd_pr__res_high_po w=5.73 l=5.77 mult=4 m=4
 
 * ==============================================================================
 * Tail sink and first element

@@ -5,31 +5,31 @@
 * The followers' drains meet at dnode, which the external coil feeds from vdd.
 * That node is the second element and is tuned to look slightly inductive.
 
-.subckt wesplit_stage2 d_p d_n dnode out_p out_n vb_fol vdd vss
+.subckt wesplit_stage2 d_p d_n dnode src_p src_n out_p out_n vb_fol vdd vss
 
 * ==============================================================================
 * Followers
 * ==============================================================================
 * 1.5 mA each, gm near 16 mS, 8 fingers of 8 um
-XMF1 dnode d_p src_p vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8
+XMF1 dnode d_p src_p vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8
 + ad=9.28 as=9.28 pd=68.64 ps=68.64
-XMF2 dnode d_n src_n vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8
+XMF2 dnode d_n src_n vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8
 + ad=9.28 as=9.28 pd=68.64 ps=68.64
 
 * ==============================================================================
 * Sinks
 * ==============================================================================
 * Quarter of the tail sink at the same density, 1.5 mA
-XMS1 src_p vb_fol vss vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=15
-+ ad=10.88 as=10.88 pd=83.7 ps=83.7
-XMS2 src_n vb_fol vss vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=15
-+ ad=10.88 as=10.88 pd=83.7 ps=83.7
+XMS1 src_p vb_fol vss vss sky130_fd_pr__nfet_01v8 w=150 l=1 nf=30
++ ad=21.75 as=21.75 pd=167.4 ps=167.4
+XMS2 src_n vb_fol vss vss sky130_fd_pr__nfet_01v8 w=150 l=1 nf=30
++ ad=21.75 as=21.75 pd=167.4 ps=167.4
 
 * ==============================================================================
 * Drain node trim
 * ==============================================================================
 * 0.1 pF lets a 27 nH coil tune dnode, against 60 nH for the node alone
-XCDRN vdd dnode sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCDRN dnode vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * ==============================================================================
 * Output coupling

@@ -508,6 +508,61 @@ def test_step_quiet_differential_output(tmp_path, capsys):
     assert "does not move" in failure(capsys, "step", tmp_path)
 
 # ==============================================================================
+# current
+# ==============================================================================
+
+CURRENT_NAMES = ("supply", "iref", "drain_p", "drain_n", "tail", "dnode", "source_p",
+                 "source_n", "vg", "mixer_pair", "mixer_tail")
+
+
+def write_current(directory, time, enabled, disabled):
+    vectors = {}
+    for name in CURRENT_NAMES:
+        vectors[name] = np.where(time < 50e-9, disabled.get(name, 0.0), enabled.get(name, 0.0))
+    return write_table(directory / "current.txt", "time", time, vectors)
+
+
+def test_current_reads_both_states(tmp_path, capsys):
+    time = jittered_time(1.15e-6, 1e-9, seed=3)
+    enabled = {"supply": 8.5e-3, "drain_p": 1.37, "drain_n": 1.36, "tail": 0.59,
+               "source_p": 0.62, "source_n": 0.63, "mixer_pair": 2.9e-3, "mixer_tail": 0.55}
+    disabled = {"supply": 20e-6, "iref": 7.8e-3}
+    write_current(tmp_path, time, enabled, disabled)
+    values = figures(capsys, "current", tmp_path)
+    assert values["idd_ma"] == pytest.approx(8.5)
+    assert values["idd_off_ua"] == pytest.approx(20.0)
+    assert values["iref_off_mv"] == pytest.approx(7.8)
+    assert values["drain_p_v"] == pytest.approx(1.37)
+    assert values["drain_n_v"] == pytest.approx(1.36)
+    assert values["source_n_v"] == pytest.approx(0.63)
+    assert values["mixer_pair_ma"] == pytest.approx(2.9)
+
+
+def test_current_average_is_time_weighted(tmp_path, capsys):
+    # Dense steps during a short 10 mA spike must not outweigh the rest.
+    time = np.concatenate((np.linspace(0, 1.1e-6, 2201)[:-1],
+                           np.linspace(1.1e-6, 1.101e-6, 200)[:-1],
+                           np.linspace(1.101e-6, 1.15e-6, 50)))
+    supply = np.where((time >= 1.1e-6) & (time < 1.101e-6), 10e-3, 5e-3)
+    vectors = {name: np.zeros_like(time) for name in CURRENT_NAMES}
+    vectors["supply"] = supply
+    write_table(tmp_path / "current.txt", "time", time, vectors)
+    assert figures(capsys, "current", tmp_path)["idd_ma"] == pytest.approx(5.05, rel=0.02)
+
+
+def test_current_with_the_supply_sign_reversed(tmp_path, capsys):
+    time = jittered_time(1.15e-6, 1e-9, seed=4)
+    write_current(tmp_path, time, {"supply": -8.5e-3}, {})
+    assert figures(capsys, "current", tmp_path)["idd_ma"] == pytest.approx(-8.5)
+
+
+def test_current_record_too_short(tmp_path, capsys):
+    time = jittered_time(1.0e-6, 1e-9, seed=5)
+    write_current(tmp_path, time, {"supply": 8.5e-3}, {})
+    assert "outside the record" in failure(capsys, "current", tmp_path)
+
+
+# ==============================================================================
 # compression
 # ==============================================================================
 
@@ -678,7 +733,7 @@ def test_ac_failure_from_command(tmp_path, damage, problem):
 
 @pytest.mark.parametrize("kind, name", [
     ("ac", "ac_band.txt"), ("sp", "sp.s2p"), ("noise", "noise.txt"), ("ripple", "ripple.txt"),
-    ("function", "function.txt"), ("step", "step.txt"), ("compression", "compression_*.txt"),
+    ("current", "current.txt"), ("function", "function.txt"), ("step", "step.txt"), ("compression", "compression_*.txt"),
 ])
 def test_missing_file_from_command(tmp_path, kind, name):
     result = run_module(kind, tmp_path)

@@ -329,6 +329,22 @@ def read_tones(path, names, frequency, periods):
     return [tone(time, table.real(name), grid, frequency) for name in names]
 
 
+def window_average(time, signal, start, stop):
+    if start < time[0] or stop > time[-1]:
+        raise DataError(f"window {start:.4g}..{stop:.4g} s is outside the record "
+                        f"{time[0]:.4g}..{time[-1]:.4g} s")
+    inside = (time > start) & (time < stop)
+    if np.count_nonzero(inside) < MIN_WINDOW_SAMPLES:
+        raise DataError(f"{np.count_nonzero(inside)} samples in {start:.4g}..{stop:.4g} s, "
+                        f"expected at least {MIN_WINDOW_SAMPLES}")
+
+    # Time-weighted, because ngspice steps unevenly
+    edges = np.interp([start, stop], time, signal)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([edges[0]], signal[inside], [edges[1]]))
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
 def available_power_dbm(emf_amplitude):
     with np.errstate(divide="ignore"):
         return 10 * np.log10(np.abs(emf_amplitude) ** 2 / (8 * SOURCE_OHMS) / 1e-3)
@@ -497,6 +513,34 @@ def measure_step(directory, t_step, window):
         return finite(figures)
 
 
+def measure_current(directory, off_window, on_window):
+    path = os.path.join(directory, "current.txt")
+    with blame(path):
+        table = read_table(path, "time")
+        time = table.scale
+
+        def off(name):
+            return window_average(time, table.real(name), *off_window)
+
+        def on(name):
+            return window_average(time, table.real(name), *on_window)
+
+        return finite({
+            "idd_ma":        1e3 * on("supply"),
+            "idd_off_ua":    1e6 * off("supply"),
+            "iref_off_mv":   1e3 * off("iref"),
+            "drain_p_v":     on("drain_p"),
+            "drain_n_v":     on("drain_n"),
+            "tail_v":        on("tail"),
+            "dnode_v":       on("dnode"),
+            "source_p_v":    on("source_p"),
+            "source_n_v":    on("source_n"),
+            "vg_v":          on("vg"),
+            "mixer_pair_ma": 1e3 * on("mixer_pair"),
+            "mixer_tail_v":  on("mixer_tail"),
+        })
+
+
 def measure_compression(directory, frequency, periods):
     pattern = os.path.join(glob.escape(directory), "compression_*.txt")
     paths = sorted(glob.glob(pattern))
@@ -552,12 +596,14 @@ def build_parser():
     directory = os.environ.get("SIGNOFF_DIR", ".")
 
     subparsers = {}
-    for kind in ("ac", "sp", "noise", "ripple", "function", "step", "compression"):
+    for kind in ("ac", "sp", "noise", "ripple", "current", "function", "step", "compression"):
         subparsers[kind] = kinds.add_parser(kind)
         subparsers[kind].add_argument("--dir", dest="directory", default=directory)
 
     subparsers["noise"].add_argument("--rs", type=positive_float, default=SOURCE_OHMS)
     subparsers["noise"].add_argument("--t0", type=positive_float, default=290.0)
+    subparsers["current"].add_argument("--off", type=positive_float, nargs=2, default=(30e-9, 45e-9))
+    subparsers["current"].add_argument("--on", type=positive_float, nargs=2, default=(1.05e-6, 1.15e-6))
     subparsers["function"].add_argument("--freq", type=positive_float, default=CENTER_HZ)
     subparsers["function"].add_argument("--periods", type=positive_int, default=40)
     subparsers["step"].add_argument("--t-step", type=positive_float, default=1e-9)
@@ -572,6 +618,7 @@ KINDS = {
     "sp":          lambda args: measure_sp(args.directory),
     "noise":       lambda args: measure_noise(args.directory, args.rs, args.t0),
     "ripple":      lambda args: measure_ripple(args.directory),
+    "current":     lambda args: measure_current(args.directory, args.off, args.on),
     "function":    lambda args: measure_function(args.directory, args.freq, args.periods),
     "step":        lambda args: measure_step(args.directory, args.t_step, args.window),
     "compression": lambda args: measure_compression(args.directory, args.freq, args.periods),
