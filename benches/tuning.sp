@@ -22,8 +22,8 @@ RS src rf_in 50
 * Odd-mode half of stage 1
 * ==============================================================================
 * copy of M1, gate port 1, drain port 2, source grounded
-XQ1 q1d q1g q1s 0 sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=32
-+ ad=18.56 as=18.56 pd=146.56 ps=146.56
+XQ1 q1d q1g q1s 0 sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=48
++ ad=27.84 as=27.84 pd=219.84 ps=219.84
 VQ1G q1g 0 dc {vg_dc} ac 0 portnum 1 z0 50
 VQ1D q1d 0 dc {vdrain_dc} ac 0 portnum 2 z0 50
 VQ1S q1s 0 dc {vtail_dc}
@@ -48,11 +48,11 @@ VQT qt 0 dc {vtail_dc} ac 1
 VQTG qtg 0 dc {vbt_dc}
 * copy of C_blk and the tail coil
 XEC e1 e2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=2 m=2
-XEL e2 0 wesplit_coil l={l_tail} q=10
+XEL e2 0 wesplit_coil l={l_tail} q={q_coil}
 VE e1 0 dc 0 ac 1
 * copy of C_drn and the drain coil
 XDC d1 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XDL d1 0 wesplit_coil l={l_drn} q=10
+XDL d1 0 wesplit_coil l={l_drn} q={q_coil}
 VD d1 0 dc 0 ac 1
 
 .control

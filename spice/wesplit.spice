@@ -3,11 +3,13 @@
 * Active balun top level with its three coils
 * ------------------------------------------------------------------------------
 * Coils are lumped with a Q of 10 at 2.44 GHz and lie outside the drawn core.
-* Their values are global so that the tuning bench can copy them.
+* Their values are global so that the tuning bench can copy them and the
+* crossings can move them.
 
-.param l_in   = 9.5n
-.param l_tail = 25n
-.param l_drn  = 27n
+.param l_in   = 10n
+.param l_tail = 29n
+.param l_drn  = 30n
+.param q_coil = 10
 .param r_gate = 5
 
 .subckt wesplit rf_in out_p out_n en iref vdd vss
@@ -32,20 +34,22 @@ RGN g_n gate_n {r_gate}
 * Coils
 * ==============================================================================
 * L-section series arm, net of C_in
-XLIN rf_x g_p wesplit_coil l={l_in} q=10
+XLIN rf_x g_p wesplit_coil l={l_in} q={q_coil}
 * resonates the tail just below 2.40 GHz
-XLTAIL tail_x vss wesplit_coil l={l_tail} q=10
+XLTAIL tail_x vss wesplit_coil l={l_tail} q={q_coil}
 * feeds the followers and tunes dnode
-XLDRN vdd_drn dnode wesplit_coil l={l_drn} q=10
+XLDRN vdd_drn dnode wesplit_coil l={l_drn} q={q_coil}
 
 * ==============================================================================
 * Supply filters
 * ==============================================================================
 * Ripple on the drains reaches the driven gate through Cgd, and g_n is
-* bypassed, so drain ripple becomes a differential input. 25 ohm and 29 pF
-* put the load filter's corner near 220 MHz.
+* bypassed, so drain ripple becomes a differential input. 25 ohm and 58 pF
+* put the load filter's corner near 110 MHz. The wider pair of 192 um needed
+* twice the first filter's capacitance (ripple_2g44 -32.6 dB against -38.3 dB
+* at tt, nominal).
 XRF vdd vdd_load vss sky130_fd_pr__res_high_po w=5.73 l=0.48 mult=4 m=4
-XCF vdd_load vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=16 m=16
+XCF vdd_load vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=32 m=32
 
 * Ripple on dnode reaches both drains through the followers' Cgd and then
 * the driven gate. 25 ohm and 20 pF take 10 dB off it at 2.44 GHz for a

@@ -60,17 +60,18 @@ XMDF vb_fol  vb_fol  vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2
 * ==============================================================================
 * Gate replica
 * ==============================================================================
-* The replica's source sits on an lvt diode at the tail voltage, so vg is one
-* M1 gate-source drop above it. A resistor of the same drop would settle the
+* The replica's source sits on a diode at the tail voltage, so vg is one M1
+* gate-source drop above it. A resistor of the same drop would settle the
 * decoupling on vg several times slower and move more between corners.
 * At ss and -40 C the replica's pfet leaves saturation near vdd, so vg and
 * the tail sit lower there.
-* M1 scaled to one 1.82 um finger at its 23.4 uA/um
-XMR vg  vg  rep vss sky130_fd_pr__nfet_01v8     w=1.82 l=0.15 nf=1
-+ ad=0.528 as=0.528 pd=4.22  ps=4.22
-* 0.6 V at 43 uA in three 8 um fingers, small temperature coefficient
-XMD rep rep vss vss sky130_fd_pr__nfet_01v8_lvt w=24   l=1    nf=3
-+ ad=3.48  as=3.48  pd=25.74 ps=25.74
+* M1 scaled to one 2.73 um finger at its 15.6 uA/um
+XMR vg  vg  rep vss sky130_fd_pr__nfet_01v8 w=2.73 l=0.15 nf=1
++ ad=0.792 as=0.792 pd=6.04  ps=6.04
+* 0.65 V at 43 uA in one 8 um finger. The tail sits high enough that Mt's
+* gds falls to about 0.5 mS at ss and 85 C.
+XMD rep rep vss vss sky130_fd_pr__nfet_01v8 w=8    l=1    nf=1
++ ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * ==============================================================================
 * Disable switches

@@ -11,12 +11,13 @@
 * ==============================================================================
 * Pair
 * ==============================================================================
-* 3 mA a side, gm near 30 mS (gm/Id 10). Fingers of 4 um, contacted at both
-* ends, keep the gate resistance near 3 ohm.
-XM1 d_n g_p tail vss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=32
-+ ad=18.56 as=18.56 pd=146.56 ps=146.56
-XM2 d_p g_n tail vss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=32
-+ ad=18.56 as=18.56 pd=146.56 ps=146.56
+* 3 mA a side in moderate inversion, gm near 35 mS (gm/Id 11.7), which sets
+* 2gm/G_tail. Fingers of 4 um, contacted at both ends, keep the gate
+* resistance low.
+XM1 d_n g_p tail vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=48
++ ad=27.84 as=27.84 pd=219.84 ps=219.84
+XM2 d_p g_n tail vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=48
++ ad=27.84 as=27.84 pd=219.84 ps=219.84
 
 * ==============================================================================
 * Loads
