@@ -236,6 +236,20 @@ def test_ac_worst_amplitude_over_band(tmp_path, capsys, position, excursion):
     assert values["phase_imbalance_deg"] == pytest.approx(0.0, abs=1e-5)
 
 
+@pytest.mark.parametrize("residual, in_phase, quadrature", [
+    (0.01 + 0.001j, -40.0, -60.0),
+    (0.001 - 0.01j, -60.0, -40.0),
+    (-0.02 + 0.0j, -33.979, -200.0),
+])
+def test_ac_common_mode_parts(tmp_path, capsys, residual, in_phase, quadrature):
+    # v+ = (1 + r)/2 and v- = -(1 - r)/2 give (v+ + v-)/(v+ - v-) = r exactly
+    write_ac(tmp_path, (1 + residual) / 2, -(1 - residual) / 2)
+    values = figures(capsys, "ac", tmp_path)
+    assert values["cm_in_phase_db"] == pytest.approx(in_phase, abs=1e-3)
+    assert values["cm_quadrature_db"] == pytest.approx(quadrature, abs=1e-3)
+    assert values["cmrr_db"] == pytest.approx(-20 * np.log10(abs(residual)), abs=1e-3)
+
+
 def test_ac_band_must_reach_both_edges(tmp_path, capsys):
     frequency = np.linspace(2.40e9, 2.46e9, 13)
     write_ac(tmp_path, 1.0, -1.0, frequency=frequency)
@@ -748,7 +762,8 @@ def test_command_reads_signoff_dir(tmp_path):
     result = run_module("ac", None, env_dir=tmp_path)
     assert result.returncode == 0, result.stderr
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert list(lines) == ["gain_db", "cmrr_db", "phase_imbalance_deg", "amp_imbalance_db"]
+    assert list(lines) == ["gain_db", "cmrr_db", "phase_imbalance_deg", "amp_imbalance_db",
+                           "cm_in_phase_db", "cm_quadrature_db"]
     assert float(lines["phase_imbalance_deg"]) == pytest.approx(5.0, abs=1e-6)
 
 

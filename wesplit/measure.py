@@ -256,6 +256,16 @@ def cmrr_db(v_p, v_n):
     return np.minimum(ratio_db(v_p - v_n, v_p + v_n), CMRR_CAP_DB)
 
 
+# The residual common mode over the differential output, split into its part
+# in phase with the differential output (conductance at the common nodes) and
+# its part in quadrature (their tuning), each in dB below the output.
+def common_mode_parts_db(v_p, v_n):
+    with np.errstate(divide="ignore", invalid="ignore"):
+        residual = (v_p + v_n) / (v_p - v_n)
+    return (np.maximum(ratio_db(residual.real, 1.0), -CMRR_CAP_DB),
+            np.maximum(ratio_db(residual.imag, 1.0), -CMRR_CAP_DB))
+
+
 def amp_imbalance_db(v_p, v_n):
     return ratio_db(v_n, v_p)
 
@@ -429,12 +439,15 @@ def measure_ac(directory):
         center = index_at(frequency, CENTER_HZ)
         band = band_mask(frequency)
         check_band_edges(frequency, band)
+        in_phase, quadrature = common_mode_parts_db(v_p[center], v_n[center])
 
         return finite({
             "gain_db":             differential_gain_db(v_p[center], v_n[center], v_in[center]),
             "cmrr_db":             cmrr_db(v_p[center], v_n[center]),
             "phase_imbalance_deg": worst_magnitude(phase_imbalance_deg(v_p[band], v_n[band])),
             "amp_imbalance_db":    worst_magnitude(amp_imbalance_db(v_p[band], v_n[band])),
+            "cm_in_phase_db":      in_phase,
+            "cm_quadrature_db":    quadrature,
         })
 
 
