@@ -10,49 +10,47 @@ the pair's odd-mode half circuit and Y_node is what the common node already
 holds. The tuning bench (``make tuning``, that is ``signoff sim
 signoff/wesplit.toml tuning --corner tt``) copies M1, Mt and Mf1 at the whole
 circuit's operating point and prints the values below. Susceptances are
-positive for a capacitive node.
+positive for a capacitive node. The record is of the schematic with the
+192 um pair, L_tail of 29 nH and L_drn of 30 nH.
 
-.. list-table:: Common-node record at tt, 2.44 GHz
+.. list-table:: Common-node record at tt, 2.44 GHz (schematic)
    :header-rows: 1
 
    * - Quantity
      - Tail (stage 1)
      - dnode (stage 2)
    * - -Z21odd/2
-     - -110 - j753 ohm
-     - 33 + j793 ohm
+     - -89 - j498 ohm
+     - 33 + j977 ohm
    * - Susceptance that the node needs, Im(1/Zcp)
-     - +1.30 mS
-     - -1.26 mS
+     - +1.95 mS
+     - -1.02 mS
    * - Node's own admittance
-     - 0.66 mS + j4.25 mS
-     - +j0.60 mS
+     - 0.48 mS + j4.56 mS
+     - +j0.52 mS
    * - Element needed, Im(1/Zcp - Y_node)
-     - -2.95 mS
-     - -1.86 mS
+     - -2.61 mS
+     - -1.54 mS
    * - Element as built
-     - 0.28 mS - j2.71 mS
-     - 0.24 mS - j0.82 mS
+     - 0.24 mS - j2.32 mS
+     - 0.22 mS - j0.59 mS
    * - Parts
-     - C_blk 3.6 pF, L_tail 25 nH
-     - C_drn 0.1 pF, L_drn 27 nH
+     - C_blk 3.6 pF, L_tail 29 nH
+     - C_drn 0.1 pF, L_drn 30 nH
 
-The tail holds about 275 fF against the 2Cgd of 85 fF that it must keep, so
-the first element is inductive. With C_blk the tail tank resonates just
+The tail holds about 300 fF against the 2Cgd of about 130 fF that it must
+keep, so the first element is inductive. With C_blk the tail tank resonates
 below the band and leaves a net capacitance at 2.44 GHz, as the element rule
-asks. The built tail element is within 8% of the computed one. A sweep of
-L_tail on the whole circuit at tt put the CMRR maximum between 24 and 26 nH,
-so 25 nH was kept.
+asks. L_tail was then set by sweeping the whole circuit over the five corners,
+because one value must serve them all (section 5).
 
-The follower node is different. The computed element is -1.86 mS, but the
-coil's own loss of 0.24 mS is of the same order, and the null is shallow and
-is not where the lossless rule puts it. L_drn was therefore chosen by sweeping
-the whole circuit's CMRR at tt with C_drn of 0.1 pF. The sweep put the best
-value at 25 to 27 nH (36.9 dB against 33.4 dB at 22 nH), and 27 nH was kept on
-the flat side of the null. Without C_drn the same null needs about 60 nH, which
-is too large for an integrated coil. Stage 1 alone gives 34.4 dB in that sweep,
-so stage 2 adds about 2 dB at tt. The sweeps were exploratory ngspice runs with
-fixed bias voltages in place of wesplit_bias and are not committed.
+The follower node is different. The coil's own loss of 0.22 mS is of the same
+order as the element that the node needs, and the null is shallow and is not
+where the lossless rule puts it. L_drn was therefore chosen on the whole
+circuit. Below about 26 nH the dnode tank resonates in the band and the
+rejection at ss_hot falls to 30 dB, so L_drn sits on the inductive side at
+30 nH, where every corner is flat. Without C_drn the same null needs about
+60 nH, which is too large for an integrated coil.
 
 2 Design failures
 =================
@@ -65,8 +63,7 @@ the loss of a coil that resonated its large drain capacitance held stage 1 to
 30.3 dB at the best L_tail. The cause is that the coil's parallel loss is
 omega C / Q of the capacitance that it resonates, so a wide sink costs twice.
 Mt was cut to 300 x 1 um and the tail raised to 0.60 V, which gave 35.1 dB in
-the same exploratory sweep, and 35.6 dB for the whole circuit in the signoff
-run.
+an exploratory sweep, and 35.6 dB for the whole circuit in the signoff run.
 
 2.2 Noise figure of 7.6 dB at tt
 --------------------------------
@@ -76,22 +73,26 @@ budget's 5.5 dB. A breakdown of .noise showed R_term at 24% of the added
 noise, M1 and M2 at 38%, the followers and their sinks at 22% and the input
 coil at 6%. Stepping up to a higher termination lowers the share of every
 source behind the gate. R_term of 500 ohm gave 6.38 dB at tt but 8.18 dB at
-ss_hot in the signoff run, and 610 ohm with C_sh of 11.5 x 11.5 um and L_in of
-9.5 nH gives 5.92 dB at tt and 7.63 dB at ss_hot, with S11 of -11.2 dB there.
+ss_hot in the signoff run, and 610 ohm with a larger C_sh gave 5.92 dB at tt
+and 7.63 dB at ss_hot.
 
 2.3 Supply ripple at 2.44 GHz
 -----------------------------
 
 After the termination was raised, ripple_2g44 read -29.5 dB at tt. Ripple on
-the drains reaches the driven gate through Cgd, and the gate now sees about
-300 ohm while g_n is bypassed, so the ripple becomes a differential input.
-Ripple on dnode reaches the drains through the followers' Cgd and takes the
-same path. With the load filter's capacitor doubled the figure read -34.0 dB,
-and feeding L_drn from a quiet supply as well moved it to -43.3 dB, which
-showed the dnode path to be the larger one. The fix is two RC
-filters: 25 ohm and 29 pF on the load supply inside wesplit_stage1, and 25 ohm
-and 20 pF at the supply end of L_drn in the top level. The worst of 20 samples
-is now -36.3 dB.
+the drains reaches the driven gate through Cgd, and the gate sees a few
+hundred ohms while g_n is bypassed, so the ripple becomes a differential
+input. Ripple on dnode reaches the drains through the followers' Cgd and takes
+the same path. The fix is two RC filters, one on the load supply and one at
+the supply end of L_drn, both in the top level.
+
+Two later changes moved this row again. Moving C_drn from vdd to vss, to save
+the core a supply port, cost 5 dB (-37.4 against -32.6 dB at tt, nominal),
+because ripple through C_drn partly cancels the ripple that reaches dnode
+through L_drn. C_drn therefore stays on vdd. Widening the pair to 192 um
+raised Cgd, and the load filter's capacitor was doubled to 58 pF, which
+moved the row from -32.6 to -38.3 dB at tt (nominal). Doubling the L_drn
+filter instead gave only -33.2 dB.
 
 2.4 Replica settling
 --------------------
@@ -99,11 +100,298 @@ is now -36.3 dB.
 A first replica held its source at the tail voltage with a res_high_po
 resistor. vg then settled in 1.1 us at tt and 1.32 us at ff_cold, beyond the
 1 us allowed after en rises, because the resistor charges every capacitor on
-vg. The resistor was replaced by a diode-connected nfet_01v8_lvt, whose lower
-impedance settles vg in about 0.64 us in the top level and holds the tail
-between 0.57 and 0.64 V over the corners.
+vg. The resistor was replaced by a diode-connected nfet, whose lower
+impedance settles vg well inside the microsecond.
 
-3 Tool traps met
+2.5 Mixer copy at a quarter of its current (RV-1)
+-------------------------------------------------
+
+The mixer copy's gates sat at a fixed 0.8 V, near threshold, so its shared
+sink was in triode and the pair drew 0.75 mA at tt and 0.39 mA at ss_cold
+instead of 3 mA. The copy now takes its gate bias from a replica, one pair
+finger at the pair's current density standing on a resistor that holds its
+source where the tail must sit, so the sink stays in saturation. The current
+bench prints the copy's pair current, 2.88 to 2.95 mA over the five corners
+(``signoff sim signoff/wesplit.toml current --corner C``, schematic), and the
+op bench gives its sink a margin of 114 mV or more above saturation.
+
+2.6 The loads' heads set the common-mode spread (RV-2)
+------------------------------------------------------
+
+Each load was one 5.73 by 0.48 um res_high_po, mostly contact head, whose
+mismatch is 0.063/sqrt(w). The sensitivity bench (section 4) gave the loads
+99.6% of the common-mode variance at tt, with a sigma of 60% of the nominal
+residual. Each load is now four 5.73 by 5.77 um segments in parallel at the
+same 100 ohm, which cuts its sigma from about 1.5% to 0.25%. The loads' share
+fell to 84%, and the sigma to 10% of the nominal residual.
+
+2.7 Follower sinks out of saturation at ss_hot (RV-3)
+-----------------------------------------------------
+
+The follower sinks were 75 x 1 um under nfet_01v8 followers, and sat 10 mV
+above saturation at ss_hot and 13 mV at ss_cold (op bench). The followers
+are now nfet_01v8_lvt, whose lower threshold raises their sources, and the
+sinks are 150 x 1 um, which lowers their saturation voltage. The lvt
+device's larger threshold mismatch costs little, because a follower's
+threshold moves only its DC level while its sink holds the current.
+Section 3 gives every margin.
+
+2.8 A zero gate resistance gave a false operating point
+-------------------------------------------------------
+
+The gate resistors of the top level were first written with a value of 0.
+ngspice replaces a zero resistor with 1e-12 ohm, and the operating point then
+converged at tt to a state with vg near 0.33 V and the pair off, with no
+warning. The gate resistance is a computed value that is never zero.
+
+2.9 Phase imbalance at ff_hot (RV-4)
+------------------------------------
+
+With the landed tuning the quadrature part of the residual at ff_hot reached
+17.7e-3 at 2.40 GHz, which is 2.03 degrees nominal and 2.55 degrees in the
+worst of 20 samples. The quadrature part moves with the corners (its sign
+differs between ss_cold and ff_hot) and falls across the band. Raising L_tail
+moves it down at every corner, and the retuning of section 5 centred it, so
+that the worst of 20 samples is near 1.1 degrees on the schematic.
+
+3 Saturation margins
+====================
+
+The op bench (``signoff sim signoff/wesplit.toml op --corner C``, schematic,
+nominal) gives each device's drain-source voltage less its saturation
+voltage, read from the operating point. The table below gives the margins in
+mV, and Mt's gds.
+
+.. list-table:: Margins above saturation (mV), schematic
+   :header-rows: 1
+
+   * - Corner
+     - M1, M2
+     - Mt
+     - Mf1, Mf2
+     - Ms1, Ms2
+     - Mixer copy sink
+     - Mt gds (mS)
+   * - tt
+     - 508
+     - 439
+     - 828
+     - 383
+     - 236
+     - 0.36
+   * - ss_cold
+     - 430
+     - 387
+     - 956
+     - 169
+     - 342
+     - 0.41
+   * - ss_hot
+     - 468
+     - 281
+     - 785
+     - 189
+     - 114
+     - 0.50
+   * - ff_cold
+     - 628
+     - 548
+     - 852
+     - 610
+     - 365
+     - 0.34
+   * - ff_hot
+     - 718
+     - 402
+     - 683
+     - 634
+     - 135
+     - 0.38
+
+Every sink and the pair are 100 mV or more above saturation at ss_hot and
+ss_cold.
+
+4 Mismatch sensitivity
+======================
+
+The sensitivity bench (``signoff sim signoff/wesplit.toml sensitivity
+--corner C --schematic``) moves one matched device at a time by one sigma of
+the kit's own mismatch (threshold for MOS, head and body for res_high_po,
+area for MIM), reads the change of the residual (v+ + v-)/(v+ - v-) at
+2.44 GHz, and gives each pair its share of the summed variance. The sigmas
+are taken from the kit's mismatch coefficients in the deck itself. The
+mixer copy's devices are counted because the mismatch samples vary them too.
+
+.. list-table:: Share of the common-mode variance (%), schematic
+   :header-rows: 1
+
+   * - Pair
+     - tt
+     - ss_hot
+   * - Loads RL1, RL2
+     - 84.5
+     - 46.3
+   * - Pair M1, M2
+     - 3.9
+     - 24.8
+   * - Followers Mf1, Mf2
+     - 2.3
+     - 19.5
+   * - Mixer copy bias resistors
+     - 6.9
+     - 7.4
+   * - Mixer copy pair
+     - 2.3
+     - 1.2
+   * - Follower sinks Ms1, Ms2
+     - 0.2
+     - 0.8
+   * - Coupling capacitors Cc1, Cc2
+     - under 0.01
+     - under 0.01
+   * - Gate bias resistors R_term, R_gn
+     - under 0.01
+     - under 0.01
+
+The summed sigma is -19.9 dB of the nominal residual at tt and -21.7 dB at
+ss_hot, so the spread over mismatch is small beside the nominal residual,
+which is set by conductance (section 5).
+
+5 Residual common mode and the tail's conductance
+=================================================
+
+No reactance cancels conductance at a common node, so the residual splits
+into a part in phase with the differential output, set by conductance, and a
+part in quadrature, set by tuning. The ac bench prints both
+(cm_in_phase_db and cm_quadrature_db, in dB below the differential output).
+The tuning bench gives the tail's conductance by its parts: Mt, read at
+2.44 GHz (its DC gds beside it), and the element, which is the loss of
+L_tail at a Q of 10 with C_blk. The ideal tail impedance -Z21odd/2 itself has
+a negative real part near -1/(2gm), which cannot be built, so the conductance
+that sets the bound is G_tail less that negative part, and stage 1 is bound
+near 2gm/(G_tail - Re(1/Zcp)).
+
+.. list-table:: Tail conductance and residual at 2.44 GHz, schematic, nominal
+   :header-rows: 1
+
+   * - Corner
+     - gm (mS)
+     - Mt (mS)
+     - Mt gds (mS)
+     - Element (mS)
+     - Re(1/Zcp) (mS)
+     - Bound (dB)
+     - CMRR (dB)
+     - In phase (dB)
+     - Quadrature (dB)
+   * - tt
+     - 36.7
+     - 0.48
+     - 0.36
+     - 0.24
+     - -0.35
+     - 36.7
+     - 38.2
+     - -38.2
+     - -57.9
+   * - ss_cold
+     - 39.1
+     - 0.57
+     - 0.41
+     - 0.24
+     - -0.36
+     - 36.5
+     - 36.0
+     - -36.6
+     - -44.5
+   * - ss_hot
+     - 32.9
+     - 0.66
+     - 0.50
+     - 0.24
+     - -0.40
+     - 34.0
+     - 35.3
+     - -35.8
+     - -44.9
+   * - ff_cold
+     - 45.2
+     - 0.43
+     - 0.34
+     - 0.24
+     - -0.28
+     - 39.6
+     - 38.2
+     - -40.1
+     - -42.7
+   * - ff_hot
+     - 35.5
+     - 0.47
+     - 0.38
+     - 0.24
+     - -0.33
+     - 36.6
+     - 39.0
+     - -41.0
+     - -43.3
+
+The in-phase part sets the rejection at tt and at the slow corners, and the
+quadrature part at the fast ones. Stage 2 adds about 3 dB at tt: the drains
+alone give 35.0 dB, in phase -35.2 dB.
+
+5.1 Retuning for the wider pair
+-------------------------------
+
+The pair went from 128 to 192 um, and the replica's diode from an lvt to a
+regular nfet_01v8, which raised the tail from 0.59 to 0.75 V at tt and cut
+Mt's gds. Both coils were then swept over the five corners with ``signoff
+sim signoff/wesplit.toml ac --corner C --samples 0 --at l_tail=...`` (and
+likewise l_drn), nominal, schematic. L_tail of 25 nH gave the best least
+CMRR (36.1 dB) but 1.37 degrees at ff_cold, 33 nH gave 0.61 degrees at
+ff_hot but 34.5 dB at ss_hot, and 29 nH was kept between them, at 35.3 dB
+and 0.92 degrees. L_in moved from 9.5 to 10 nH and C_sh from 11.5 to 10 um
+square to keep the match centred, which gives a worst S11 of -14.2 dB
+(ff_cold).
+
+5.2 Attempts at the stretch rejection of 40 dB at tt
+----------------------------------------------------
+
+The stretch row cmrr_typical asks 40 dB at tt. Each attempt below was run
+with the ac bench at the five corners, nominal, with L_tail swept.
+
+.. list-table:: Attempts at more rejection, schematic
+   :header-rows: 1
+
+   * - Attempt
+     - tt (dB)
+     - Least over corners (dB)
+     - Result
+   * - Pair of 128 um, tail at 0.59 V, L_tail 25 nH
+     - 37.1
+     - 33.7 (ss_hot)
+     - starting point
+   * - Pair of 192 um, tail at 0.75 V, L_tail 29 nH
+     - 38.2
+     - 35.3 (ss_hot)
+     - kept
+   * - Pair of 256 um, L_tail 27 to 35 nH
+     - 37.7
+     - 35.6 (ss_hot)
+     - no better: its source junctions add to the tail
+   * - Mt of 300 x 1.5 um and 300 x 2 um
+     - 38.1 and 37.5
+     - 33.6 and 30.2 (ss_hot)
+     - worse: Mt nears triode at ss_hot
+   * - Tail raised a further 40 mV (replica diode of 2 um)
+     - 38.5
+     - 35.8 (ss_hot)
+     - 0.3 dB, not kept
+
+More tail current raises gm and Mt's gds together, so it moves the bound
+little. The row stays missed at 38.2 dB on the schematic, and is listed in
+signoff/pending.
+
+6 Tool traps met
 ================
 
 ngspice's .sp analysis refuses a single port, so the sp bench ends port 2 in
@@ -117,10 +405,12 @@ source resistor noiseless with noisy=0 and adds 4kT0R at 290 K in the post.
 In a control loop, ``wrdata name_$var.txt`` reads ``var.txt`` as the variable
 name. The compression bench writes ``compression_{$dbm}.txt``.
 
-4 Open points
-=============
+Each analysis in a control block makes a new plot, and vectors of an earlier
+plot are reached only by its name (``ac1.r0``), so the sensitivity bench keeps
+the value to restore in a string variable. The kit's MOS wrappers already set
+delvto for the corner and the mismatch draw, so the bench adds its shift to
+the value it reads rather than writing a bare one.
 
-At ss_cold the follower sources sit at 0.26 V (bench current), only 13 mV
-above the sinks' saturation voltage of 0.25 V read from the operating point
-there. Every row holds at that corner, but the margin is listed in
-signoff/pending for the corner work.
+meas prints its raw result whatever the deck echoes, so the current bench
+writes its vectors with wrdata and the post prints each figure once, in its
+unit.
