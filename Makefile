@@ -12,9 +12,11 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 VDD     ?= 1.8
 TEMP    ?= 27
 
+CROSSINGS_OUT ?= build/crossings
+
 SIM = signoff sim $(CONFIG)
 
-.PHONY: all venv typical corners mismatch tuning test check \
+.PHONY: all venv typical corners mismatch tuning crossings test check \
         layout extract model datasheet wideband twotone clean
 
 all: typical
@@ -52,6 +54,10 @@ mismatch: venv
 
 tuning: venv
 	$(SIM) tuning --corner tt
+
+# range crossings, outside CI, recorded in doc/records/crossings.csv
+crossings: venv
+	$(VPYTHON) benches/crossings.py --out $(CROSSINGS_OUT) -j 2
 
 # ==============================================================================
 # Tests and sign-off

@@ -1,0 +1,267 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# crossings.py
+# Balun benches at the crossings of the specification's ranges
+# ------------------------------------------------------------------------------
+
+import argparse
+import csv
+import datetime
+import os
+import re
+import shlex
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT   = Path(__file__).resolve().parent.parent
+CONFIG = "benches/crossings.toml"
+LIMITS = "signoff/wesplit.limits.toml"
+TOP    = "spice/wesplit.spice"
+RECORD = "doc/records/crossings.csv"
+
+BENCHES   = ["ac", "sp", "noise", "current"]
+COILS     = ["l_in", "l_tail", "l_drn"]
+FIGURES   = ["gain_db", "cmrr_db", "phase_imbalance_deg", "s11_db", "nf_db", "idd_ma"]
+OPERATING = ["mt_gds_ms", "m1_margin_mv", "mt_margin_mv", "mf1_margin_mv",
+             "ms1_margin_mv", "mixer_sink_margin_mv"]
+COLUMNS   = ["crossing", "corner", "settings", *FIGURES, *OPERATING, "misses", "failures"]
+
+# short heading, unit and format of each figure in the printed table
+DISPLAY = {
+    "gain_db":              ("gain",  "dB",  "{:.2f}"),
+    "cmrr_db":              ("cmrr",  "dB",  "{:.2f}"),
+    "phase_imbalance_deg":  ("phase", "deg", "{:.2f}"),
+    "s11_db":               ("s11",   "dB",  "{:.2f}"),
+    "nf_db":                ("nf",    "dB",  "{:.2f}"),
+    "idd_ma":               ("idd",   "mA",  "{:.2f}"),
+    "mt_gds_ms":            ("gds",   "mS",  "{:.3f}"),
+    "m1_margin_mv":         ("m1",    "mV",  "{:.0f}"),
+    "mt_margin_mv":         ("mt",    "mV",  "{:.0f}"),
+    "mf1_margin_mv":        ("mf1",   "mV",  "{:.0f}"),
+    "ms1_margin_mv":        ("ms1",   "mV",  "{:.0f}"),
+    "mixer_sink_margin_mv": ("mixer", "mV",  "{:.0f}"),
+}
+
+SUFFIXES = {"", "t", "g", "meg", "k", "m", "u", "n", "p", "f"}
+
+# ==============================================================================
+# Inputs
+# ==============================================================================
+
+
+def read_coils():
+    text = (ROOT / TOP).read_text()
+    coils = {}
+    for name in COILS:
+        match = re.search(rf"^\.param\s+{name}\s*=\s*([0-9.]+)([a-z]*)\s*$", text,
+                          re.MULTILINE | re.IGNORECASE)
+        if not match or match.group(2).lower() not in SUFFIXES:
+            sys.exit(f"crossings: no plain value of {name} in {TOP}")
+        coils[name] = (float(match.group(1)), match.group(2))
+    return coils
+
+
+def read_limits():
+    table = tomllib.loads((ROOT / LIMITS).read_text())
+    every_corner = {corner["name"] for corner in table["corner"]}
+    limits = []
+    for row in table["spec"]:
+        bench, figure = row["figure"].split(".")
+        if bench not in BENCHES or row.get("stretch"):
+            continue
+        corners = set(row.get("corners", every_corner))
+        limits.append({
+            "name":    row["name"],
+            "figure":  figure,
+            "min":     row.get("min"),
+            "max":     row.get("max"),
+            "corners": None if corners == every_corner else corners,
+        })
+    return limits
+
+
+def scaled(value, factor):
+    number, suffix = value
+    return f"{number * factor:.6g}{suffix}"
+
+
+def crossings(coils):
+    # the two corners named rc are added by benches/crossings.toml
+    rows = [
+        ("ff_hot_low_supply",   "ff_hot",         {"vdd": "1.62", "temp": "85"}),
+        ("ss_cold_high_supply", "ss_cold",        {"vdd": "1.98", "temp": "-40"}),
+        ("ss_hot_high_supply",  "ss_hot",         {"vdd": "1.98", "temp": "85"}),
+        ("ff_cold_low_supply",  "ff_cold",        {"vdd": "1.62", "temp": "-40"}),
+        ("ss_cold_rc_low",      "ss_cold_rc_low", {}),
+        ("ff_hot_rc_high",      "ff_hot_rc_high", {}),
+    ]
+    for corner in ["tt", "ss_hot"]:
+        rows.append((corner, corner, {}))
+        for name, value in coils.items():
+            rows.append((f"{corner}_{name}_low",  corner, {name: scaled(value, 0.95)}))
+            rows.append((f"{corner}_{name}_high", corner, {name: scaled(value, 1.05)}))
+        rows.append((f"{corner}_q8", corner, {"q_coil": "8"}))
+    return rows
+
+# ==============================================================================
+# Simulation
+# ==============================================================================
+
+
+def parse_figures(body):
+    figures = {}
+    for item in body.split(", "):
+        name, _, number = item.partition("=")
+        try:
+            figures[name.strip()] = float(number)
+        except ValueError:
+            return None
+    return figures
+
+
+def simulate(benches, corner, settings, out, jobs, schematic=False):
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner,
+               "--samples", "0", "-j", str(jobs), "--out", str(out)]
+    for name, value in settings.items():
+        command += ["--at", f"{name}={value}"]
+    if schematic:
+        command.append("--schematic")
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except OSError as error:
+        return {}, [f"{' '.join(benches)}: signoff sim did not start: {error}"], None
+
+    figures, failures, view = {}, [], None
+    seen = set()
+    for line in result.stdout.splitlines():
+        if line.startswith("Not a sign-off."):
+            view = line.removeprefix("Not a sign-off.").split("; runs in")[0].strip()
+            continue
+        head, separator, body = line.partition(": ")
+        bench = head.split(" ")[0] if separator else None
+        if bench not in benches:
+            continue
+        seen.add(bench)
+        parsed = parse_figures(body)
+        if parsed is None:
+            failures.append(f"{bench}: {body}")
+        else:
+            figures.update(parsed)
+
+    for bench in benches:
+        if bench not in seen:
+            failures.append(f"{bench}: no figures printed")
+    if result.returncode != 0:
+        last = (result.stderr.strip().splitlines() or ["no message"])[-1]
+        failures.append(f"signoff sim exited {result.returncode}: {last}")
+    return figures, failures, view
+
+# ==============================================================================
+# Judging and output
+# ==============================================================================
+
+
+def misses(figures, corner, limits):
+    found = []
+    for limit in limits:
+        if limit["corners"] is not None and corner not in limit["corners"]:
+            continue
+        value = figures.get(limit["figure"])
+        if value is None:
+            continue
+        if limit["min"] is not None and value < limit["min"]:
+            found.append(f"{limit['name']} {value:.4g} < {limit['min']}")
+        if limit["max"] is not None and value > limit["max"]:
+            found.append(f"{limit['name']} {value:.4g} > {limit['max']}")
+    return found
+
+
+def write_record(path, heading, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        handle.write(heading + "\n")
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: ("" if value is None else value) for key, value in row.items()})
+
+
+def print_table(rows):
+    names = [DISPLAY[figure] for figure in FIGURES + OPERATING]
+    width = max(len(row["crossing"]) for row in rows) + 2
+    print(f"{'crossing':<{width}}" + "".join(f"{short:>8}" for short, _, _ in names) + "  misses")
+    print(f"{'':<{width}}" + "".join(f"{unit:>8}" for _, unit, _ in names))
+    for row in rows:
+        cells = []
+        for figure, (_, _, form) in zip(FIGURES + OPERATING, names):
+            value = row[figure]
+            cells.append(f"{'-' if value is None else form.format(value):>8}")
+        notes = row["misses"] or ""
+        if row["failures"]:
+            notes = "; ".join(filter(None, [notes, "FAILED " + row["failures"]]))
+        print((f"{row['crossing']:<{width}}" + "".join(cells) + "  " + notes).rstrip())
+
+# ==============================================================================
+# Main
+# ==============================================================================
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run the balun's benches at the range crossings.")
+    parser.add_argument("--out", default="build/crossings", help="folder for the runs")
+    parser.add_argument("-j", "--jobs", type=int, default=2, help="cores for each signoff sim")
+    options = parser.parse_args()
+    out = Path(options.out)
+    if not out.is_absolute():
+        out = ROOT / out
+
+    limits = read_limits()
+    plan = crossings(read_coils())
+    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+
+    rows, bench_views, op_views = [], [], []
+    for name, corner, settings in plan:
+        print(f"crossings: {name}", file=sys.stderr, flush=True)
+        figures, failures, view = simulate(BENCHES, corner, settings, out / name / "benches",
+                                           options.jobs)
+        # op reads devices by instance name, which only the schematic keeps
+        operating, op_failures, op_view = simulate(["op"], corner, settings, out / name / "op",
+                                                   options.jobs, schematic=True)
+        figures.update(operating)
+        failures += op_failures
+        for found, views in [(view, bench_views), (op_view, op_views)]:
+            if found and found not in views:
+                views.append(found)
+
+        missing = [figure for figure in FIGURES + OPERATING if figure not in figures]
+        if missing:
+            failures.append(f"not printed: {', '.join(missing)}")
+        rows.append({
+            "crossing": name,
+            "corner":   corner,
+            "settings": " ".join(f"{key}={value}" for key, value in settings.items()),
+            **{figure: figures.get(figure) for figure in FIGURES + OPERATING},
+            "misses":   "; ".join(misses(figures, corner, limits)),
+            "failures": "; ".join(failures),
+        })
+
+    script = os.path.relpath(Path(sys.argv[0]).resolve(), ROOT)
+    command = shlex.join([script, *sys.argv[1:]])
+    heading = (f"# generated by {command} at {started}, nominal (--samples 0); "
+               f"ac sp noise current on: {' / '.join(bench_views) or 'view not printed'}; "
+               f"op (--schematic) on: {' / '.join(op_views) or 'view not printed'}")
+    write_record(ROOT / RECORD, heading, rows)
+    print_table(rows)
+    print(f"\nwrote {RECORD}")
+
+    failed = [row["crossing"] for row in rows if row["failures"]]
+    if failed:
+        print(f"crossings: simulation failed at {', '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
