@@ -38,19 +38,21 @@ $(VPYTHON): requirements.txt
 
 typical: venv
 	@for bench in ac sp noise current; do \
-	    $(SIM) $$bench --corner tt | head -n 1 || exit 1; \
+	    $(SIM) $$bench --corner tt --samples 0 | head -n 1 || exit 1; \
 	done
 
 corners: venv
 	@for corner in $(CORNERS); do \
 	    for bench in ac sp noise current; do \
-	        $(SIM) $$bench --corner $$corner --at vdd=$(VDD) --at temp=$(TEMP) | head -n 1 || exit 1; \
+	        $(SIM) $$bench --corner $$corner --samples 0 --at vdd=$(VDD) --at temp=$(TEMP) | head -n 1 || exit 1; \
 	    done; \
 	done
 
 mismatch: venv
 	$(SIM) ripple --corner tt
-	$(SIM) ac --corner tt --samples 20
+	@for corner in $(CORNERS); do \
+	    $(SIM) ac --corner $$corner --samples 20 | sed -n 2p || exit 1; \
+	done
 
 tuning: venv
 	$(SIM) tuning --corner tt
