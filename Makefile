@@ -68,16 +68,33 @@ crossings: venv
 test: venv
 	$(VPYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@for config in $(CONFIGS); do \
 	    signoff run $$config || exit 1; \
 	done
 
 # ==============================================================================
+# Drawn core
+# ==============================================================================
+
+CORE := signoff/wesplit_core.toml
+
+layout: venv
+	$(VPYTHON) layout/wesplit_core.py
+
+extract: layout
+	signoff extract $(CORE)
+	signoff run $(CORE) --only drc,lvs
+	@echo "extracted core:"
+	@signoff sim $(CORE) ac --corner tt | head -n 1
+	@echo "schematic:"
+	@signoff sim $(CORE) ac --corner tt --schematic | head -n 1
+
+# ==============================================================================
 # Not built yet
 # ==============================================================================
 
-layout extract model datasheet wideband twotone:
+model datasheet wideband twotone:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 

@@ -7,10 +7,13 @@
 * crossings can move them.
 
 .param l_in   = 10n
-.param l_tail = 29n
-.param l_drn  = 30n
+.param l_tail = 24.5n
+.param l_drn  = 28.5n
 .param q_coil = 10
-.param r_gate = 5
+* Gate resistance of M1 and M2 as drawn: 48 poly fingers of 4 x 0.15 um
+* contacted at both ends, and 192 poly contacts. rp1 and rcp1 are the kit's
+* poly sheet and contact resistances at the corner.
+.param r_gate = {rp1*4/(12*0.15*48) + rcp1/192}
 
 .subckt wesplit rf_in out_p out_n en iref vdd vss
 

@@ -15,8 +15,9 @@ XCIN rf_in rf_x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=2 m=2
 * 610 ohm: 58.7 ohm head plus 9.5 um of 5.73 um body. Stepping up to
 * 610 rather than 300 ohm takes 1.6 dB off the noise figure.
 XRTERM vg g_p vss sky130_fd_pr__res_high_po w=5.73 l=9.5
-* 0.2 pF, with the gate near the 0.35 pF that a Qp of 3.3 needs
-XCSH g_p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 0.16 pF, with the drawn gate and its wiring near the 0.35 pF that a Qp of
+* 3.3 needs
+XCSH g_p vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * ==============================================================================
 * Held gate

@@ -37,12 +37,4 @@ XMT tail vb_tail vss vss sky130_fd_pr__nfet_01v8 w=300 l=1 nf=60
 * DC block in series with the tail coil, 3.6 pF
 XCBLK tail tail_x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=2 m=2
 
-* ==============================================================================
-* Estimated wire loads
-* ==============================================================================
-* Schematic estimates until the core is drawn
-CWDP d_p vss 8f
-CWDN d_n vss 8f
-CWT  tail vss 10f
-
 .ends wesplit_stage1

@@ -38,12 +38,4 @@ XCDRN dnode vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCC1 src_p out_p sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 XCC2 src_n out_n sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
-* ==============================================================================
-* Estimated wire loads
-* ==============================================================================
-* Schematic estimates until the core is drawn
-CWSP src_p vss 8f
-CWSN src_n vss 8f
-CWDN dnode vss 10f
-
 .ends wesplit_stage2
