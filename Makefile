@@ -55,7 +55,7 @@ mismatch: venv
 	done
 
 tuning: venv
-	$(SIM) tuning --corner tt
+	$(SIM) tuning --corner tt --schematic
 
 # range crossings, outside CI, recorded in doc/records/crossings.csv
 crossings: venv

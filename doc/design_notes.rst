@@ -8,7 +8,7 @@ wesplit design notes
 Both elements are set from Y_elem = 1/Zcp - Y_node, where Zcp = -Z21odd/2 of
 the pair's odd-mode half circuit and Y_node is what the common node already
 holds. The tuning bench (``make tuning``, that is ``signoff sim
-signoff/wesplit.toml tuning --corner tt``) copies M1, Mt and Mf1 at the whole
+signoff/wesplit.toml tuning --corner tt --schematic``) copies M1, Mt and Mf1 at the whole
 circuit's operating point and prints the values below. Susceptances are
 positive for a capacitive node. The record is of the schematic with the
 192 um pair, L_tail of 29 nH and L_drn of 30 nH.
@@ -388,10 +388,180 @@ with the ac bench at the five corners, nominal, with L_tail swept.
      - 0.3 dB, not kept
 
 More tail current raises gm and Mt's gds together, so it moves the bound
-little. The row stays missed at 38.2 dB on the schematic, and is listed in
-signoff/pending.
+little. On the schematic the row stayed at 38.2 dB. The retuning on the
+extracted core (section 6.4) meets it at 40.1 dB, with 0.1 dB to spare.
 
-6 Tool traps met
+6 The drawn core
+================
+
+The core (both stages, C_blk, C_drn, the coupling capacitors and the sinks)
+is drawn by layout/wesplit_core.py in klayout.db and is 109.4 by 75.2 um,
+8229 um2 (wesplit_core.area_um2 from ``signoff run
+signoff/wesplit_core.toml``). It has zero DRC errors in the kit's KLayout
+deck and in Magic's full rules, and matches its schematic in LVS. Every row
+of signoff/wesplit.toml is simulated with its extracted netlist, which holds
+756 fF of wiring capacitance (wesplit_core.wiring_fF).
+
+6.1 Matching in the drawing
+---------------------------
+
+M1 and M2 sit in one row of 4 um fingers in an ABBA common-centroid pattern,
+contacted at both ends, with two dummy fingers at each end. The loads are
+interleaved as dummy, A B B A A B B A, dummy, with the dummies' both ends on
+vss. The followers, the sinks and the coupling capacitors are mirror images
+about the pair's axis, and Mt and C_blk sit on it. An XOR of the layout with
+its own mirror leaves about 23 um2 of metal2 and 1.3 um2 of via2, at the ends
+of the d_p and d_n lanes, which sit at different heights.
+
+6.2 Design failures in the drawing
+----------------------------------
+
+Dummy fingers with diffusion, shorted to the tail, gave 28.8 dB at tt on the
+extracted core. Magic put the whole tail junction area on a device whose
+source and drain are the same net, which doubled the tail's junction
+capacitance. The dummies are now poly only. The two outer pair fingers, both
+of M1, therefore see the diffusion edge, which the extracted netlist does not
+model (it carries no length-of-diffusion parameters).
+
+The tail's wiring to vss first read 60 fF in the extraction. Narrower drain
+lanes for Mt, kept away from the vss lanes, metal1 over Mt's drain only
+along its lane with li carrying the rest of each column, fewer and narrower
+straps, and no wide metal4 above C_blk brought it to about 33 fF. The same
+pass let the tail straps cross both drain lanes equally, so that d_p and d_n
+carry the same capacitance.
+
+The junction area on the tail matters as much as wiring. With the 192 um
+pair simulated at the junction areas of a 128 um device, the least CMRR over
+the corners read 1.3 dB higher, so the source diffusions of the pair are
+shared between fingers and kept at the contacted minimum.
+
+6.3 Gate resistance of the pair
+-------------------------------
+
+The kit's MOS models have no gate resistance and the extraction is
+capacitance only, so the resistance of each drawn gate is computed and
+carried in the top level as r_gate, in series with g_p and g_n. Each device
+has 48 poly fingers of 4 by 0.15 um, contacted at both ends, and 192 poly
+contacts shared by pairs of fingers.
+
+.. list-table:: Gate resistance of M1 and M2
+   :header-rows: 1
+
+   * - Part
+     - Expression
+     - Typical
+   * - Poly, contacted at both ends
+     - rp1 * 4 / (12 * 0.15 * 48)
+     - 2.23 ohm (rp1 48.2 ohm/sq)
+   * - Contacts
+     - rcp1 / 192
+     - 0.76 ohm (rcp1 145.28 ohm)
+   * - Total
+     -
+     - 2.99 ohm
+
+rp1 and rcp1 are the kit's poly sheet and contact resistance as its rescap
+files give them at each corner, so r_gate is written in spice/wesplit.spice
+as that expression and moves with the corner: 3.59 ohm with res high and
+2.36 ohm with res low. The metal1 gate buses are not included. The layout
+script prints the same computation from its drawn geometry. With r_gate in
+the netlist the noise figure is 7.38 dB at ss_hot (noise bench, extracted
+core).
+
+6.4 Retuning on the extracted core
+----------------------------------
+
+The extracted core moved both nulls. With the schematic's L_tail of 29 nH
+and L_drn of 30 nH the least CMRR over the corners fell to 34.6 dB
+(ss_cold) and the phase imbalance rose to 1.58 degrees (ss_cold). Both coils
+were swept together at the five corners on the extracted core, nominal, with
+``signoff sim signoff/wesplit.toml ac --corner C --samples 0 --at
+l_tail=... --at l_drn=...``. The table below gives the main points.
+
+.. list-table:: Coil sweep on the extracted core, nominal
+   :header-rows: 1
+
+   * - L_tail, L_drn (nH)
+     - CMRR at tt (dB)
+     - Least CMRR (dB)
+     - Largest phase imbalance (deg)
+   * - 29, 30
+     - 38.7
+     - 34.6 (ss_cold)
+     - 1.58 (ss_cold)
+   * - 22, 30
+     - 39.3
+     - 37.1 (ss_cold)
+     - 1.57 (ff_hot)
+   * - 22, 31
+     - 39.1
+     - 36.9 (ss_cold)
+     - 1.44 (ff_hot)
+   * - 24, 28
+     - 40.2
+     - 37.0 (ss_cold)
+     - 1.80 (ff_hot)
+   * - 24, 29
+     - 40.0
+     - 36.6 (ss_cold)
+     - 1.51 (ff_hot)
+   * - 24.5, 28.5
+     - 40.1
+     - 36.6 (ss_cold)
+     - 1.59 (ff_hot)
+
+L_tail of 24.5 nH and L_drn of 28.5 nH were kept. They hold the least CMRR
+within 0.5 dB of the best point, keep the phase imbalance under 1.6 degrees,
+and meet the stretch rejection of 40 dB at tt. The wiring on g_p moved the
+match toward the cold corners, and C_sh went from 10 to 9 um square, which
+gives a worst S11 of -14.3 dB (ff_cold). Over 20 samples at each corner the
+worst CMRR is 34.8 dB (ss_cold) and the worst phase imbalance 1.73 degrees
+(ff_hot).
+
+7 Crossings
+===========
+
+``make crossings`` runs the ac, sp, noise and current benches (extracted
+core) and the op bench (schematic) at the crossings of the specification's
+ranges, nominal, and writes doc/records/crossings.csv, which names the
+command, the views and the date. Every crossing meets every limit. The
+closest approach of each figure is given in the table below.
+
+.. list-table:: Closest approach over the crossings (make crossings)
+   :header-rows: 1
+
+   * - Figure
+     - Crossing
+     - Value
+     - Limit
+   * - Noise figure
+     - ss_hot, all coils at a Q of 8
+     - 7.62 dB
+     - at most 8 dB
+   * - CMRR
+     - ss_hot, all coils at a Q of 8
+     - 35.9 dB
+     - at least 30 dB
+   * - Phase imbalance
+     - ff at 1.62 V and 85 C
+     - 1.66 deg
+     - at most 2.5 deg
+   * - S11
+     - ss_hot, L_in 5% low
+     - -13.9 dB
+     - at most -8 dB
+   * - Gain
+     - ff at 1.62 V and 85 C
+     - 12.1 dB
+     - at least 6 dB
+
+Mt's gds is highest at ss_hot (0.50 mS), under the 0.9 mS that the budget
+allows, and every sink of the balun keeps 188 mV or more above saturation at
+every crossing. The mixer copy's sink is closest, at 114 mV (ss_hot at either
+supply). A Q of 8 on every coil costs about 1.3 dB of CMRR at tt and 1.5 dB
+at ss_hot, and each coil 5% off moves CMRR by at most 0.7 dB.
+
+8 Tool traps met
 ================
 
 ngspice's .sp analysis refuses a single port, so the sp bench ends port 2 in

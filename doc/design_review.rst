@@ -9,8 +9,9 @@ The plan was reviewed before circuit design by reviewers who had only the
 requirements and the plan. Each finding below was worked as a concrete case,
 the plan was fixed, and no limit of the specification was eased. The table
 gives the failing case, its severity, the fix and the bench, row or test that
-covers it in this project. Figures quoted are from ``signoff run
-signoff/wesplit.toml`` on the schematic unless another run is named.
+covers it in this project. Figures are from ``signoff run
+signoff/wesplit.toml`` with the extracted core, unless another run or view
+is named.
 
 2 First review
 ==============
@@ -34,14 +35,14 @@ The findings of the first review are listed in the table below.
      - C_sh (cap_mim_m3_1) at g_p and a higher R_term. The design went further
        than the plan, to 610 ohm (see the design notes), with L_in of 9.5 nH.
      - Rows s11 and gain at all five corners (benches sp and ac). Worst S11
-       -11.2 dB and worst gain 11.0 dB, both at ss_hot.
+       -14.3 dB (ff_cold) and worst gain 13.1 dB (ss_hot).
    * - DR-2
      - The noise budget was infeasible. A pair driven on one gate carries the
        noise of both devices and both loads, and NF reached 8.2 to 9.4 dB.
      - serious
      - Step-up to a high gate termination, gm near 30 mS per device at 3 mA,
        budgets added as noise factors.
-     - Row noise_figure at all five corners (bench noise). 5.9 dB at tt, 7.6 dB
+     - Row noise_figure at all five corners (bench noise). 5.9 dB at tt, 7.4 dB
        at ss_hot.
    * - DR-3
      - -Z21odd/2 of the common-source pair is capacitive, so tuning the tail to
@@ -58,8 +59,9 @@ The findings of the first review are listed in the table below.
      - serious
      - Mt of 300 x 1 um with the tail at 0.60 V, gm of 30 mS per device.
      - Rows cmrr and function at all corners. Bench tuning prints Mt's gds
-       (0.52 mS at tt) and the tail's conductance. The crossings run is not
-       done yet and is listed in signoff/pending.
+       (0.36 mS at tt, schematic) and the tail's conductance, and the
+       crossings run prints Mt's gds at every crossing (0.50 mS at most, at
+       ss_hot).
    * - DR-5
      - Stage 2 cannot add 6 dB with a coil of Q 10, because the coil's loss is
        of the order of the admittance that the node needs.
@@ -82,14 +84,14 @@ The findings of the first review are listed in the table below.
      - Loads and every other res_high_po are sized with one head of
        345.8/(w + 0.156) ohm at r0.
      - Row gain at ss_hot, and the drain voltages printed by bench current
-       (1.37 V at tt, 1.16 V at ss_cold).
+       (1.36 V at tt, 1.16 V at ss_cold).
    * - DR-8
      - A disabled mirror left iref floating, so the 20 uA drove it into
        junction breakdown or forward bias.
      - minor
      - With en low an nfet shunts iref to vss and every bias line is pulled
        to vss.
-     - Bench current prints iref_off_v (7.8 mV at tt) and idd_off_ua (20 uA
+     - Bench current prints iref_off_mv (7.8 mV at tt) and idd_off_ua (20 uA
        at tt, which is the bench's own reference shunted to vss). Bench
        function starts with en low.
    * - DR-9
@@ -97,13 +99,13 @@ The findings of the first review are listed in the table below.
        directly.
      - minor
      - An RC filter (25 ohm, 20 pF) at the supply end of L_drn, and another
-       (25 ohm, 29 pF) feeding the stage-1 loads.
-     - Row ripple_2g44, 20 samples at tt (bench ripple): -36.3 dB worst.
+       (25 ohm, 58 pF) feeding the stage-1 loads.
+     - Row ripple_2g44, 20 samples at tt (bench ripple): -38.0 dB worst.
    * - DR-10
      - L_drn's series resistance drops DC, which the headroom budget left out.
      - minor
      - The headroom budget includes the coil's and the filter's drop.
-     - Bench current prints dnode_v (1.61 V at tt, 1.44 V at ss_cold).
+     - Bench current prints dnode_v (1.60 V at tt, 1.43 V at ss_cold).
 
 3 Second review
 ===============
@@ -141,3 +143,140 @@ for the plan.
        290 K: F = 1 + inoise^2 / (4 k 290 K 50 ohm).
      - Row noise_figure at all corners, and the noise tests of
        wesplit/measure.py.
+
+4 Review of the first landing
+=============================
+
+The landed schematic was run over mismatch, with extra wiring capacitance,
+with gate resistance in the pair and with coil tolerance. The findings are
+listed in the table below, with the repair made for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - The mixer copy's gates sat at a fixed 0.8 V near threshold, so its
+       sink was in triode and the pair drew 0.75 mA at tt instead of 3 mA.
+     - serious
+     - A replica sets the copy's gate bias: one pair finger at the pair's
+       current density on a resistor that holds the tail where the sink
+       stays in saturation.
+     - Bench current prints mixer_pair_ma at each corner (2.88 to 2.95 mA,
+       schematic), and bench op its sink's margin (114 mV or more).
+   * - RV-2
+     - The loads' contact heads set the common-mode spread, so the worst of
+       20 samples fell to 30.4 dB at ff_hot.
+     - serious
+     - Each load is four 5.73 by 5.77 um segments in parallel at the same
+       100 ohm. The sensitivity bench ranks each pair's share.
+     - Row cmrr, 20 samples at every corner: 34.8 dB worst (ss_cold,
+       extracted core). Bench sensitivity at tt and ss_hot, recorded in the
+       design notes (loads from 99.6% to 84% of the variance at tt).
+   * - RV-3
+     - The follower sinks sat 10 mV above saturation at ss_hot and 13 mV at
+       ss_cold.
+     - serious
+     - nfet_01v8_lvt followers and sinks of 150 x 1 um.
+     - Bench current prints every sink's drain voltage, and bench op each
+       device's margin above saturation, recorded in the design notes for
+       every corner (169 mV or more for every sink of the balun).
+   * - RV-4
+     - Phase imbalance reached 2.55 degrees at ff_hot in the worst of 20
+       samples.
+     - serious
+     - Retuning of L_tail and L_drn for the wider pair, which centred the
+       quadrature residual over the corners.
+     - Row phase_imbalance, 20 samples at every corner: 1.73 degrees worst
+       (ff_hot, extracted core).
+   * - RV-5
+     - The kit's models have no gate resistance, so the noise row never saw
+       the pair's gates.
+     - serious
+     - The pair is drawn with 4 um fingers contacted at both ends, and the
+       resistance computed from the drawn geometry is carried as r_gate in
+       series with each gate in the top level.
+     - Row noise_figure at every corner with r_gate in the netlist: 7.38 dB
+       worst (ss_hot, extracted core). The computation is in the design
+       notes.
+   * - RV-6
+     - Wiring capacitance and the conductance floor left no room for layout.
+     - serious
+     - A pair of 192 um (gm near 37 mS at tt) and a tail raised to 0.75 V,
+       which cut Mt's gds. The design notes split the residual into its
+       in-phase and quadrature parts and give the tail's conductance by its
+       parts at every corner.
+     - Rows cmrr and phase_imbalance on the extracted core (34.8 dB and
+       1.73 degrees worst of 20 samples), and row core_cmrr of the drawn
+       core's configuration (36.6 dB least, ss_cold).
+   * - RV-7
+     - L_in 5% low gave S11 of -9.76 dB at ss_hot, and a Q of 8 cost up to
+       0.9 dB of rejection.
+     - minor
+     - None needed. The retuned match leaves more room.
+     - The crossings run (``make crossings``), recorded in
+       doc/records/crossings.csv and the design notes.
+   * - RV-8
+     - ``make typical`` printed the current bench's raw measures with the
+       source's sign.
+     - minor
+     - The current bench writes its vectors and the post prints each figure
+       once, named and in its unit.
+     - Reading ``make typical`` output, and the current tests of
+       wesplit/measure.py.
+
+5 Review of the plan for the drawn core and the model
+=====================================================
+
+The plan for the drawn core and the model was read against the
+specification and the sign-off tool's behaviour. The findings are listed in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RP-1
+     - In a configuration of kind analog a row fails when its bench holds a
+       listed cell with no layout, and the coils can never have one.
+     - serious
+     - signoff/wesplit_core.toml lists wesplit_core alone, and the benches
+       include every block's file through benches/fixture.spice.
+     - ``signoff run signoff/wesplit_core.toml`` in CI.
+   * - RP-2
+     - The extracted core is flat, so the model cannot simulate the stages
+       apart.
+     - serious
+     - The model takes the core with its coils as one four-port and probes
+       d_p and d_n, which are nets of the core and keep their names.
+     - Not built yet: the model is listed in signoff/pending.
+   * - RP-3
+     - A planted slip inside the drawn core moves no figure once every run
+       simulates the extracted core.
+     - serious
+     - The circuit fault is planted in the input network (R_term's length
+       typed 0.95 um for 9.5 um).
+     - The [[fault]] entry in signoff/wesplit.toml, caught by row s11.
+   * - RP-4
+     - The bare pair's even-mode two-port shows a negative input resistance
+       that the loaded circuit does not have.
+     - serious
+     - The stability two-ports are taken from rf_in through the input
+       network.
+     - Not built yet: the model is listed in signoff/pending.
+   * - RP-5
+     - The crossings left out fast and hot at low supply.
+     - serious
+     - The crossings include ff at 1.62 V and 85 C and ss at 1.98 V and
+       -40 C, and ``make layout extract`` runs DRC as well as LVS.
+     - ``make crossings`` and ``make layout extract``.

@@ -9,21 +9,23 @@ Balance comes from even-mode transmission cancellation. Each differential pair's
 The input network steps 50 ohm up to a 610 ohm gate termination through a series coil. A common-source pair, driven on one gate, sets the gain and converts the signal, and its tail is tuned by a coil in series with a MIM DC block. A source-follower pair with a shared drain node drives the mixer through coupling capacitors, and the coil that feeds that node tunes it as the second element. A mirror from a 20 uA reference biases everything, and the enable pin switches it.
 
 ```
-                      L_in (coil)
-                   +---^^^^^^^---+
-                   | rf_x        | g_p              d_n                  out_n
- rf_in --->+-------+------+      +-->+-----------------+---->+-----------------+-----> mixer
-           | wesplit_input |--------->| wesplit_stage1  | d_p | wesplit_stage2  |-----> mixer
-           | Cin, R_term   |   g_n    | M1 M2, RL, Mt,  |---->| Mf1 Mf2, Ms1    | out_p
-           +---------------+          | C_blk, RC filter|     | Ms2, C_drn, Cc  |
-                 ^ vg                 +--------+--------+     +--------+--------+
-                 |                             | tail_x                | dnode
- iref, en --->+--------------+         L_tail (coil) to vss    L_drn (coil) and RC filter to vdd
-              | wesplit_bias |---> vb_tail, vb_fol, vg
-              +--------------+
+                     L_in (coil)
+                  +--^^^^^^^--+
+                  | rf_x      | g_p    r_gate
+ rf_in --->+------+-------+   +------/\/\---+-->+-------------------------+--> out_p
+           | wesplit_input|                     | wesplit_core            |
+           | Cin, R_term  |----------/\/\------>| stage 1: M1 M2, RL,     |--> out_n
+           +--------------+   g_n    r_gate     |   Mt, C_blk             |
+                 ^ vg                           | stage 2: Mf1 Mf2, Ms1   |
+                 |                              |   Ms2, C_drn, Cc1 Cc2   |
+ iref, en --->+--------------+                  +----+--------------+-----+
+              | wesplit_bias |--> vb_tail,           | tail_x       | dnode
+              +--------------+    vb_fol, vg    L_tail to vss    L_drn and RC filter to vdd
 ```
 
-The blocks are hand-written SPICE subcircuits in spice/, and the top level wesplit.spice holds the three coils, lumped with a Q of 10 at 2.44 GHz. The specification asks for no logic. The enable pin drives transistor switches inside wesplit_bias, so the project has no RTL, no reset test and no OpenROAD flow.
+The blocks are hand-written SPICE subcircuits in spice/. The drawn core, wesplit_core, holds both stages (wesplit_stage1 and wesplit_stage2), the common-node capacitors and their sinks. The top level wesplit.spice holds the core, the input network, the bias, the three coils (lumped, with a Q of 10 at 2.44 GHz), the two supply filters and the computed gate resistance of the pair. The specification asks for no logic. The enable pin drives transistor switches inside wesplit_bias, so the project has no RTL, no reset test and no OpenROAD flow.
+
+The core is drawn by layout/wesplit_core.py, a klayout.db script, and is 109.4 by 75.2 um (8229 um2, wesplit_core.area_um2 from `signoff run signoff/wesplit_core.toml`). The pair is a common-centroid row of 4 um fingers contacted at both ends, the loads are interleaved with dummies, and the followers, sinks and coupling capacitors are mirrored about the pair's axis, on which Mt and C_blk sit. Every row of the specification is simulated with the core's extracted netlist. doc/layout.png (made by layout/plot.py) shows the drawing, and doc/design_notes.rst records the design, its failures and the retuning on the extracted core.
 
 The pins are listed in the table below.
 
@@ -39,38 +41,49 @@ The pins are listed in the table below.
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/wesplit.toml` on the schematic, with estimated wire loads and no layout yet. Each bench loads the balun with a transistor copy of the mixer's input pair. The worst corner is the one of tt, ss_cold, ss_hot, ff_cold and ff_hot that gives the figure closest to its limit.
+The table below gives the worst corner of each row, from tt, ss_cold, ss_hot, ff_cold and ff_hot, with the worst of the 20 fixed-seed mismatch samples where a row is held over them. Each bench loads the balun with a transistor copy of the mixer's input pair at its bias. The extracted column comes from `signoff run signoff/wesplit.toml`, whose decks hold the core's extracted netlist and the schematics of the input network, bias and coils. The run's own table labels its rows "on the schematic" because those blocks have no layout, and its note names them. The schematic column comes from the same benches with `signoff sim signoff/wesplit.toml BENCH --corner C --schematic`, where the core's schematic has no wiring capacitance. The coils are tuned for the drawn core, so the schematic column is detuned, and its phase imbalance at ff_hot misses the limit. Only the extracted column is signed off.
 
-| Figure                                      | tt     | Worst over corners   | Limit            |
-|---------------------------------------------|--------|----------------------|------------------|
-| Gain, differential out over port voltage    | 14.6 dB | 11.0 dB (ss_hot)    | at least 6 dB    |
-| CMRR at 2.44 GHz                            | 35.6 dB | 33.9 dB (ss_hot)    | at least 30 dB   |
-| CMRR of the whole circuit from enable (transient) | 35.6 dB | 34.0 dB (ss_hot) | at least 30 dB |
-| Phase imbalance, 2.40 to 2.48 GHz           | 0.59 deg | 1.58 deg (ff_hot)  | at most 2.5 deg  |
-| Input S11, 2.40 to 2.48 GHz                 | -15.8 dB | -11.2 dB (ss_hot)  | at most -8 dB    |
-| Noise figure at 2.44 GHz                    | 5.9 dB | 7.6 dB (ss_hot)      | at most 8 dB     |
-| Supply current                              | 8.87 mA | (tt only)           | at most 11 mA    |
-| Supply ripple to output, 100 MHz, worst of 20 samples | -42.8 dB | (tt only) | at most -30 dB |
-| Supply ripple to output, 2.44 GHz, worst of 20 samples | -36.3 dB | (tt only) | at most -30 dB |
-| Step response, late over early ringing      | 0.012  | 0.014 (ss_cold)      | at most 0.1      |
-| CMRR at typical (stretch)                   | 35.6 dB | (tt only)           | at least 40 dB, missed |
-| Input 1 dB compression (stretch)            | -12.3 dBm | (tt only)         | at least -15 dBm |
+| Row                                              | Schematic                 | Extracted core             | Limit            |
+|--------------------------------------------------|---------------------------|----------------------------|------------------|
+| Gain, differential out over port voltage         | 12.84 dB (ff_hot)         | 13.07 dB (ss_hot)          | at least 6 dB    |
+| Phase imbalance, 2.40 to 2.48 GHz, 20 samples    | 2.55 deg (ff_hot), missed | 1.73 deg (ff_hot)          | at most 2.5 deg  |
+| CMRR at 2.44 GHz, 20 samples                     | 34.82 dB (ff_hot)         | 34.78 dB (ss_cold)         | at least 30 dB   |
+| CMRR at tt (stretch)                             | 38.01 dB                  | 40.12 dB                   | at least 40 dB   |
+| Whole circuit from enable, CMRR (transient)      | 35.94 dB (ff_hot)         | 36.60 dB (ss_cold)         | at least 30 dB   |
+| Input S11, 2.40 to 2.48 GHz                      | -11.60 dB (ss_hot)        | -14.31 dB (ff_cold)        | at most -8 dB    |
+| Noise figure at 2.44 GHz                         | 7.40 dB (ss_hot)          | 7.38 dB (ss_hot)           | at most 8 dB     |
+| Supply current (tt)                              | 8.99 mA                   | 8.99 mA                    | at most 11 mA    |
+| Supply ripple to output, 100 MHz, 20 samples (tt) | -40.71 dB                | -41.39 dB                  | at most -30 dB   |
+| Supply ripple to output, 2.44 GHz, 20 samples (tt) | -32.16 dB               | -37.95 dB                  | at most -30 dB   |
+| Step response, late over early ringing           | 0.0145 (ss_cold)          | 0.0147 (ss_cold)           | at most 0.1      |
+| Input 1 dB compression (tt, stretch)             | -13.40 dBm                | -13.01 dBm                 | at least -15 dBm |
+| Core area                                        |                           | 8229 um2                   |                  |
 
-The two-port model, its stability rows and its agreement with the transistors are not built yet, nor is the drawn core. Every open item stands in signoff/pending.
+The specification takes the ripple rows on the schematic. Here they are signed off on the extracted core, like every other row, and the schematic's figures are given beside them. The drawn core alone is also held to the specification's main figure by signoff/wesplit_core.toml (row core_cmrr, least 36.59 dB at ss_cold), which adds DRC, LVS and extraction. The range crossings (`make crossings`) meet every limit, and are recorded in doc/records/crossings.csv. The two-port model, its stability rows and its agreement with the transistors are not built yet, nor are the datasheet and the wideband and two-tone records. Every open item stands in signoff/pending.
 
 ## 3 Use
 
-`make typical` runs the balun at 1.8 V and 27 C and prints gain, imbalance, CMRR, S11, noise figure and supply current. `make check` runs the tests and the sign-off, and is what continuous integration runs (through .ci/run).
+`make typical` runs the balun at 1.8 V and 27 C and prints gain, imbalance, CMRR, S11, noise figure and supply current. `make check` runs the tests, draws the core and runs the sign-off of both configurations, and is what continuous integration runs (through .ci/run).
 
 ```
 make typical
 make check
 ```
 
-`make corners VDD=1.62 TEMP=-40` runs the same benches at that supply and temperature over the five process corners, `make mismatch` runs the 20 fixed-seed mismatch samples, and `make tuning` prints the common-node admittances against -Z21odd/2. The first command on a fresh machine makes a Python virtual environment in .venv with numpy, scipy, scikit-rf, matplotlib and pytest from PyPI. ngspice 45 and the SKY130 kit under $PDK_ROOT must be installed.
+The other targets are listed in the table below.
+
+| Target                           | What it does                                                                 |
+|----------------------------------|------------------------------------------------------------------------------|
+| `make corners VDD=1.62 TEMP=-40` | the ac, sp, noise and current benches at that supply and temperature over the five process corners |
+| `make mismatch`                  | the ripple bench over 20 samples at tt, and the ac bench over 20 samples at every corner |
+| `make tuning`                    | the common-node admittances against -Z21odd/2 (schematic)                     |
+| `make layout extract`            | draws the core, extracts it, runs DRC and LVS, and prints the ac figures at tt for the extracted core beside the schematic's |
+| `make crossings`                 | the benches at the crossings of the specification's ranges, written to doc/records/crossings.csv |
+
+The first command on a fresh machine makes a Python virtual environment in .venv with numpy, scipy, scikit-rf, matplotlib, pytest and klayout from PyPI. ngspice 45, Magic, netgen and the SKY130 kit under $PDK_ROOT must be installed.
 
 ## 4 Sign-off
 
 The project needs the `signoff` command, which judges every row of the specification on the project's benches at the five corners of process, supply and temperature, with fixed-seed mismatch where matching matters. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason and best figure.
 
-The locked limits are signoff/wesplit.limits.toml, and signoff/wesplit.toml names the blocks and benches. The benches are plain ngspice decks in benches/, and wesplit/measure.py turns the files that they write into figures.
+The locked limits are signoff/wesplit.limits.toml and signoff/wesplit_core.limits.toml. signoff/wesplit.toml names the blocks and benches, and gives the core its layout, so that its rows run on the extracted core. signoff/wesplit_core.toml holds the drawn core alone, for DRC, LVS and its own row. The benches are plain ngspice decks in benches/, and wesplit/measure.py turns the files that they write into figures. Two planted faults, patches in tests/faults/ that the sign-off applies to a copy, check that a slip is caught: R_term's length typed 0.95 um for 9.5 um (caught by row s11), and the coupling capacitors' via3 left out of the drawing (caught by LVS).
