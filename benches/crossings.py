@@ -20,6 +20,7 @@ CONFIG = "benches/crossings.toml"
 LIMITS = "signoff/wesplit.limits.toml"
 TOP    = "spice/wesplit.spice"
 RECORD = "doc/records/crossings.csv"
+TABLE  = "doc/records/crossings.rst"
 
 BENCHES   = ["ac", "sp", "noise", "current"]
 COILS     = ["l_in", "l_tail", "l_drn"]
@@ -188,6 +189,22 @@ def write_record(path, heading, rows):
             writer.writerow({key: ("" if value is None else value) for key, value in row.items()})
 
 
+def write_rst(path, heading, rows):
+    names = [DISPLAY[figure] for figure in FIGURES + OPERATING]
+    lines = [".. " + heading.lstrip("# "), "", ".. list-table:: Crossings, nominal",
+             "   :header-rows: 1", "", "   * - Crossing"]
+    lines += [f"     - {short} ({unit})" for short, unit, _ in names]
+    lines.append("     - Misses and failures")
+    for row in rows:
+        lines.append(f"   * - {row['crossing']}")
+        for figure, (_, _, form) in zip(FIGURES + OPERATING, names):
+            value = row[figure]
+            lines.append(f"     - {'-' if value is None else form.format(value)}")
+        notes = "; ".join(filter(None, [row["misses"], row["failures"]]))
+        lines.append(f"     - {notes or 'none'}")
+    path.write_text("\n".join(lines) + "\n")
+
+
 def print_table(rows):
     names = [DISPLAY[figure] for figure in FIGURES + OPERATING]
     width = max(len(row["crossing"]) for row in rows) + 2
@@ -256,8 +273,9 @@ def main():
                f"ac sp noise current on: {' / '.join(bench_views) or 'view not printed'}{extracted}; "
                f"op (--schematic) on: {' / '.join(op_views) or 'view not printed'}")
     write_record(ROOT / RECORD, heading, rows)
+    write_rst(ROOT / TABLE, heading, rows)
     print_table(rows)
-    print(f"\nwrote {RECORD}")
+    print(f"\nwrote {RECORD} and {TABLE}")
 
     failed = [row["crossing"] for row in rows if row["failures"]]
     if failed:

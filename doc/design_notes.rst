@@ -523,9 +523,14 @@ worst CMRR is 34.8 dB (ss_cold) and the worst phase imbalance 1.73 degrees
 
 ``make crossings`` runs the ac, sp, noise and current benches (extracted
 core) and the op bench (schematic) at the crossings of the specification's
-ranges, nominal, and writes doc/records/crossings.csv, which names the
-command, the views and the date. Every crossing meets every limit. The
-closest approach of each figure is given in the table below.
+ranges, nominal, and writes doc/records/crossings.csv and the table below,
+which name the command, the views and the date. Margins are in mV above
+saturation, and gds is Mt's.
+
+.. include:: records/crossings.rst
+
+Every crossing meets every limit. The closest approach of each figure is
+given in the table below.
 
 .. list-table:: Closest approach over the crossings (make crossings)
    :header-rows: 1
