@@ -53,7 +53,7 @@ XMPR vg      vp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=9
 * one finger of Mt, 1/60 of its 6 mA
 XMDT vb_tail vb_tail vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-* one finger of Ms, 1/15 of its 1.5 mA
+* two fingers of Ms, 1/15 of its 1.5 mA
 XMDF vb_fol  vb_fol  vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2
 + ad=1.45 as=1.45 pd=11.16 ps=11.16
 
@@ -68,7 +68,7 @@ XMDF vb_fol  vb_fol  vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2
 * M1 scaled to one 2.73 um finger at its 15.6 uA/um
 XMR vg  vg  rep vss sky130_fd_pr__nfet_01v8 w=2.73 l=0.15 nf=1
 + ad=0.792 as=0.792 pd=6.04  ps=6.04
-* 0.65 V at 43 uA in one 8 um finger. The tail sits high enough that Mt's
+* 0.75 V at 43 uA at tt in one 8 um finger. The tail sits high enough that Mt's
 * gds falls to about 0.5 mS at ss and 85 C.
 XMD rep rep vss vss sky130_fd_pr__nfet_01v8 w=8    l=1    nf=1
 + ad=2.32  as=2.32  pd=16.58 ps=16.58

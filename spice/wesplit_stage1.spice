@@ -11,7 +11,7 @@
 * ==============================================================================
 * Pair
 * ==============================================================================
-* 3 mA a side in moderate inversion, gm near 35 mS (gm/Id 11.7), which sets
+* 3 mA a side in moderate inversion, gm near 37 mS (gm/Id 12), which sets
 * 2gm/G_tail. Fingers of 4 um, contacted at both ends, keep the gate
 * resistance low.
 XM1 d_n g_p tail vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=48
@@ -30,8 +30,9 @@ XRL2 vdd_load d_p vss sky130_fd_pr__res_high_po w=5.73 l=5.77 mult=4 m=4
 * ==============================================================================
 * Tail sink and first element
 * ==============================================================================
-* 6 mA at 0.6 V. L of 1 um holds gds near 0.5 mS. 60 fingers of 5 um keep
-* the tail capacitance, and so the coil's loss, low.
+* 6 mA with 0.75 V across it at tt. L of 1 um holds gds to 0.36 mS at tt and
+* 0.5 mS at ss_hot, where a longer device nears triode. 60 fingers of 5 um
+* keep the tail capacitance, and so the coil's loss, low.
 XMT tail vb_tail vss vss sky130_fd_pr__nfet_01v8 w=300 l=1 nf=60
 + ad=43.5 as=43.5 pd=334.8 ps=334.8
 * DC block in series with the tail coil, 3.6 pF

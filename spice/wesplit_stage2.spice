@@ -10,7 +10,8 @@
 * ==============================================================================
 * Followers
 * ==============================================================================
-* 1.5 mA each, gm near 16 mS, 8 fingers of 8 um
+* 1.5 mA each, 8 fingers of 8 um. The lvt threshold lifts the sources, and
+* so the sinks' headroom, at the slow corners.
 XMF1 dnode d_p src_p vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8
 + ad=9.28 as=9.28 pd=68.64 ps=68.64
 XMF2 dnode d_n src_n vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8
@@ -19,7 +20,8 @@ XMF2 dnode d_n src_n vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8
 * ==============================================================================
 * Sinks
 * ==============================================================================
-* Quarter of the tail sink at the same density, 1.5 mA
+* 1.5 mA each. Half the tail sink's width at a quarter of its current keeps
+* the saturation voltage low, with 190 mV of margin at ss_hot.
 XMS1 src_p vb_fol vss vss sky130_fd_pr__nfet_01v8 w=150 l=1 nf=30
 + ad=21.75 as=21.75 pd=167.4 ps=167.4
 XMS2 src_n vb_fol vss vss sky130_fd_pr__nfet_01v8 w=150 l=1 nf=30
@@ -28,7 +30,7 @@ XMS2 src_n vb_fol vss vss sky130_fd_pr__nfet_01v8 w=150 l=1 nf=30
 * ==============================================================================
 * Drain node trim
 * ==============================================================================
-* 0.1 pF lets a 27 nH coil tune dnode, against 60 nH for the node alone
+* 0.1 pF lets a 28.5 nH coil tune dnode, against 60 nH for the node alone
 XCDRN dnode vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * ==============================================================================
