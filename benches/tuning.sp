@@ -77,10 +77,10 @@ let omega    = 2*pi*2.44e9
 let ms       = 1e3
 let cbs_pair = @m.xdut.xcore.xstage1.xm1.msky130_fd_pr__nfet_01v8[capbs] + @m.xdut.xcore.xstage1.xm2.msky130_fd_pr__nfet_01v8[capbs]
 let cbd_fol  = @m.xdut.xcore.xstage2.xmf1.msky130_fd_pr__nfet_01v8_lvt[capbd] + @m.xdut.xcore.xstage2.xmf2.msky130_fd_pr__nfet_01v8_lvt[capbd]
-* wire estimates as in the schematics: 10 fF on the tail and on dnode
+* junctions only: the drawn core's wiring is in its extraction, not here
 let tail_node_g_ms  = real(-i(VQT))*ms
-let tail_node_b_ms  = (imag(-i(VQT)) + omega*(cbs_pair + 10e-15))*ms
-let dnode_node_b_ms = omega*(cbd_fol + 10e-15)*ms
+let tail_node_b_ms  = (imag(-i(VQT)) + omega*cbs_pair)*ms
+let dnode_node_b_ms = omega*cbd_fol*ms
 let tail_elem_g_ms  = real(-i(VE))*ms
 let tail_elem_b_ms  = imag(-i(VE))*ms
 let dnode_elem_g_ms = real(-i(VD))*ms

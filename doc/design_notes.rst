@@ -10,10 +10,11 @@ the pair's odd-mode half circuit and Y_node is what the common node already
 holds. The tuning bench (``make tuning``, that is ``signoff sim
 signoff/wesplit.toml tuning --corner tt --schematic``) copies M1, Mt and Mf1 at the whole
 circuit's operating point and prints the values below. Susceptances are
-positive for a capacitive node. The record is of the schematic with the
-192 um pair, L_tail of 29 nH and L_drn of 30 nH.
+positive for a capacitive node. The record is of the schematic, whose nodes
+hold junctions but no wiring, with the coils as tuned on the extracted core
+(section 6.4).
 
-.. list-table:: Common-node record at tt, 2.44 GHz (schematic)
+.. list-table:: Common-node record at tt, 2.44 GHz (schematic, make tuning)
    :header-rows: 1
 
    * - Quantity
@@ -26,17 +27,20 @@ positive for a capacitive node. The record is of the schematic with the
      - +1.95 mS
      - -1.02 mS
    * - Node's own admittance
-     - 0.48 mS + j4.56 mS
-     - +j0.52 mS
+     - 0.48 mS + j4.40 mS
+     - +j0.36 mS
    * - Element needed, Im(1/Zcp - Y_node)
-     - -2.61 mS
-     - -1.54 mS
+     - -2.46 mS
+     - -1.38 mS
    * - Element as built
-     - 0.24 mS - j2.32 mS
-     - 0.22 mS - j0.59 mS
+     - 0.29 mS - j2.77 mS
+     - 0.23 mS - j0.70 mS
    * - Parts
-     - C_blk 3.6 pF, L_tail 29 nH
-     - C_drn 0.1 pF, L_drn 30 nH
+     - C_blk 3.6 pF, L_tail 24.5 nH
+     - C_drn 0.1 pF, L_drn 28.5 nH
+
+The built tail element is 0.3 mS more inductive than the schematic's node
+needs, and the drawn core's wiring on the tail takes that up.
 
 The tail holds about 300 fF against the 2Cgd of about 130 fF that it must
 keep, so the first element is inductive. With C_blk the tail tank resonates
@@ -270,6 +274,10 @@ L_tail at a Q of 10 with C_blk. The ideal tail impedance -Z21odd/2 itself has
 a negative real part near -1/(2gm), which cannot be built, so the conductance
 that sets the bound is G_tail less that negative part, and stage 1 is bound
 near 2gm/(G_tail - Re(1/Zcp)).
+
+The table below was taken on the schematic before the core was drawn, with
+its estimated wire loads and with L_tail of 29 nH and L_drn of 30 nH (benches
+tuning and ac at each corner, nominal).
 
 .. list-table:: Tail conductance and residual at 2.44 GHz, schematic, nominal
    :header-rows: 1
