@@ -38,7 +38,7 @@ RGN g_n gate_n {r_gate}
 * ==============================================================================
 * L-section series arm, net of C_in
 XLIN rf_x g_p wesplit_coil l={l_in} q={q_coil}
-* resonates the tail just below 2.40 GHz
+* resonates the tail below the band, leaving 2Cgd at 2.44 GHz
 XLTAIL tail_x vss wesplit_coil l={l_tail} q={q_coil}
 * feeds the followers and tunes dnode
 XLDRN vdd_drn dnode wesplit_coil l={l_drn} q={q_coil}
@@ -48,9 +48,8 @@ XLDRN vdd_drn dnode wesplit_coil l={l_drn} q={q_coil}
 * ==============================================================================
 * Ripple on the drains reaches the driven gate through Cgd, and g_n is
 * bypassed, so drain ripple becomes a differential input. 25 ohm and 58 pF
-* put the load filter's corner near 110 MHz. The wider pair of 192 um needed
-* twice the first filter's capacitance (ripple_2g44 -32.6 dB against -38.3 dB
-* at tt, nominal).
+* put the load filter's corner near 110 MHz, and hold the drains' ripple at
+* 2.44 GHz to what the pair's Cgd can pass.
 XRF vdd vdd_load vss sky130_fd_pr__res_high_po w=5.73 l=0.48 mult=4 m=4
 XCF vdd_load vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=32 m=32
 
