@@ -27,12 +27,12 @@ tran 100p 1.15u 0 1n
 
 let supply      = -i(VDD)
 let iref        = v(iref)
-let drain_p     = v(xdut.xcore.d_p)
-let drain_n     = v(xdut.xcore.d_n)
-let tail        = v(xdut.xcore.tail)
-let dnode       = v(xdut.dnode)
-let source_p    = v(xdut.xcore.src_p)
-let source_n    = v(xdut.xcore.src_n)
+let drain_p     = v(xdut.xamp.xcore.d_p)
+let drain_n     = v(xdut.xamp.xcore.d_n)
+let tail        = v(xdut.xamp.xcore.tail)
+let dnode       = v(xdut.xamp.dnode)
+let source_p    = v(xdut.xamp.xcore.src_p)
+let source_n    = v(xdut.xamp.xcore.src_n)
 let vg          = v(xdut.vg)
 let mixer_pair  = -i(VMIX)
 let mixer_tail  = v(xmix.tail)

@@ -14,15 +14,4 @@
 .include spice/wesplit.spice
 .include benches/mixer_load.spice
 
-* ==============================================================================
-* Balun and load
-* ==============================================================================
-XDUT rf_in out_p out_n en iref vdd 0 wesplit
-XMIX out_p out_n vmix vmixref 0 mixer_load
-
-* ==============================================================================
-* Mixer supply and reference
-* ==============================================================================
-VMIX  vmix  0 1.8
-VMIXR vmixref 0 1.8
-IREF  vdd iref 20u
+.include benches/testbed.spice

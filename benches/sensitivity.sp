@@ -67,7 +67,7 @@ let cmrr_nominal_db = -db(r0)
 
 * pair
 set acc = 0
-foreach dev m.xdut.xcore.xstage1.xm1.msky130_fd_pr__nfet_01v8 m.xdut.xcore.xstage1.xm2.msky130_fd_pr__nfet_01v8
+foreach dev m.xdut.xamp.xcore.xstage1.xm1.msky130_fd_pr__nfet_01v8 m.xdut.xamp.xcore.xstage1.xm2.msky130_fd_pr__nfet_01v8
   let base = @{$dev}[delvto]
   set base = "$&base"
   let moved = base + op1.sig_pair
@@ -81,7 +81,7 @@ set var_pair = "$acc"
 
 * follower
 set acc = 0
-foreach dev m.xdut.xcore.xstage2.xmf1.msky130_fd_pr__nfet_01v8_lvt m.xdut.xcore.xstage2.xmf2.msky130_fd_pr__nfet_01v8_lvt
+foreach dev m.xdut.xamp.xcore.xstage2.xmf1.msky130_fd_pr__nfet_01v8_lvt m.xdut.xamp.xcore.xstage2.xmf2.msky130_fd_pr__nfet_01v8_lvt
   let base = @{$dev}[delvto]
   set base = "$&base"
   let moved = base + op1.sig_fol
@@ -95,7 +95,7 @@ set var_follower = "$acc"
 
 * sink
 set acc = 0
-foreach dev m.xdut.xcore.xstage2.xms1.msky130_fd_pr__nfet_01v8 m.xdut.xcore.xstage2.xms2.msky130_fd_pr__nfet_01v8
+foreach dev m.xdut.xamp.xcore.xstage2.xms1.msky130_fd_pr__nfet_01v8 m.xdut.xamp.xcore.xstage2.xms2.msky130_fd_pr__nfet_01v8
   let base = @{$dev}[delvto]
   set base = "$&base"
   let moved = base + op1.sig_sink
@@ -123,7 +123,7 @@ set var_mixer = "$acc"
 
 * load
 set acc = 0
-foreach dev r.xdut.xcore.xstage1.xrl1 r.xdut.xcore.xstage1.xrl2
+foreach dev r.xdut.xamp.xcore.xstage1.xrl1 r.xdut.xamp.xcore.xstage1.xrl2
   let base = @{$dev}.rhead[resistance]
   set base = "$&base"
   let moved = base*(1 + op1.sig_head_load)
@@ -145,7 +145,7 @@ set var_load = "$acc"
 
 * gate_bias
 set acc = 0
-foreach dev r.xdut.xinput.xrterm r.xdut.xinput.xrgn
+foreach dev r.xdut.xmatch.xinput.xrterm r.xdut.xmatch.xinput.xrgn
   let base = @{$dev}.rhead[resistance]
   set base = "$&base"
   let moved = base*(1 + op1.sig_head_term)
@@ -189,7 +189,7 @@ set var_mixer_bias = "$acc"
 
 * coupling capacitors
 set acc = 0
-foreach dev c.xdut.xcore.xstage2.xcc1.c1 c.xdut.xcore.xstage2.xcc2.c1
+foreach dev c.xdut.xamp.xcore.xstage2.xcc1.c1 c.xdut.xamp.xcore.xstage2.xcc2.c1
   let base = @{$dev}[capacitance]
   set base = "$&base"
   let moved = base*(1 + op1.sig_cc)

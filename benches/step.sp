@@ -23,8 +23,8 @@ RS src rf_in 50
 set wr_singlescale
 set wr_vecnames
 tran 2p 31n 0 5p
-let tail = v(xdut.xcore.tail)
-let dnode = v(xdut.dnode)
+let tail = v(xdut.xamp.xcore.tail)
+let dnode = v(xdut.xamp.dnode)
 wrdata step.txt v(out_p) v(out_n) tail dnode
 .endc
 .end

@@ -58,11 +58,11 @@ VD d1 0 dc 0 ac 1
 .control
 op
 let vg_op    = v(xdut.g_p)
-let vtail_op = v(xdut.xcore.tail)
-let vd_op    = v(xdut.xcore.d_p)
+let vtail_op = v(xdut.xamp.xcore.tail)
+let vd_op    = v(xdut.xamp.xcore.d_p)
 let vbt_op   = v(xdut.vb_tail)
-let vdn_op   = v(xdut.dnode)
-let vsrc_op  = v(xdut.xcore.src_p)
+let vdn_op   = v(xdut.xamp.dnode)
+let vsrc_op  = v(xdut.xamp.xcore.src_p)
 alterparam vg_dc = $&vg_op
 alterparam vtail_dc = $&vtail_op
 alterparam vdrain_dc = $&vd_op
@@ -75,8 +75,8 @@ reset
 ac lin 1 2.44e9 2.44e9
 let omega    = 2*pi*2.44e9
 let ms       = 1e3
-let cbs_pair = @m.xdut.xcore.xstage1.xm1.msky130_fd_pr__nfet_01v8[capbs] + @m.xdut.xcore.xstage1.xm2.msky130_fd_pr__nfet_01v8[capbs]
-let cbd_fol  = @m.xdut.xcore.xstage2.xmf1.msky130_fd_pr__nfet_01v8_lvt[capbd] + @m.xdut.xcore.xstage2.xmf2.msky130_fd_pr__nfet_01v8_lvt[capbd]
+let cbs_pair = @m.xdut.xamp.xcore.xstage1.xm1.msky130_fd_pr__nfet_01v8[capbs] + @m.xdut.xamp.xcore.xstage1.xm2.msky130_fd_pr__nfet_01v8[capbs]
+let cbd_fol  = @m.xdut.xamp.xcore.xstage2.xmf1.msky130_fd_pr__nfet_01v8_lvt[capbd] + @m.xdut.xamp.xcore.xstage2.xmf2.msky130_fd_pr__nfet_01v8_lvt[capbd]
 * junctions only: the drawn core's wiring is in its extraction, not here
 let tail_node_g_ms  = real(-i(VQT))*ms
 let tail_node_b_ms  = (imag(-i(VQT)) + omega*cbs_pair)*ms
@@ -85,8 +85,8 @@ let tail_elem_g_ms  = real(-i(VE))*ms
 let tail_elem_b_ms  = imag(-i(VE))*ms
 let dnode_elem_g_ms = real(-i(VD))*ms
 let dnode_elem_b_ms = imag(-i(VD))*ms
-let mt_gds_ms = @m.xdut.xcore.xstage1.xmt.msky130_fd_pr__nfet_01v8[gds]*ms
-let m1_gm_ms  = @m.xdut.xcore.xstage1.xm1.msky130_fd_pr__nfet_01v8[gm]*ms
+let mt_gds_ms = @m.xdut.xamp.xcore.xstage1.xmt.msky130_fd_pr__nfet_01v8[gds]*ms
+let m1_gm_ms  = @m.xdut.xamp.xcore.xstage1.xm1.msky130_fd_pr__nfet_01v8[gm]*ms
 echo "tail_node_g_ms = $&tail_node_g_ms"
 echo "tail_node_b_ms = $&tail_node_b_ms"
 echo "tail_elem_g_ms = $&tail_elem_g_ms"

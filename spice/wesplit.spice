@@ -20,32 +20,49 @@
 * ==============================================================================
 * Blocks
 * ==============================================================================
-XINPUT rf_in rf_x g_p g_n vg vss wesplit_input
-XCORE gate_p gate_n out_p out_n tail_x dnode vb_tail vb_fol vdd_load vdd vss wesplit_core
+* The same three blocks are simulated apart by the two-port model, so each is
+* a subcircuit here and the model sees the very netlist that the benches do.
+XMATCH rf_in g_p g_n vg vss wesplit_match
+XAMP g_p g_n out_p out_n vb_tail vb_fol vdd vss wesplit_amp
 XBIAS iref en vb_tail vb_fol vg vdd vss wesplit_bias
 
+.ends wesplit
+
 * ==============================================================================
+* Input network with its coil
+* ==============================================================================
+.subckt wesplit_match rf_in g_p g_n vg vss
+XINPUT rf_in rf_x g_p g_n vg vss wesplit_input
+* L-section series arm, net of C_in
+XLIN rf_x g_p wesplit_coil l={l_in} q={q_coil}
+.ends wesplit_match
+
+* ==============================================================================
+* Drawn core with its gate resistors, coils and supply filters
+* ==============================================================================
+.subckt wesplit_amp g_p g_n out_p out_n vb_tail vb_fol vdd vss
+XCORE gate_p gate_n out_p out_n tail_x dnode vb_tail vb_fol vdd_load vdd vss wesplit_core
+
+* ------------------------------------------------------------------------------
 * Gate resistance of the pair
-* ==============================================================================
+* ------------------------------------------------------------------------------
 * The kit's models have no gate resistance and the extraction is capacitance
 * only, so each gate's resistance, computed from the drawn fingers, is carried
 * here.
 RGP g_p gate_p {r_gate}
 RGN g_n gate_n {r_gate}
 
-* ==============================================================================
+* ------------------------------------------------------------------------------
 * Coils
-* ==============================================================================
-* L-section series arm, net of C_in
-XLIN rf_x g_p wesplit_coil l={l_in} q={q_coil}
+* ------------------------------------------------------------------------------
 * resonates the tail below the band, leaving 2Cgd at 2.44 GHz
 XLTAIL tail_x vss wesplit_coil l={l_tail} q={q_coil}
 * feeds the followers and tunes dnode
 XLDRN vdd_drn dnode wesplit_coil l={l_drn} q={q_coil}
 
-* ==============================================================================
+* ------------------------------------------------------------------------------
 * Supply filters
-* ==============================================================================
+* ------------------------------------------------------------------------------
 * Ripple on the drains reaches the driven gate through Cgd, and g_n is
 * bypassed, so drain ripple becomes a differential input. 25 ohm and 58 pF
 * put the load filter's corner near 110 MHz, and hold the drains' ripple at
@@ -59,4 +76,4 @@ XCF vdd_load vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=32 m=32
 XRD vdd vdd_drn vss sky130_fd_pr__res_high_po w=5.73 l=0.48 mult=4 m=4
 XCD vdd_drn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=11 m=11
 
-.ends wesplit
+.ends wesplit_amp
