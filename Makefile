@@ -13,6 +13,7 @@ VDD     ?= 1.8
 TEMP    ?= 27
 
 CROSSINGS_OUT ?= build/crossings
+MODEL_OUT     ?= build/model
 
 SIM = signoff sim $(CONFIG)
 
@@ -91,12 +92,27 @@ extract: layout
 	@signoff sim $(CORE) ac --corner tt --schematic | head -n 1
 
 # ==============================================================================
-# Not built yet
+# Model and records
 # ==============================================================================
 
-model datasheet wideband twotone:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 1
+# the model at tt beside the whole circuit, recorded in doc/records/model.csv
+model: venv
+	rm -rf $(MODEL_OUT)
+	$(SIM) model --corner tt -j 1 --out $(MODEL_OUT) | head -n 1
+	$(VPYTHON) -m wesplit.model table $(MODEL_OUT)/spec/model/tt --csv doc/records/model.csv
+
+wideband: venv
+	$(VPYTHON) benches/wideband.py --out build/wideband
+
+twotone: venv
+	$(VPYTHON) benches/twotone.py
+
+datasheet: venv
+	@if [ "$(DATASHEET_RUN)" = 1 ] || [ ! -f build/signoff/wesplit/spec/values.csv ] \
+	        || [ ! -f build/signoff/wesplit_core/spec/values.csv ]; then \
+	    $(MAKE) layout && signoff run $(CONFIG) && signoff run $(CORE) || exit 1; \
+	fi
+	$(VPYTHON) -m wesplit.datasheet
 
 clean:
 	rm -rf build

@@ -16,6 +16,10 @@ import tomllib
 from pathlib import Path
 
 ROOT   = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from wesplit import simout  # noqa: E402
+
 CONFIG = "benches/crossings.toml"
 LIMITS = "signoff/wesplit.limits.toml"
 TOP    = "spice/wesplit.spice"
@@ -111,17 +115,6 @@ def crossings(coils):
 # ==============================================================================
 
 
-def parse_figures(body):
-    figures = {}
-    for item in body.split(", "):
-        name, _, number = item.partition("=")
-        try:
-            figures[name.strip()] = float(number)
-        except ValueError:
-            return None
-    return figures
-
-
 def simulate(benches, corner, settings, out, jobs, schematic=False):
     command = ["signoff", "sim", CONFIG, *benches, "--corner", corner,
                "--samples", "0", "-j", str(jobs), "--out", str(out)]
@@ -134,26 +127,7 @@ def simulate(benches, corner, settings, out, jobs, schematic=False):
     except OSError as error:
         return {}, [f"{' '.join(benches)}: signoff sim did not start: {error}"], None
 
-    figures, failures, view = {}, [], None
-    seen = set()
-    for line in result.stdout.splitlines():
-        if line.startswith("Not a sign-off."):
-            view = line.removeprefix("Not a sign-off.").split("; runs in")[0].strip()
-            continue
-        head, separator, body = line.partition(": ")
-        bench = head.split(" ")[0] if separator else None
-        if bench not in benches:
-            continue
-        seen.add(bench)
-        parsed = parse_figures(body)
-        if parsed is None:
-            failures.append(f"{bench}: {body}")
-        else:
-            figures.update(parsed)
-
-    for bench in benches:
-        if bench not in seen:
-            failures.append(f"{bench}: no figures printed")
+    figures, failures, view = simout.read_output(result.stdout, benches)
     if result.returncode != 0:
         last = (result.stderr.strip().splitlines() or ["no message"])[-1]
         failures.append(f"signoff sim exited {result.returncode}: {last}")

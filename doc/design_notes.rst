@@ -574,7 +574,98 @@ every crossing. The mixer copy's sink is closest, at 114 mV (ss_hot at either
 supply). A Q of 8 on every coil costs about 1.3 dB of CMRR at tt and 1.5 dB
 at ss_hot, and each coil 5% off moves CMRR by at most 0.7 dB.
 
-8 Tool traps met
+8 The two-port model
+====================
+
+wesplit/model.py splits the balun into the blocks of the top level and
+simulates each apart, with every port held by a source at the voltage that
+the whole circuit gives it at that corner, so each block keeps its bias. The
+blocks are the input network with L_in (wesplit_match), the extracted core
+with its gate resistors, L_tail, L_drn and the supply filters (wesplit_amp),
+the bias, and the mixer copy. Driving one port at a time gives each block's
+admittance matrix, and the drains d_p and d_n are probed in wesplit_amp. vdd
+is a port of the core and of the bias, so the same matrices carry the supply
+transfer. The short-circuit noise currents at the ports are taken from .noise
+through a noiseless CCVS on each source, and their correlations from the
+noise of each pair's difference and of one turned 90 degrees by a VCCS into
+an ideal coil. scikit-rf joins the blocks into a four-port (rf_in, out_p,
+out_n, vdd), vdd is shorted to leave the three-port, and se2gmm gives its
+differential and common modes. The odd-mode two-port is rf_in against the
+differential mode, and the even-mode two-port is rf_in against the common
+mode.
+
+Every figure is printed beside the whole circuit's, which the same run
+simulates in the same folder. The table below gives the model at each corner
+from ``signoff sim signoff/wesplit.toml model --corner C``, extracted core,
+nominal. The model and the transistors agree within 4e-5 dB in CMRR and
+within 0.001 dB in every other figure, because both are the same linear
+circuit at the same operating point.
+
+.. list-table:: Model figures at each corner (extracted core, nominal)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - CMRR (dB)
+     - 40.12
+     - 36.59
+     - 37.41
+     - 40.42
+     - 38.66
+   * - Stage 1 alone (dB)
+     - 34.44
+     - 32.98
+     - 31.01
+     - 36.05
+     - 34.15
+   * - K, odd mode, least
+     - 61.6
+     - 59.3
+     - 70.1
+     - 55.4
+     - 65.9
+   * - \|delta\|, odd mode, largest
+     - 0.917
+     - 0.914
+     - 0.919
+     - 0.916
+     - 0.921
+   * - K, even mode, least
+     - 128
+     - 128
+     - 126
+     - 137
+     - 130
+   * - \|delta\|, even mode, largest
+     - 0.919
+     - 0.916
+     - 0.923
+     - 0.917
+     - 0.925
+   * - Noise figure (dB)
+     - 5.94
+     - 4.74
+     - 7.38
+     - 4.49
+     - 7.07
+
+The largest \|delta\| is at 0.1 GHz, where the input's DC block and the
+output coupling capacitors leave both ports nearly reflecting. At tt the
+odd-mode K is least near 6 GHz. Stage 1 alone gives 31.0 dB at ss_hot, 1 dB under the 32 dB that the
+CMRR budget of the architecture sets for it, and stage 2 adds 6.4 dB there,
+more than the 0 to 5 dB budgeted. The whole circuit's row is met at every
+corner over mismatch (34.8 dB worst, ss_cold), so nothing was changed.
+
+A slip of L_tail to 2.45 nH, planted as a fault, leaves the tail inductive at
+2.44 GHz and takes the model's CMRR to 8.8 dB at tt. Swapping L_tail for
+L_drn's 28.5 nH was tried as the fault first and is not caught: CMRR stays
+at 35.2 dB or more at every corner, which agrees with the crossings.
+
+9 Tool traps met
 ================
 
 ngspice's .sp analysis refuses a single port, so the sp bench ends port 2 in
@@ -597,3 +688,17 @@ the value it reads rather than writing a bare one.
 meas prints its raw result whatever the deck echoes, so the current bench
 writes its vectors with wrdata and the post prints each figure once, in its
 unit.
+
+.noise over more than one frequency leaves its integrated plot current, so
+the model reaches each spectrum with ``setplot previous`` before writing it.
+
+``ac dec`` spreads its points so that the last one falls on the stop
+frequency, while ``noise`` and ``sp`` step exactly 40 a decade from the
+start and stop short of it. The first wideband record failed its own check
+that the three analyses share one grid. Its stop is now 6.2946271 GHz, the
+first point of that grid above 6 GHz, and each log sweep is followed by the
+benches' 81-point band sweep.
+
+``signoff sim --at NAME=...`` refuses a parameter that a deck uses only
+inside a larger expression, saying that the deck never uses it. The two-tone
+deck copies pin_dbm into tone_dbm, which changes nothing in the circuit.

@@ -67,9 +67,11 @@ The findings of the first review are listed in the table below.
        of the order of the admittance that the node needs.
      - minor
      - Stage 2 is budgeted at 0 to 5 dB and stage 1 meets the cmrr row alone.
-     - The model bench, which prints stage1_cmrr_db beside cmrr_db, is not
-       built yet and is listed in signoff/pending. The tuning sweep in the
-       design notes gives the stage-2 share at tt.
+     - The model bench prints stage1_cmrr_db, the CMRR at d_p and d_n in the
+       joined blocks, beside cmrr_db at every corner (``signoff sim
+       signoff/wesplit.toml model``, extracted core, nominal). Stage 1 alone
+       gives 31.0 dB at ss_hot and 34.4 dB at tt, and stage 2 adds 3.6 dB
+       (ss_cold) to 6.4 dB (ss_hot).
    * - DR-6
      - A step response judged on v+ - v- alone cannot see an even-mode ring.
      - serious
@@ -259,21 +261,30 @@ the table below.
      - serious
      - The model takes the core with its coils as one four-port and probes
        d_p and d_n, which are nets of the core and keep their names.
-     - Not built yet: the model is listed in signoff/pending.
+     - The model bench simulates wesplit_amp (the extracted core with its
+       gate resistors, coils and supply filters) as one block, with the
+       bias and the vdd transfer as further ports. Row model_agreement holds
+       its CMRR to the whole circuit's: within 4e-5 dB at every corner.
    * - RP-3
      - A planted slip inside the drawn core moves no figure once every run
        simulates the extracted core.
      - serious
-     - The circuit fault is planted in the input network (R_term's length
-       typed 0.95 um for 9.5 um).
-     - The [[fault]] entry in signoff/wesplit.toml, caught by row s11.
+     - The circuit faults are planted outside the core: R_term's length
+       typed 0.95 um for 9.5 um in the input network, and L_tail typed
+       2.45 nH for 24.5 nH in the top level.
+     - The two circuit [[fault]] entries in signoff/wesplit.toml. The first is
+       caught by row s11 and the second by row model_cmrr (8.8 dB at tt).
    * - RP-4
      - The bare pair's even-mode two-port shows a negative input resistance
        that the loaded circuit does not have.
      - serious
      - The stability two-ports are taken from rf_in through the input
        network.
-     - Not built yet: the model is listed in signoff/pending.
+     - Rows stability_odd_k, stability_odd_delta, stability_even_k and
+       stability_even_delta at every corner, from the mixed-mode three-port
+       rf_in to out_p and out_n. K is at least 55 (odd, ff_cold) and |delta|
+       at most 0.925 (even, ff_hot), largest at 0.1 GHz, where the DC blocks
+       leave both ports nearly reflecting.
    * - RP-5
      - The crossings left out fast and hot at low supply.
      - serious

@@ -1,9 +1,10 @@
 # ------------------------------------------------------------------------------
 # make_cases.py
-# Writes the committed ac cases of the measurement tests
+# Writes the committed cases of the measurement and model tests
 # ------------------------------------------------------------------------------
-# Run from the project root: python tests/cases/make_cases.py. Every file in
-# tests/cases/*/ is written by this script.
+# Run from the project root: python tests/cases/make_cases.py. It writes the
+# ac cases and the files in tests/cases/model/. tests/cases/datasheet/ is
+# written by hand.
 
 from pathlib import Path
 
@@ -38,3 +39,60 @@ write("swapped", ac_lines(-SKEW, 1.0 + 0j))
 good = ac_lines(1.0 + 0j, -SKEW)
 write("truncated", good[:5] + [good[5][:40]])
 write("garbled", good[:3] + [good[3].replace("e+00", "e+0x", 1)] + good[4:])
+
+# ==============================================================================
+# Two-port model cases
+# ==============================================================================
+# Touchstone files of networks whose figures are known in closed form, in
+# real and imaginary parts at 50 ohm.
+
+MODEL_BAND = np.linspace(2.40e9, 2.48e9, 5)
+
+
+def touchstone(name, matrices):
+    folder = HERE / "model"
+    folder.mkdir(exist_ok=True)
+    lines = ["! written by tests/cases/make_cases.py", "# Hz S RI R 50"]
+    for frequency, s in zip(MODEL_BAND, matrices):
+        # a two-port's line is S11 S21 S12 S22, others go row by row
+        rows = [s.T.ravel()] if len(s) == 2 else s
+        for index, row in enumerate(rows):
+            pairs = " ".join(f"{value.real: .10e} {value.imag: .10e}" for value in row)
+            lines.append((f"{frequency:.6e} " if index == 0 else " " * 13) + pairs)
+    (folder / name).write_text("\n".join(lines) + "\n")
+
+
+def each(matrix):
+    return [np.array(matrix(frequency), dtype=complex) for frequency in MODEL_BAND]
+
+
+# 6.02 dB matched attenuator: S21 = 0.5, K = 2.125, |delta| = 0.25
+touchstone("attenuator.s2p", each(lambda f: [[0, 0.5], [0.5, 0]]))
+
+# lossless matched line 0.3 m long: K = 1, |delta| = 1
+line = lambda f: np.exp(-2j * np.pi * f * 0.3 / 3e8)
+touchstone("line.s2p", each(lambda f: [[0, line(f)], [line(f), 0]]))
+
+# unilateral amplifier: S21 = 4 (12.04 dB), |delta| = |S11 S22| = 0.2
+touchstone("amplifier.s2p", each(lambda f: [[0.5, 0], [4, 0.4]]))
+
+# symmetric four-port, ports in_p, in_n, out_p, out_n, from an even-mode
+# half (the attenuator) and an odd-mode half (the amplifier)
+EVEN = np.array([[0, 0.5], [0.5, 0]], dtype=complex)
+ODD = np.array([[0.5, 0], [4, 0.4]], dtype=complex)
+
+
+def symmetric(f):
+    s = np.zeros((4, 4), dtype=complex)
+    for i in range(2):
+        for j in range(2):
+            s[2 * i, 2 * j] = s[2 * i + 1, 2 * j + 1] = (EVEN[i, j] + ODD[i, j]) / 2
+            s[2 * i, 2 * j + 1] = s[2 * i + 1, 2 * j] = (EVEN[i, j] - ODD[i, j]) / 2
+    return s
+
+
+touchstone("symmetric.s4p", each(symmetric))
+
+# skewed balun as a unilateral three-port (rf_in, out_p, out_n): out_n is
+# 1 dB larger than out_p and 5 degrees off anti-phase, CMRR 22.8 dB
+touchstone("skewed.s3p", each(lambda f: [[0, 0, 0], [1, 0, 0], [-SKEW, 0, 0]]))

@@ -23,7 +23,7 @@ The input network steps 50 ohm up to a 610 ohm gate termination through a series
               +--------------+    vb_fol, vg    L_tail to vss    L_drn and RC filter to vdd
 ```
 
-The blocks are hand-written SPICE subcircuits in spice/. The drawn core, wesplit_core, holds both stages (wesplit_stage1 and wesplit_stage2), the common-node capacitors and their sinks. The top level wesplit.spice holds the core, the input network, the bias, the three coils (lumped, with a Q of 10 at 2.44 GHz), the two supply filters and the computed gate resistance of the pair. The specification asks for no logic. The enable pin drives transistor switches inside wesplit_bias, so the project has no RTL, no reset test and no OpenROAD flow.
+The blocks are hand-written SPICE subcircuits in spice/. The drawn core, wesplit_core, holds both stages (wesplit_stage1 and wesplit_stage2), the common-node capacitors and their sinks. The top level wesplit.spice holds the core, the input network, the bias, the three coils (lumped, with a Q of 10 at 2.44 GHz), the two supply filters and the computed gate resistance of the pair. It groups them into three subcircuits, the input network with L_in (wesplit_match), the core with its gate resistors, L_tail, L_drn and the supply filters (wesplit_amp), and the bias, which are the blocks that the two-port model simulates apart. The specification asks for no logic. The enable pin drives transistor switches inside wesplit_bias, so the project has no RTL, no reset test and no OpenROAD flow.
 
 The core is drawn by layout/wesplit_core.py, a klayout.db script, and is 109.4 by 75.2 um (8229 um2, wesplit_core.area_um2 from `signoff run signoff/wesplit_core.toml`). The pair is a common-centroid row of 4 um fingers contacted at both ends, the loads are interleaved with dummies, and the followers, sinks and coupling capacitors are mirrored about the pair's axis, on which Mt and C_blk sit. Every row of the specification is simulated with the core's extracted netlist. doc/layout.png (made by layout/plot.py) shows the drawing, and doc/design_notes.rst records the design, its failures and the retuning on the extracted core.
 
@@ -41,25 +41,36 @@ The pins are listed in the table below.
 
 ## 2 Results
 
-The table below gives the worst corner of each row, from tt, ss_cold, ss_hot, ff_cold and ff_hot, with the worst of the 20 fixed-seed mismatch samples where a row is held over them. Each bench loads the balun with a transistor copy of the mixer's input pair at its bias. The extracted column comes from `signoff run signoff/wesplit.toml`, whose decks hold the core's extracted netlist and the schematics of the input network, bias and coils. The run's own table labels its rows "on the schematic" because those blocks have no layout, and its note names them. The schematic column comes from the same benches with `signoff sim signoff/wesplit.toml BENCH --corner C --schematic`, where the core's schematic has no wiring capacitance. The coils are tuned for the drawn core, so the schematic column is detuned, and its phase imbalance at ff_hot misses the limit. Only the extracted column is signed off.
+The table below gives the worst corner of each row, from tt, ss_cold, ss_hot, ff_cold and ff_hot, with the worst of the 20 fixed-seed mismatch samples where a row is held over them. Each bench loads the balun with a transistor copy of the mixer's input pair at its bias. The extracted column comes from `signoff run signoff/wesplit.toml`, whose decks hold the core's extracted netlist and the schematics of the input network, bias and coils. The run's own table labels its rows "on the schematic" because those blocks have no layout, and its note names them. The schematic column comes from the same benches with `signoff sim signoff/wesplit.toml BENCH --corner C --schematic`, where the core's schematic has no wiring capacitance. The coils are tuned for the drawn core, so the schematic column is detuned, and its phase imbalance at ff_hot misses the limit. Only the extracted column is signed off. The model column comes from the model bench of the same run (section 2.1), with the extracted core, at each corner without mismatch.
 
-| Row                                              | Schematic                 | Extracted core             | Limit            |
-|--------------------------------------------------|---------------------------|----------------------------|------------------|
-| Gain, differential out over port voltage         | 12.84 dB (ff_hot)         | 13.07 dB (ss_hot)          | at least 6 dB    |
-| Phase imbalance, 2.40 to 2.48 GHz, 20 samples    | 2.55 deg (ff_hot), missed | 1.73 deg (ff_hot)          | at most 2.5 deg  |
-| CMRR at 2.44 GHz, 20 samples                     | 34.82 dB (ff_hot)         | 34.78 dB (ss_cold)         | at least 30 dB   |
-| CMRR at tt (stretch)                             | 38.01 dB                  | 40.12 dB                   | at least 40 dB   |
-| Whole circuit from enable, CMRR (transient)      | 35.94 dB (ff_hot)         | 36.60 dB (ss_cold)         | at least 30 dB   |
-| Input S11, 2.40 to 2.48 GHz                      | -11.60 dB (ss_hot)        | -14.31 dB (ff_cold)        | at most -8 dB    |
-| Noise figure at 2.44 GHz                         | 7.40 dB (ss_hot)          | 7.38 dB (ss_hot)           | at most 8 dB     |
-| Supply current (tt)                              | 8.99 mA                   | 8.99 mA                    | at most 11 mA    |
-| Supply ripple to output, 100 MHz, 20 samples (tt) | -40.71 dB                | -41.39 dB                  | at most -30 dB   |
-| Supply ripple to output, 2.44 GHz, 20 samples (tt) | -32.16 dB               | -37.95 dB                  | at most -30 dB   |
-| Step response, late over early ringing           | 0.0145 (ss_cold)          | 0.0147 (ss_cold)           | at most 0.1      |
-| Input 1 dB compression (tt, stretch)             | -13.40 dBm                | -13.01 dBm                 | at least -15 dBm |
-| Core area                                        |                           | 8229 um2                   |                  |
+| Row                                              | Schematic                 | Extracted core             | Model (nominal)            | Limit            |
+|--------------------------------------------------|---------------------------|----------------------------|----------------------------|------------------|
+| Gain, differential out over port voltage         | 12.84 dB (ff_hot)         | 13.07 dB (ss_hot)          | 13.07 dB (ss_hot)          | at least 6 dB    |
+| Phase imbalance, 2.40 to 2.48 GHz, 20 samples    | 2.55 deg (ff_hot), missed | 1.73 deg (ff_hot)          | 1.59 deg (ff_hot)          | at most 2.5 deg  |
+| CMRR at 2.44 GHz, 20 samples                     | 34.82 dB (ff_hot)         | 34.78 dB (ss_cold)         | 36.59 dB (ss_cold)         | at least 30 dB   |
+| CMRR at tt (stretch)                             | 38.01 dB                  | 40.12 dB                   | 40.12 dB                   | at least 40 dB   |
+| Whole circuit from enable, CMRR (transient)      | 35.94 dB (ff_hot)         | 36.60 dB (ss_cold)         |                            | at least 30 dB   |
+| Input S11, 2.40 to 2.48 GHz                      | -11.60 dB (ss_hot)        | -14.31 dB (ff_cold)        | -14.31 dB (ff_cold)        | at most -8 dB    |
+| Noise figure at 2.44 GHz                         | 7.40 dB (ss_hot)          | 7.38 dB (ss_hot)           | 7.38 dB (ss_hot)           | at most 8 dB     |
+| Supply current (tt)                              | 8.99 mA                   | 8.99 mA                    |                            | at most 11 mA    |
+| Supply ripple to output, 100 MHz, 20 samples (tt) | -40.71 dB                | -41.39 dB                  | -47.52 dB                  | at most -30 dB   |
+| Supply ripple to output, 2.44 GHz, 20 samples (tt) | -32.16 dB               | -37.95 dB                  | -38.70 dB                  | at most -30 dB   |
+| Step response, late over early ringing           | 0.0145 (ss_cold)          | 0.0147 (ss_cold)           |                            | at most 0.1      |
+| Input 1 dB compression (tt, stretch)             | -13.40 dBm                | -13.01 dBm                 |                            | at least -15 dBm |
+| Odd-mode K, least over 0.1 to 10 GHz             |                           |                            | 55.4 (ff_cold)             | at least 1       |
+| Odd-mode \|delta\|, largest over 0.1 to 10 GHz   |                           |                            | 0.921 (ff_hot)             | at most 1        |
+| Even-mode K, least over 0.1 to 10 GHz            |                           |                            | 126 (ss_hot)               | at least 1       |
+| Even-mode \|delta\|, largest over 0.1 to 10 GHz  |                           |                            | 0.925 (ff_hot)             | at most 1        |
+| Model CMRR less the transistors', magnitude      |                           |                            | 3.2e-5 dB (ff_cold)        | at most 3 dB     |
+| Core area                                        |                           | 8229 um2                   |                            |                  |
 
-The specification takes the ripple rows on the schematic. Here they are signed off on the extracted core, like every other row, and the schematic's figures are given beside them. The drawn core alone is also held to the specification's main figure by signoff/wesplit_core.toml (row core_cmrr, least 36.59 dB at ss_cold), which adds DRC, LVS and extraction. The range crossings (`make crossings`) meet every limit, and are recorded in doc/records/crossings.csv. The two-port model, its stability rows and its agreement with the transistors are not built yet, nor are the datasheet and the wideband and two-tone records. Every open item stands in signoff/pending.
+The specification takes the ripple rows on the schematic. Here they are signed off on the extracted core, like every other row, and the schematic's figures are given beside them. The model's ripple figures are nominal, without the loads' mismatch that sets the rows. The drawn core alone is also held to the specification's main figure by signoff/wesplit_core.toml (row core_cmrr, least 36.59 dB at ss_cold), which adds DRC, LVS and extraction. The range crossings (`make crossings`) meet every limit, and are recorded in doc/records/crossings.csv.
+
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its least, typical and greatest value over the corners, the wideband and two-tone records, the area and the sign-off's open items. It is written by `make datasheet`. The records under doc/records/ are made outside continuous integration with the extracted core. `make wideband` sweeps every corner from 0.5 to 6.3 GHz, and `make twotone` gives an input third-order intercept of -3.3 dBm at tt, -4.7 dBm at ss_cold and -2.9 dBm at ff_hot, with tones at 2.43 and 2.45 GHz.
+
+### 2.1 The two-port model
+
+wesplit/model.py is the model bench. It simulates the input network with L_in, wesplit_amp (the extracted core with its gate resistors, coils and supply filters, probed at d_p and d_n), the bias and the mixer copy apart, each held at the bias that the whole circuit gives it at that corner. scikit-rf joins their admittance matrices, and the joined three-port from rf_in to out_p and out_n is turned into its differential and common modes. The odd-mode two-port (rf_in against the differential mode) and the even-mode two-port (rf_in against the common mode) give the stability rows. The model predicts gain, CMRR, stage 1's share of it (stage1_cmrr_db), imbalance, S11, supply rejection and the noise figure, the last from each block's noise correlation at its ports. The same run simulates the whole circuit, and row model_agreement holds the two CMRRs within 3 dB. They agree within 4e-5 dB, because both are the same linear circuit at the same operating point. `make model` prints every figure beside the transistors' at tt and writes doc/records/model.csv. Stage 1 alone gives 31.0 dB at ss_hot and 34.4 dB at tt, and doc/design_notes.rst lists the model's figures at every corner.
 
 ## 3 Use
 
@@ -79,6 +90,12 @@ The other targets are listed in the table below.
 | `make tuning`                    | the common-node admittances against -Z21odd/2 (schematic)                     |
 | `make layout extract`            | draws the core, extracts it, runs DRC and LVS, and prints the ac figures at tt for the extracted core beside the schematic's |
 | `make crossings`                 | the benches at the crossings of the specification's ranges, written to doc/records/crossings.csv |
+| `make model`                     | the model bench at tt, printed beside the whole circuit's figures and written to doc/records/model.csv |
+| `make wideband`                  | gain, CMRR, imbalance, S11 and noise figure from 0.5 to 6.3 GHz at the five corners, written to doc/records/wideband.csv and .png |
+| `make twotone`                   | IIP3 at tt, ss_cold and ff_hot from a two-tone transient, written to doc/records/twotone.csv, iip3.csv and twotone.png |
+| `make datasheet`                 | doc/datasheet.md from the records and the last sign-off run, which it starts if there is none (`DATASHEET_RUN=1` always starts one) |
+
+The records are made outside continuous integration, with the extracted core, and each CSV names its command, view and date.
 
 The first command on a fresh machine makes a Python virtual environment in .venv with numpy, scipy, scikit-rf, matplotlib, pytest and klayout from PyPI. ngspice 45, Magic, netgen and the SKY130 kit under $PDK_ROOT must be installed.
 
@@ -86,4 +103,4 @@ The first command on a fresh machine makes a Python virtual environment in .venv
 
 The project needs the `signoff` command, which judges every row of the specification on the project's benches at the five corners of process, supply and temperature, with fixed-seed mismatch where matching matters. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason and best figure.
 
-The locked limits are signoff/wesplit.limits.toml and signoff/wesplit_core.limits.toml. signoff/wesplit.toml names the blocks and benches, and gives the core its layout, so that its rows run on the extracted core. signoff/wesplit_core.toml holds the drawn core alone, for DRC, LVS and its own row. The benches are plain ngspice decks in benches/, and wesplit/measure.py turns the files that they write into figures. Two planted faults, patches in tests/faults/ that the sign-off applies to a copy, check that a slip is caught: R_term's length typed 0.95 um for 9.5 um (caught by row s11), and the coupling capacitors' via3 left out of the drawing (caught by LVS).
+The locked limits are signoff/wesplit.limits.toml and signoff/wesplit_core.limits.toml. signoff/wesplit.toml names the blocks and benches, and gives the core its layout, so that its rows run on the extracted core. signoff/wesplit_core.toml holds the drawn core alone, for DRC, LVS and its own row. The benches are plain ngspice decks in benches/, and wesplit/measure.py turns the files that they write into figures. The model bench is a command, wesplit/model.py, that runs its own decks through the sign-off's header and netlist. Three planted faults, patches in tests/faults/ that the sign-off applies to a copy, check that a slip is caught: R_term's length typed 0.95 um for 9.5 um (caught by row s11), L_tail typed 2.45 nH for 24.5 nH (caught by row model_cmrr), and the coupling capacitors' via3 left out of the drawing (caught by LVS). A fault inside the drawn core's SPICE would move no figure, because every run simulates its extracted netlist, so the circuit faults lie outside it.

@@ -1,5 +1,15 @@
-# Measurement test cases
+# Measurement and model test cases
 
-The ac_band.txt records in the folders here are written by make_cases.py, which
-is run from the project root (`python tests/cases/make_cases.py`). They are
+The ac cases and the files in model/ are written by make_cases.py, which is
+run from the project root (`python tests/cases/make_cases.py`). The small
+project in datasheet/ is written by hand for tests/test_datasheet.py, and
+its own README describes it.
+
+The ac_band.txt records in ideal, skewed, swapped, truncated and garbled are
 read by the committed-case tests at the end of tests/test_measure.py.
+
+The Touchstone files in model/ are networks whose figures are known in closed
+form: a matched 6.02 dB attenuator, a lossless matched line, a unilateral
+amplifier, a symmetric four-port built from the attenuator as its even-mode
+half and the amplifier as its odd-mode half, and a skewed balun (1 dB and 5
+degrees) as a three-port. tests/test_model.py reads them.
