@@ -523,8 +523,8 @@ within 0.5 dB of the best point, keep the phase imbalance under 1.6 degrees,
 and meet the stretch rejection of 40 dB at tt. The wiring on g_p moved the
 match toward the cold corners, and C_sh went from 10 to 9 um square, which
 gives a worst S11 of -14.3 dB (ff_cold). Over 20 samples at each corner the
-worst CMRR is 34.8 dB (ss_cold) and the worst phase imbalance 1.73 degrees
-(ff_hot).
+worst CMRR was then 34.8 dB (ss_cold) and the worst phase imbalance 1.73
+degrees (ff_hot). Section 8 gives the figures that stand now.
 
 7 Crossings
 ===========
@@ -658,7 +658,21 @@ output coupling capacitors leave both ports nearly reflecting. At tt the
 odd-mode K is least near 6 GHz. Stage 1 alone gives 31.0 dB at ss_hot, 1 dB under the 32 dB that the
 CMRR budget of the architecture sets for it, and stage 2 adds 6.4 dB there,
 more than the 0 to 5 dB budgeted. The whole circuit's row is met at every
-corner over mismatch (34.8 dB worst, ss_cold), so nothing was changed.
+corner over mismatch (34.6 dB worst, ss_cold sample 4), so nothing was
+changed.
+
+Splitting the top level into wesplit_match, wesplit_amp and the bias, so that
+the model can simulate each block as the benches see it, left every nominal
+figure as it was (CMRR 36.587 dB at ss_cold before and after, bench ac) but
+moved the mismatch samples. The seed of each sample is fixed, and ngspice takes
+the draws device by device as it expands the netlist, so the new hierarchy
+gives each device another draw. Bench ac at ss_cold gave a worst CMRR of
+34.78 dB (sample 4) before the split and 34.57 dB (sample 4) after it. In
+``signoff run signoff/wesplit.toml`` after the split, the worst of the 20
+samples at every corner is 34.57 dB CMRR (ss_cold sample 4) and 1.74 degrees
+of phase imbalance (ff_hot sample 14), and the ripple rows at tt are -41.12 dB
+(100 MHz) and -38.31 dB (2.44 GHz). These are the figures of the README and
+the datasheet.
 
 A slip of L_tail to 2.45 nH, planted as a fault, leaves the tail inductive at
 2.44 GHz and takes the model's CMRR to 8.8 dB at tt. Swapping L_tail for

@@ -177,8 +177,8 @@ listed in the table below, with the repair made for each.
      - serious
      - Each load is four 5.73 by 5.77 um segments in parallel at the same
        100 ohm. The sensitivity bench ranks each pair's share.
-     - Row cmrr, 20 samples at every corner: 34.8 dB worst (ss_cold,
-       extracted core). Bench sensitivity at tt and ss_hot, recorded in the
+     - Row cmrr, 20 samples at every corner: 34.6 dB worst (ss_cold,
+       extracted core, ``signoff run signoff/wesplit.toml``). Bench sensitivity at tt and ss_hot, recorded in the
        design notes (loads from 99.6% to 84% of the variance at tt).
    * - RV-3
      - The follower sinks sat 10 mV above saturation at ss_hot and 13 mV at
@@ -194,8 +194,8 @@ listed in the table below, with the repair made for each.
      - serious
      - Retuning of L_tail and L_drn for the wider pair, which centred the
        quadrature residual over the corners.
-     - Row phase_imbalance, 20 samples at every corner: 1.73 degrees worst
-       (ff_hot, extracted core).
+     - Row phase_imbalance, 20 samples at every corner: 1.74 degrees worst
+       (ff_hot, extracted core, ``signoff run signoff/wesplit.toml``).
    * - RV-5
      - The kit's models have no gate resistance, so the noise row never saw
        the pair's gates.
@@ -213,8 +213,8 @@ listed in the table below, with the repair made for each.
        which cut Mt's gds. The design notes split the residual into its
        in-phase and quadrature parts and give the tail's conductance by its
        parts at every corner.
-     - Rows cmrr and phase_imbalance on the extracted core (34.8 dB and
-       1.73 degrees worst of 20 samples), and row core_cmrr of the drawn
+     - Rows cmrr and phase_imbalance on the extracted core (34.6 dB and
+       1.74 degrees worst of 20 samples), and row core_cmrr of the drawn
        core's configuration (36.6 dB least, ss_cold).
    * - RV-7
      - L_in 5% low gave S11 of -9.76 dB at ss_hot, and a Q of 8 cost up to

@@ -308,3 +308,10 @@ def test_changed_design_fails_unless_allowed(project, capsys):
     code, out = generate(project, "--allow-changed-inputs")
     assert code == 0
     assert "- spice/wesplit.spice" in out.read_text()
+
+
+def test_number_keeps_four_figures_and_writes_small_values_in_powers_of_ten():
+    assert datasheet.number(40.12334) == "40.12"
+    assert datasheet.number(0.9170) == "0.9170"
+    assert datasheet.number(0.000004283) == "4.283e-06"
+    assert datasheet.number(None) == ""

@@ -41,20 +41,20 @@ The pins are listed in the table below.
 
 ## 2 Results
 
-The table below gives the worst corner of each row, from tt, ss_cold, ss_hot, ff_cold and ff_hot, with the worst of the 20 fixed-seed mismatch samples where a row is held over them. Each bench loads the balun with a transistor copy of the mixer's input pair at its bias. The extracted column comes from `signoff run signoff/wesplit.toml`, whose decks hold the core's extracted netlist and the schematics of the input network, bias and coils. The run's own table labels its rows "on the schematic" because those blocks have no layout, and its note names them. The schematic column comes from the same benches with `signoff sim signoff/wesplit.toml BENCH --corner C --schematic`, where the core's schematic has no wiring capacitance. The coils are tuned for the drawn core, so the schematic column is detuned, and its phase imbalance at ff_hot misses the limit. Only the extracted column is signed off. The model column comes from the model bench of the same run (section 2.1), with the extracted core, at each corner without mismatch.
+The table below gives the worst corner of each row, from tt, ss_cold, ss_hot, ff_cold and ff_hot, with the worst of the 20 fixed-seed mismatch samples where a row is held over them. Each bench loads the balun with a transistor copy of the mixer's input pair at its bias. The extracted column comes from `signoff run signoff/wesplit.toml`, whose decks hold the core's extracted netlist and the schematics of the input network, bias and coils. The run's own table labels its rows "on the schematic" because those blocks have no layout, and its note names them. The schematic column comes from the same benches with `signoff sim signoff/wesplit.toml ac sp noise current ripple step compression function --schematic`, over the same corners and samples, where the core's schematic has no wiring capacitance. The coils are tuned for the drawn core, so the schematic column is detuned, and its phase imbalance at ff_hot misses the limit. Only the extracted column is signed off. The model column comes from the model bench of the same run (section 2.1), with the extracted core, at each corner without mismatch.
 
 | Row                                              | Schematic                 | Extracted core             | Model (nominal)            | Limit            |
 |--------------------------------------------------|---------------------------|----------------------------|----------------------------|------------------|
 | Gain, differential out over port voltage         | 12.84 dB (ff_hot)         | 13.07 dB (ss_hot)          | 13.07 dB (ss_hot)          | at least 6 dB    |
-| Phase imbalance, 2.40 to 2.48 GHz, 20 samples    | 2.55 deg (ff_hot), missed | 1.73 deg (ff_hot)          | 1.59 deg (ff_hot)          | at most 2.5 deg  |
-| CMRR at 2.44 GHz, 20 samples                     | 34.82 dB (ff_hot)         | 34.78 dB (ss_cold)         | 36.59 dB (ss_cold)         | at least 30 dB   |
+| Phase imbalance, 2.40 to 2.48 GHz, 20 samples    | 2.59 deg (ff_hot), missed | 1.74 deg (ff_hot)          | 1.59 deg (ff_hot)          | at most 2.5 deg  |
+| CMRR at 2.44 GHz, 20 samples                     | 34.71 dB (ff_hot)         | 34.57 dB (ss_cold)         | 36.59 dB (ss_cold)         | at least 30 dB   |
 | CMRR at tt (stretch)                             | 38.01 dB                  | 40.12 dB                   | 40.12 dB                   | at least 40 dB   |
 | Whole circuit from enable, CMRR (transient)      | 35.94 dB (ff_hot)         | 36.60 dB (ss_cold)         |                            | at least 30 dB   |
 | Input S11, 2.40 to 2.48 GHz                      | -11.60 dB (ss_hot)        | -14.31 dB (ff_cold)        | -14.31 dB (ff_cold)        | at most -8 dB    |
 | Noise figure at 2.44 GHz                         | 7.40 dB (ss_hot)          | 7.38 dB (ss_hot)           | 7.38 dB (ss_hot)           | at most 8 dB     |
 | Supply current (tt)                              | 8.99 mA                   | 8.99 mA                    |                            | at most 11 mA    |
-| Supply ripple to output, 100 MHz, 20 samples (tt) | -40.71 dB                | -41.39 dB                  | -47.52 dB                  | at most -30 dB   |
-| Supply ripple to output, 2.44 GHz, 20 samples (tt) | -32.16 dB               | -37.95 dB                  | -38.70 dB                  | at most -30 dB   |
+| Supply ripple to output, 100 MHz, 20 samples (tt) | -40.82 dB                | -41.12 dB                  | -47.52 dB                  | at most -30 dB   |
+| Supply ripple to output, 2.44 GHz, 20 samples (tt) | -32.12 dB               | -38.31 dB                  | -38.70 dB                  | at most -30 dB   |
 | Step response, late over early ringing           | 0.0145 (ss_cold)          | 0.0147 (ss_cold)           |                            | at most 0.1      |
 | Input 1 dB compression (tt, stretch)             | -13.40 dBm                | -13.01 dBm                 |                            | at least -15 dBm |
 | Odd-mode K, least over 0.1 to 10 GHz             |                           |                            | 55.4 (ff_cold)             | at least 1       |
@@ -101,6 +101,6 @@ The first command on a fresh machine makes a Python virtual environment in .venv
 
 ## 4 Sign-off
 
-The project needs the `signoff` command, which judges every row of the specification on the project's benches at the five corners of process, supply and temperature, with fixed-seed mismatch where matching matters. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason and best figure.
+The project needs the `signoff` command, which judges every row of the specification on the project's benches at the five corners of process, supply and temperature, with fixed-seed mismatch where matching matters. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason and best figure. Both configurations end in SIGNOFF PASS, and signoff/pending is empty: every row of the specification is met at every corner, and every part that it asks for is built.
 
 The locked limits are signoff/wesplit.limits.toml and signoff/wesplit_core.limits.toml. signoff/wesplit.toml names the blocks and benches, and gives the core its layout, so that its rows run on the extracted core. signoff/wesplit_core.toml holds the drawn core alone, for DRC, LVS and its own row. The benches are plain ngspice decks in benches/, and wesplit/measure.py turns the files that they write into figures. The model bench is a command, wesplit/model.py, that runs its own decks through the sign-off's header and netlist. Three planted faults, patches in tests/faults/ that the sign-off applies to a copy, check that a slip is caught: R_term's length typed 0.95 um for 9.5 um (caught by row s11), L_tail typed 2.45 nH for 24.5 nH (caught by row model_cmrr), and the coupling capacitors' via3 left out of the drawing (caught by LVS). A fault inside the drawn core's SPICE would move no figure, because every run simulates its extracted netlist, so the circuit faults lie outside it.
