@@ -335,7 +335,7 @@ def plot(path, records, fits):
     axes[0].set_ylim(-150, 30)
     axes[0].legend(fontsize=7, loc="lower right")
     figure.tight_layout()
-    figure.savefig(path, dpi=80)
+    figure.savefig(path, dpi=80, metadata={"Software": "benches/twotone.py (make twotone)"})
     plt.close(figure)
 
 # ==============================================================================

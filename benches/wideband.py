@@ -287,7 +287,7 @@ def write_figure(path, results, limits):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from matplotlib.ticker import FixedLocator, FuncFormatter, NullLocator
-    from PIL import Image
+    from PIL import Image, PngImagePlugin
 
     figure, axes = plt.subplots(3, 2, figsize=(9, 7), dpi=100, sharex=True)
     panels = axes.flatten()
@@ -333,7 +333,9 @@ def write_figure(path, results, limits):
     plt.close(figure)
     buffer.seek(0)
     with Image.open(buffer) as image:
-        image.convert("RGB").quantize(colors=256).save(path, optimize=True)
+        stamp = PngImagePlugin.PngInfo()
+        stamp.add_text("Software", "benches/wideband.py (make wideband)")
+        image.convert("RGB").quantize(colors=256).save(path, optimize=True, pnginfo=stamp)
 
 
 def print_summary(results):
