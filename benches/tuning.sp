@@ -48,11 +48,11 @@ VQT qt 0 dc {vtail_dc} ac 1
 VQTG qtg 0 dc {vbt_dc}
 * copy of C_blk and the tail coil
 XEC e1 e2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=2 m=2
-XEL e2 0 wesplit_coil l={l_tail} q={q_coil}
+XEL e2 0 0 wesplit_coil l={l_tail} q={q_coil} cw={c_wind}
 VE e1 0 dc 0 ac 1
 * copy of C_drn and the drain coil
 XDC d1 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XDL d1 0 wesplit_coil l={l_drn} q={q_coil}
+XDL d1 0 0 wesplit_coil l={l_drn} q={q_coil} cw={c_wind}
 VD d1 0 dc 0 ac 1
 
 .control

@@ -2,14 +2,17 @@
 * wesplit.spice
 * Active balun top level with its three coils
 * ------------------------------------------------------------------------------
-* Coils are lumped with a Q of 10 at 2.44 GHz and lie outside the drawn core.
-* Their values are global so that the tuning bench can copy them and the
-* crossings can move them.
+* Coils lie outside the drawn core. Each is at most 9.9 nH, the kit's largest
+* spiral, and carries a spiral's parasitics with a terminal Q of q_coil at
+* 2.44 GHz (wesplit_coil). Their values are global so that the tuning bench
+* can copy them and the crossings can move them. c_wind scales every coil's
+* winding capacitance for the crossings.
 
-.param l_in   = 10n
-.param l_tail = 24.5n
-.param l_drn  = 28.5n
+.param l_in   = 7n
+.param l_tail = 9.9n
+.param l_drn  = 9.9n
 .param q_coil = 10
+.param c_wind = 1
 * Gate resistance of M1 and M2 as drawn: 48 poly fingers of 4 x 0.15 um
 * contacted at both ends, and 192 poly contacts. rp1 and rcp1 are the kit's
 * poly sheet and contact resistances at the corner.
@@ -34,7 +37,7 @@ XBIAS iref en vb_tail vb_fol vg vdd vss wesplit_bias
 .subckt wesplit_match rf_in g_p g_n vg vss
 XINPUT rf_in rf_x g_p g_n vg vss wesplit_input
 * L-section series arm, net of C_in
-XLIN rf_x g_p wesplit_coil l={l_in} q={q_coil}
+XLIN rf_x g_p vss wesplit_coil l={l_in} q={q_coil} cw={c_wind}
 .ends wesplit_match
 
 * ==============================================================================
@@ -56,9 +59,9 @@ RGN g_n gate_n {r_gate}
 * Coils
 * ------------------------------------------------------------------------------
 * resonates the tail below the band, leaving 2Cgd at 2.44 GHz
-XLTAIL tail_x vss wesplit_coil l={l_tail} q={q_coil}
+XLTAIL tail_x vss vss wesplit_coil l={l_tail} q={q_coil} cw={c_wind}
 * feeds the followers and tunes dnode
-XLDRN vdd_drn dnode wesplit_coil l={l_drn} q={q_coil}
+XLDRN vdd_drn dnode vss wesplit_coil l={l_drn} q={q_coil} cw={c_wind}
 
 * ------------------------------------------------------------------------------
 * Supply filters
