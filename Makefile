@@ -3,6 +3,11 @@
 # Benches, tests and sign-off of the wesplit balun
 # ------------------------------------------------------------------------------
 
+# Recipes run in bash with pipefail, so a bench that fails inside a pipe
+# fails its target.
+SHELL       := /bin/bash
+.SHELLFLAGS := -o pipefail -ec
+
 PYTHON  ?= python3
 VENV    := .venv
 VPYTHON := $(VENV)/bin/python
@@ -11,11 +16,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 VDD     ?= 1.8
 TEMP    ?= 27
+JOBS    ?=
 
+SIM_OUT       ?= build/sim
 CROSSINGS_OUT ?= build/crossings
 MODEL_OUT     ?= build/model
 
-SIM = signoff sim $(CONFIG)
+# Each target keeps its runs in its own folder under build/sim, because
+# signoff sim empties its folder first and the default one holds the last
+# sign-off run that the datasheet reads.
+SIM    = signoff sim $(CONFIG) $(if $(JOBS),-j $(JOBS))
+SHOW   = $(VPYTHON) -m wesplit.simout
 
 .PHONY: all venv typical corners mismatch tuning crossings test check \
         layout extract model datasheet wideband twotone clean
@@ -26,91 +37,111 @@ all: typical
 # Python environment
 # ==============================================================================
 
-venv: $(VPYTHON)
+# Targets need only that the environment exists. `make venv` also brings it
+# up to date with requirements.txt, through a stamp of its own, because
+# .venv/bin/python is a link to the system's interpreter and its time is not
+# the environment's.
+PIP   = $(VPYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+STAMP = $(VENV)/requirements.stamp
 
-$(VPYTHON): requirements.txt
+venv: $(STAMP)
+
+$(VPYTHON):
 	$(PYTHON) -m venv $(VENV)
-	$(VPYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	touch $(VPYTHON)
+	$(PIP)
+
+$(STAMP): requirements.txt | $(VPYTHON)
+	$(PIP)
+	touch $@
+
+# ==============================================================================
+# Drawn core
+# ==============================================================================
+# Every bench simulates the core from its drawing, so every target that
+# simulates depends on it. The script reads the kit's poly sheet and contact
+# resistances for the pair's gate resistance.
+
+CORE     := signoff/wesplit_core.toml
+CORE_GDS := build/gds/wesplit_core.gds
+KIT_RC   := $(PDK_ROOT)/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
+
+$(CORE_GDS): layout/wesplit_core.py $(KIT_RC) | $(VPYTHON)
+	$(VPYTHON) layout/wesplit_core.py
+
+layout: $(CORE_GDS)
+
+extract: $(CORE_GDS)
+	signoff extract $(CORE)
+	signoff run $(CORE) --only drc,lvs
+	@echo "extracted core:"
+	@signoff sim $(CORE) ac --corner tt $(if $(JOBS),-j $(JOBS)) --out $(SIM_OUT)/extract \
+	    | $(SHOW) ac
+	@echo "schematic:"
+	@signoff sim $(CORE) ac --corner tt --schematic $(if $(JOBS),-j $(JOBS)) --out $(SIM_OUT)/extract_schematic \
+	    | $(SHOW) ac
 
 # ==============================================================================
 # Benches
 # ==============================================================================
 
-typical: venv
-	@for bench in ac sp noise current; do \
-	    $(SIM) $$bench --corner tt --samples 0 | head -n 1 || exit 1; \
-	done
+TYPICAL := gain_db phase_imbalance_deg amp_imbalance_db cmrr_db s11_db nf_db idd_ma
 
-corners: venv
+typical: $(CORE_GDS) | $(VPYTHON)
+	@echo "wesplit at tt, 1.8 V, 27 C"
+	@$(SIM) ac sp noise current --corner tt --samples 0 --out $(SIM_OUT)/typical \
+	    | $(SHOW) ac sp noise current --show $(TYPICAL)
+
+corners: $(CORE_GDS) | $(VPYTHON)
 	@for corner in $(CORNERS); do \
-	    for bench in ac sp noise current; do \
-	        $(SIM) $$bench --corner $$corner --samples 0 --at vdd=$(VDD) --at temp=$(TEMP) | head -n 1 || exit 1; \
-	    done; \
+	    $(SIM) ac sp noise current --corner $$corner --samples 0 --at vdd=$(VDD) --at temp=$(TEMP) \
+	        --out $(SIM_OUT)/corners | $(SHOW) ac sp noise current; \
 	done
 
-mismatch: venv
-	$(SIM) ripple --corner tt
+mismatch: $(CORE_GDS) | $(VPYTHON)
+	@$(SIM) ripple --corner tt --samples 20 --out $(SIM_OUT)/mismatch | $(SHOW) ripple
 	@for corner in $(CORNERS); do \
-	    $(SIM) ac --corner $$corner --samples 20 | sed -n 2p || exit 1; \
+	    $(SIM) ac --corner $$corner --samples 20 --out $(SIM_OUT)/mismatch | $(SHOW) ac; \
 	done
 
-tuning: venv
-	$(SIM) tuning --corner tt --schematic
+tuning: $(CORE_GDS) | $(VPYTHON)
+	$(SIM) tuning --corner tt --schematic --out $(SIM_OUT)/tuning
 
 # range crossings, outside CI, recorded in doc/records/crossings.csv
-crossings: venv
-	$(VPYTHON) benches/crossings.py --out $(CROSSINGS_OUT) -j 2
+crossings: $(CORE_GDS) | $(VPYTHON)
+	$(VPYTHON) benches/crossings.py --out $(CROSSINGS_OUT) -j $(or $(JOBS),2)
 
 # ==============================================================================
 # Tests and sign-off
 # ==============================================================================
 
-test: venv
+test: | $(VPYTHON)
 	$(VPYTHON) -m pytest -q tests
 
-check: test layout
+check: test $(CORE_GDS)
 	@for config in $(CONFIGS); do \
-	    signoff run $$config || exit 1; \
+	    signoff run $$config; \
 	done
-
-# ==============================================================================
-# Drawn core
-# ==============================================================================
-
-CORE := signoff/wesplit_core.toml
-
-layout: venv
-	$(VPYTHON) layout/wesplit_core.py
-
-extract: layout
-	signoff extract $(CORE)
-	signoff run $(CORE) --only drc,lvs
-	@echo "extracted core:"
-	@signoff sim $(CORE) ac --corner tt | head -n 1
-	@echo "schematic:"
-	@signoff sim $(CORE) ac --corner tt --schematic | head -n 1
 
 # ==============================================================================
 # Model and records
 # ==============================================================================
 
 # the model at tt beside the whole circuit, recorded in doc/records/model.csv
-model: venv
+model: $(CORE_GDS) | $(VPYTHON)
 	rm -rf $(MODEL_OUT)
-	$(SIM) model --corner tt -j 1 --out $(MODEL_OUT) | head -n 1
+	$(SIM) model --corner tt -j 1 --out $(MODEL_OUT) | $(SHOW) model
 	$(VPYTHON) -m wesplit.model table $(MODEL_OUT)/spec/model/tt --csv doc/records/model.csv
 
-wideband: venv
+wideband: $(CORE_GDS) | $(VPYTHON)
 	$(VPYTHON) benches/wideband.py --out build/wideband
 
-twotone: venv
+twotone: $(CORE_GDS) | $(VPYTHON)
 	$(VPYTHON) benches/twotone.py
 
-datasheet: venv
+datasheet: $(CORE_GDS) | $(VPYTHON)
 	@if [ "$(DATASHEET_RUN)" = 1 ] || [ ! -f build/signoff/wesplit/spec/values.csv ] \
 	        || [ ! -f build/signoff/wesplit_core/spec/values.csv ]; then \
-	    $(MAKE) layout && signoff run $(CONFIG) && signoff run $(CORE) || exit 1; \
+	    signoff run $(CONFIG) && signoff run $(CORE); \
 	fi
 	$(VPYTHON) -m wesplit.datasheet
 

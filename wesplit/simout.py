@@ -3,6 +3,43 @@
 # Figures from the lines that signoff sim prints
 # ------------------------------------------------------------------------------
 
+import argparse
+import re
+import sys
+from typing import NamedTuple
+
+# unit of a figure, from the end of its name
+UNITS = [
+    ("_dbm", "dBm"),
+    ("_db",  "dB"),
+    ("_deg", "deg"),
+    ("_ghz", "GHz"),
+    ("_ma",  "mA"),
+    ("_ua",  "uA"),
+    ("_ms",  "mS"),
+    ("_mv",  "mV"),
+    ("_v",   "V"),
+]
+
+SPREAD = re.compile(r"^(\S+?)\.\.(\S+?)\(sigma (\S+)\)$")
+
+
+class Spread(NamedTuple):
+    low: float
+    high: float
+    sigma: float
+
+    def __str__(self):
+        return f"{self.low:g} to {self.high:g} (sigma {self.sigma:g})"
+
+
+def parse_value(text):
+    text = text.strip()
+    spread = SPREAD.match(text)
+    if spread:
+        return Spread(*(float(part) for part in spread.groups()))
+    return float(text)
+
 
 def parse_figures(body):
     figures = {}
@@ -11,17 +48,18 @@ def parse_figures(body):
         if not separator:
             return None
         try:
-            figures[name.strip()] = float(number)
+            figures[name.strip()] = parse_value(number)
         except ValueError:
             return None
     return figures
 
 
-# Each bench prints "BENCH CORNER: name=value, ..." and the run ends with a
-# line that names the views. A bench that printed no line, or a line that is
-# not figures, is a problem.
-def read_output(stdout, benches):
-    figures, problems, view = {}, [], None
+# Each bench prints "BENCH CORNER: name=value, ..." (a range and its sigma
+# for each name over mismatch samples), and the run ends with a line that
+# names the views. A bench that printed no line, or a line that is not
+# figures, is a problem.
+def read_lines(stdout, benches):
+    lines, problems, view = [], [], None
     seen = set()
     for line in stdout.splitlines():
         if line.startswith("Not a sign-off."):
@@ -36,7 +74,70 @@ def read_output(stdout, benches):
         if parsed is None:
             problems.append(f"{bench}: {body}")
         else:
-            figures.update(parsed)
+            lines.append((line, parsed))
 
     problems += [f"{bench}: no figures printed" for bench in benches if bench not in seen]
+    return lines, problems, view
+
+
+def read_output(stdout, benches):
+    lines, problems, view = read_lines(stdout, benches)
+    figures = {}
+    for _, parsed in lines:
+        figures.update(parsed)
     return figures, problems, view
+
+
+def unit(name):
+    for suffix, text in UNITS:
+        if name.endswith(suffix):
+            return text
+    return ""
+
+# ==============================================================================
+# Command line
+# ==============================================================================
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m wesplit.simout",
+        description="Read signoff sim's output on standard input and print its figures. "
+                    "Exits 1 when a bench printed no figures or a figure asked for is missing.")
+    parser.add_argument("benches", nargs="+", metavar="BENCH")
+    parser.add_argument("--show", nargs="+", metavar="FIGURE",
+                        help="print these figures, one a line with their units, in place of the bench lines")
+    options = parser.parse_args(argv)
+
+    text = sys.stdin.read()
+    lines, problems, view = read_lines(text, options.benches)
+    figures = {}
+    for _, parsed in lines:
+        figures.update(parsed)
+    if options.show and not problems:
+        problems += [f"{name}: not printed" for name in options.show if name not in figures]
+    if problems:
+        # signoff's own messages explain most failures, so they are passed on
+        for line in text.splitlines():
+            if line.strip() and not line.startswith(("row ", "Not a sign-off.")):
+                print(line, file=sys.stderr)
+        for problem in problems:
+            print(f"simout: {problem}", file=sys.stderr)
+        return 1
+
+    if options.show:
+        width = max(len(name) for name in options.show)
+        for name in options.show:
+            value = figures[name]
+            text = str(value) if isinstance(value, Spread) else f"{value:10.4g}"
+            print(f"{name:<{width}}  {text}  {unit(name)}".rstrip())
+    else:
+        for line, _ in lines:
+            print(line)
+    if view:
+        print(f"view: {view}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
