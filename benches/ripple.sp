@@ -22,8 +22,8 @@ RS src rf_in 50
 .control
 set wr_singlescale
 set wr_vecnames
-* 10 MHz steps land on 100 MHz and 2.44 GHz
-ac lin 235 100e6 2.44e9
+* 10 MHz steps from 0.1 to 3 GHz land exactly on 100 MHz and 2.44 GHz
+ac lin 291 100e6 3e9
 wrdata ripple.txt v(out_p) v(out_n) v(vdd)
 .endc
 .end

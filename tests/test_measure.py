@@ -332,20 +332,86 @@ def test_noise_source_options(tmp_path, capsys):
     assert values["nf_db"] == pytest.approx(3.0103, abs=1e-3)
 
 
-def test_ripple_at_both_frequencies(tmp_path, capsys):
-    frequency = np.array([50e6, 100e6, 1e9, 2.44e9, 2.5e9])
-    supply = 0.01 * np.exp(1j * np.linspace(0, 1, 5))
-    ratio_db = np.array([-10.0, -40.0, -10.0, -25.0, -10.0])
-    differential = supply * 10 ** (ratio_db / 20) * np.exp(1j * 0.4)
+RIPPLE_SWEEP = np.linspace(100e6, 3e9, 291)
+
+
+def write_ripple(directory, ratio_db, frequency=RIPPLE_SWEEP):
+    supply = 0.01 * np.exp(1j * np.linspace(0, 1, frequency.size))
+    differential = supply * 10 ** (np.asarray(ratio_db) / 20) * np.exp(1j * 0.4)
     common = 0.5 * supply * np.exp(-1j * 0.9)
-    write_table(tmp_path / "ripple.txt", "frequency", frequency, {
+    return write_table(directory / "ripple.txt", "frequency", frequency, {
         "v(out_p)": common + differential / 2,
         "v(out_n)": common - differential / 2,
         "v(vdd)": supply,
     })
+
+
+def test_ripple_at_both_frequencies(tmp_path, capsys):
+    ratio_db = np.full(RIPPLE_SWEEP.size, -60.0)
+    ratio_db[RIPPLE_SWEEP == 100e6] = -40.0
+    ratio_db[np.isclose(RIPPLE_SWEEP, 2.44e9)] = -25.0
+    write_ripple(tmp_path, ratio_db)
     values = figures(capsys, "ripple", tmp_path)
     assert values["ripple_100m_db"] == pytest.approx(-40.0, abs=1e-4)
     assert values["ripple_2g44_db"] == pytest.approx(-25.0, abs=1e-4)
+    assert values["ripple_peak_db"] == pytest.approx(-25.0, abs=1e-4)
+    assert values["ripple_peak_ghz"] == pytest.approx(2.44, abs=1e-6)
+
+
+def test_ripple_peak_between_the_sampled_points(tmp_path, capsys):
+    ratio_db = -45 + 21 / (1 + ((RIPPLE_SWEEP - 2.1e9) / 0.2e9) ** 2)
+    write_ripple(tmp_path, ratio_db)
+    values = figures(capsys, "ripple", tmp_path)
+    assert values["ripple_peak_db"] == pytest.approx(-24.0, abs=1e-4)
+    assert values["ripple_peak_ghz"] == pytest.approx(2.1, abs=1e-6)
+    assert values["ripple_100m_db"] == pytest.approx(-45 + 21 / 101, abs=1e-4)
+    assert values["ripple_2g44_db"] == pytest.approx(-45 + 21 / 3.89, abs=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [(-28.0, -31.0), (-31.0, -28.0)])
+def test_ripple_peak_takes_the_higher_of_two(tmp_path, capsys, first, second):
+    ratio_db = np.full(RIPPLE_SWEEP.size, -50.0)
+    ratio_db[np.isclose(RIPPLE_SWEEP, 1.2e9)] = first
+    ratio_db[np.isclose(RIPPLE_SWEEP, 2.7e9)] = second
+    write_ripple(tmp_path, ratio_db)
+    values = figures(capsys, "ripple", tmp_path)
+    assert values["ripple_peak_db"] == pytest.approx(-28.0, abs=1e-4)
+    assert values["ripple_peak_ghz"] == pytest.approx(1.2 if first > second else 2.7, abs=1e-6)
+
+
+def test_ripple_peak_is_signed(tmp_path, capsys):
+    ratio_db = np.full(RIPPLE_SWEEP.size, -50.0)
+    ratio_db[np.isclose(RIPPLE_SWEEP, 0.5e9)] = 6.0
+    write_ripple(tmp_path, ratio_db)
+    values = figures(capsys, "ripple", tmp_path)
+    assert values["ripple_peak_db"] == pytest.approx(6.0, abs=1e-4)
+    assert values["ripple_peak_ghz"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_ripple_outside_the_sweep_is_left_out(tmp_path, capsys):
+    frequency = np.concatenate(([50e6], RIPPLE_SWEEP, [3.5e9]))
+    ratio_db = np.full(frequency.size, -50.0)
+    ratio_db[[0, -1]] = -10.0
+    ratio_db[np.isclose(frequency, 1.0e9)] = -33.0
+    write_ripple(tmp_path, ratio_db, frequency)
+    values = figures(capsys, "ripple", tmp_path)
+    assert values["ripple_peak_db"] == pytest.approx(-33.0, abs=1e-4)
+    assert values["ripple_peak_ghz"] == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("stop, message", [(2.5e9, "3 GHz"), (2.43e9, "2.44 GHz")])
+def test_ripple_sweep_short_of_its_range(tmp_path, capsys, stop, message):
+    frequency = RIPPLE_SWEEP[RIPPLE_SWEEP <= stop + 1]
+    write_ripple(tmp_path, np.full(frequency.size, -50.0), frequency)
+    assert message in failure(capsys, "ripple", tmp_path)
+
+
+def test_ripple_garbled_row_fails(tmp_path, capsys):
+    path = write_ripple(tmp_path, np.full(RIPPLE_SWEEP.size, -50.0))
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert "ripple.txt: line 41" in failure(capsys, "ripple", tmp_path)
 
 # ==============================================================================
 # function
@@ -564,10 +630,11 @@ def test_current_average_is_time_weighted(tmp_path, capsys):
     assert figures(capsys, "current", tmp_path)["idd_ma"] == pytest.approx(5.05, rel=0.02)
 
 
-def test_current_with_the_supply_sign_reversed(tmp_path, capsys):
+@pytest.mark.parametrize("supply", [-8.5e-3, 0.0])
+def test_current_not_above_zero_fails(tmp_path, capsys, supply):
     time = jittered_time(1.15e-6, 1e-9, seed=4)
-    write_current(tmp_path, time, {"supply": -8.5e-3}, {})
-    assert figures(capsys, "current", tmp_path)["idd_ma"] == pytest.approx(-8.5)
+    write_current(tmp_path, time, {"supply": supply}, {})
+    assert "supply current" in failure(capsys, "current", tmp_path)
 
 
 def test_current_record_too_short(tmp_path, capsys):
@@ -786,13 +853,13 @@ def test_header_without_rows(tmp_path, capsys):
 CASES = REPO / "tests" / "cases"
 
 
-def run_case(case):
-    return subprocess.run([sys.executable, "-m", "wesplit.measure", "ac", "--dir", str(CASES / case)],
+def run_case(case, kind="ac"):
+    return subprocess.run([sys.executable, "-m", "wesplit.measure", kind, "--dir", str(CASES / case)],
                           capture_output=True, text=True, cwd=REPO)
 
 
-def case_figures(case):
-    result = run_case(case)
+def case_figures(case, kind="ac"):
+    result = run_case(case, kind)
     assert result.returncode == 0, result.stderr
     pairs = (line.split("=") for line in result.stdout.splitlines())
     return {name.strip(): float(value) for name, value in pairs}
@@ -819,3 +886,18 @@ def test_case_broken_record_fails(case):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "ac_band.txt" in result.stderr
+
+
+def test_case_ripple_peak():
+    values = case_figures("ripple_peak", "ripple")
+    assert values["ripple_peak_db"] == pytest.approx(-24.0, abs=1e-4)
+    assert values["ripple_peak_ghz"] == pytest.approx(2.1, abs=1e-6)
+    assert values["ripple_100m_db"] == pytest.approx(-44.792, abs=1e-3)
+    assert values["ripple_2g44_db"] == pytest.approx(-39.602, abs=1e-3)
+
+
+def test_case_garbled_ripple_fails():
+    result = run_case("ripple_garbled", "ripple")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "ripple.txt: line 202" in result.stderr

@@ -22,6 +22,7 @@ CENTER_HZ          = 2.44e9
 BAND_LOW_HZ        = 2.40e9
 BAND_HIGH_HZ       = 2.48e9
 RIPPLE_LOW_HZ      = 100e6
+RIPPLE_HIGH_HZ     = 3e9
 POINT_TOLERANCE_HZ = 1e3
 EDGE_TOLERANCE_HZ  = 1e6
 MIN_BAND_POINTS    = 3
@@ -301,6 +302,16 @@ def noise_figure_db(inoise, rs=SOURCE_OHMS, t0=290.0):
 def ripple_db(v_p, v_n, v_supply):
     return ratio_db(v_p - v_n, v_supply)
 
+
+def ripple_peak(frequency, ripple):
+    sweep = ((frequency >= RIPPLE_LOW_HZ - POINT_TOLERANCE_HZ)
+             & (frequency <= RIPPLE_HIGH_HZ + POINT_TOLERANCE_HZ))
+    for edge in (RIPPLE_LOW_HZ, RIPPLE_HIGH_HZ):
+        if not np.any(np.abs(frequency[sweep] - edge) <= POINT_TOLERANCE_HZ):
+            raise DataError(f"sweep has no point within 1 kHz of {describe_hz(edge)}")
+    index = int(np.argmax(np.where(sweep, ripple, -np.inf)))
+    return float(ripple[index]), float(frequency[index])
+
 # ==============================================================================
 # Transient tones
 # ==============================================================================
@@ -486,12 +497,16 @@ def measure_ripple(directory):
         v_n = table.complex("v(out_n)")
         v_supply = table.complex("v(vdd)")
 
+        ripple = ripple_db(v_p, v_n, v_supply)
         low = index_at(table.scale, RIPPLE_LOW_HZ)
         center = index_at(table.scale, CENTER_HZ)
+        peak_db, peak_hz = ripple_peak(table.scale, ripple)
 
         return finite({
-            "ripple_100m_db": ripple_db(v_p[low], v_n[low], v_supply[low]),
-            "ripple_2g44_db": ripple_db(v_p[center], v_n[center], v_supply[center]),
+            "ripple_100m_db":  ripple[low],
+            "ripple_2g44_db":  ripple[center],
+            "ripple_peak_db":  peak_db,
+            "ripple_peak_ghz": peak_hz / 1e9,
         })
 
 
@@ -538,8 +553,15 @@ def measure_current(directory, off_window, on_window):
         def on(name):
             return window_average(time, table.real(name), *on_window)
 
+        # A supply that reads zero or negative is a bench wired with the source's
+        # sign, or a circuit that never turned on, and would meet the limit
+        idd_ma = 1e3 * on("supply")
+        if not idd_ma > 0:
+            raise DataError(f"enabled supply current reads {idd_ma:.4g} mA, "
+                            "expected a current above zero into vdd")
+
         return finite({
-            "idd_ma":        1e3 * on("supply"),
+            "idd_ma":        idd_ma,
             "idd_off_ua":    1e6 * off("supply"),
             "iref_off_mv":   1e3 * off("iref"),
             "drain_p_v":     on("drain_p"),

@@ -3,7 +3,7 @@
 # Writes the committed cases of the measurement and model tests
 # ------------------------------------------------------------------------------
 # Run from the project root: python tests/cases/make_cases.py. It writes the
-# ac cases and the files in tests/cases/model/. tests/cases/datasheet/ is
+# ac and ripple cases and the files in tests/cases/model/. tests/cases/datasheet/ is
 # written by hand.
 
 from pathlib import Path
@@ -39,6 +39,43 @@ write("swapped", ac_lines(-SKEW, 1.0 + 0j))
 good = ac_lines(1.0 + 0j, -SKEW)
 write("truncated", good[:5] + [good[5][:40]])
 write("garbled", good[:3] + [good[3].replace("e+00", "e+0x", 1)] + good[4:])
+
+# ==============================================================================
+# Ripple records
+# ==============================================================================
+# 10 mV of supply ripple over the bench's sweep, 0.1 to 3 GHz in 10 MHz steps.
+# The ripple is -45 dB with a peak of -24 dB at 2.1 GHz, so -44.79 dB at
+# 100 MHz and -39.60 dB at 2.44 GHz. A common mode half the supply's rides on
+# both outputs.
+
+RIPPLE_SWEEP = np.linspace(100e6, 3e9, 291)
+
+
+def ripple_lines():
+    ratio_db = -45 + 21 / (1 + ((RIPPLE_SWEEP - 2.1e9) / 0.2e9) ** 2)
+    supply = 0.01 * np.exp(1j * np.linspace(0, 1, RIPPLE_SWEEP.size))
+    differential = supply * 10 ** (ratio_db / 20) * np.exp(1j * 0.4)
+    common = 0.5 * supply * np.exp(-1j * 0.9)
+    columns = [common + differential / 2, common - differential / 2, supply]
+    names = ["frequency", "v(out_p)", "v(out_p)", "v(out_n)", "v(out_n)", "v(vdd)", "v(vdd)"]
+    lines = [" " + " ".join(f"{name:<15}" for name in names)]
+    for index, frequency in enumerate(RIPPLE_SWEEP):
+        row = [frequency]
+        for column in columns:
+            row += [column[index].real, column[index].imag]
+        lines.append(" " + " ".join(f"{value: .8e}" for value in row))
+    return lines
+
+
+def write_ripple(case, lines):
+    folder = HERE / case
+    folder.mkdir(exist_ok=True)
+    (folder / "ripple.txt").write_text("\n".join(lines) + "\n")
+
+
+peaked = ripple_lines()
+write_ripple("ripple_peak", peaked)
+write_ripple("ripple_garbled", peaked[:201] + [peaked[201].replace("e-0", "e-O", 1)] + peaked[202:])
 
 # ==============================================================================
 # Two-port model cases

@@ -6,7 +6,10 @@ project in datasheet/ is written by hand for tests/test_datasheet.py, and
 its own README describes it.
 
 The ac_band.txt records in ideal, skewed, swapped, truncated and garbled are
-read by the committed-case tests at the end of tests/test_measure.py.
+read by the committed-case tests at the end of tests/test_measure.py, and so
+are the ripple.txt records. ripple_peak holds a sweep from 0.1 to 3 GHz with a
+peak of -24 dB at 2.1 GHz, and ripple_garbled is the same record with a letter
+in its 2.1 GHz row.
 
 The Touchstone files in model/ are networks whose figures are known in closed
 form: a matched 6.02 dB attenuator, a lossless matched line, a unilateral
