@@ -51,6 +51,14 @@ DISPLAY = {
 
 SUFFIXES = {"", "t", "g", "meg", "k", "m", "u", "n", "p", "f"}
 
+# The coils' crossings run at tt and at the corner with the least CMRR.
+# c_wind scales every coil's winding capacitance, by the spread of the kit's
+# two spirals against the scaling rule, and 7.5 is the kit spiral's own Q.
+WORST_CMRR_CORNER = "ss_hot"
+COIL_TOLERANCE    = 0.05
+WINDING_SCALES    = {"low": "0.8", "high": "1.2"}
+KIT_Q             = "7.5"
+
 # ==============================================================================
 # Inputs
 # ==============================================================================
@@ -102,12 +110,14 @@ def crossings(coils):
         ("ss_cold_rc_low",      "ss_cold_rc_low", {}),
         ("ff_hot_rc_high",      "ff_hot_rc_high", {}),
     ]
-    for corner in ["tt", "ss_hot"]:
+    for corner in ["tt", WORST_CMRR_CORNER]:
         rows.append((corner, corner, {}))
         for name, value in coils.items():
-            rows.append((f"{corner}_{name}_low",  corner, {name: scaled(value, 0.95)}))
-            rows.append((f"{corner}_{name}_high", corner, {name: scaled(value, 1.05)}))
-        rows.append((f"{corner}_q8", corner, {"q_coil": "8"}))
+            rows.append((f"{corner}_{name}_low",  corner, {name: scaled(value, 1 - COIL_TOLERANCE)}))
+            rows.append((f"{corner}_{name}_high", corner, {name: scaled(value, 1 + COIL_TOLERANCE)}))
+        for side, scale in WINDING_SCALES.items():
+            rows.append((f"{corner}_c_wind_{side}", corner, {"c_wind": scale}))
+        rows.append((f"{corner}_q_kit", corner, {"q_coil": KIT_Q}))
     return rows
 
 # ==============================================================================
@@ -145,12 +155,44 @@ def misses(figures, corner, limits):
             continue
         value = figures.get(limit["figure"])
         if value is None:
+            found.append(f"{limit['name']} not measured")
             continue
         if limit["min"] is not None and value < limit["min"]:
             found.append(f"{limit['name']} {value:.4g} < {limit['min']}")
         if limit["max"] is not None and value > limit["max"]:
             found.append(f"{limit['name']} {value:.4g} > {limit['max']}")
     return found
+
+
+def judge(name, corner, settings, figures, failures, limits):
+    failures = list(failures)
+    missing = [figure for figure in FIGURES + OPERATING if figure not in figures]
+    if missing:
+        failures.append(f"not printed: {', '.join(missing)}")
+    return {
+        "crossing": name,
+        "corner":   corner,
+        "settings": " ".join(f"{key}={value}" for key, value in settings.items()),
+        **{figure: figures.get(figure) for figure in FIGURES + OPERATING},
+        "misses":   "; ".join(misses(figures, corner, limits)),
+        "failures": "; ".join(failures),
+    }
+
+
+def run_plan(plan, out, jobs, limits):
+    rows, bench_views, op_views = [], [], []
+    for name, corner, settings in plan:
+        print(f"crossings: {name}", file=sys.stderr, flush=True)
+        figures, failures, view = simulate(BENCHES, corner, settings, out / name / "benches", jobs)
+        # op reads devices by instance name, which only the schematic keeps
+        operating, op_failures, op_view = simulate(["op"], corner, settings, out / name / "op",
+                                                   jobs, schematic=True)
+        figures.update(operating)
+        for found, views in [(view, bench_views), (op_view, op_views)]:
+            if found and found not in views:
+                views.append(found)
+        rows.append(judge(name, corner, settings, figures, failures + op_failures, limits))
+    return rows, bench_views, op_views
 
 
 def write_record(path, heading, rows):
@@ -199,57 +241,46 @@ def print_table(rows):
 # ==============================================================================
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the balun's benches at the range crossings.")
     parser.add_argument("--out", default="build/crossings", help="folder for the runs")
     parser.add_argument("-j", "--jobs", type=int, default=2, help="cores for each signoff sim")
-    options = parser.parse_args()
+    parser.add_argument("--only", nargs="+", metavar="CROSSING",
+                        help="run these crossings alone, recorded under --out in place of doc/records")
+    options = parser.parse_args(argv)
     out = Path(options.out)
     if not out.is_absolute():
         out = ROOT / out
 
     limits = read_limits()
     plan = crossings(read_coils())
+    if options.only:
+        unknown = sorted(set(options.only) - {name for name, _, _ in plan})
+        if unknown:
+            parser.error(f"no crossing named {', '.join(unknown)}")
+        plan = [row for row in plan if row[0] in options.only]
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
-    rows, bench_views, op_views = [], [], []
-    for name, corner, settings in plan:
-        print(f"crossings: {name}", file=sys.stderr, flush=True)
-        figures, failures, view = simulate(BENCHES, corner, settings, out / name / "benches",
-                                           options.jobs)
-        # op reads devices by instance name, which only the schematic keeps
-        operating, op_failures, op_view = simulate(["op"], corner, settings, out / name / "op",
-                                                   options.jobs, schematic=True)
-        figures.update(operating)
-        failures += op_failures
-        for found, views in [(view, bench_views), (op_view, op_views)]:
-            if found and found not in views:
-                views.append(found)
-
-        missing = [figure for figure in FIGURES + OPERATING if figure not in figures]
-        if missing:
-            failures.append(f"not printed: {', '.join(missing)}")
-        rows.append({
-            "crossing": name,
-            "corner":   corner,
-            "settings": " ".join(f"{key}={value}" for key, value in settings.items()),
-            **{figure: figures.get(figure) for figure in FIGURES + OPERATING},
-            "misses":   "; ".join(misses(figures, corner, limits)),
-            "failures": "; ".join(failures),
-        })
+    rows, bench_views, op_views = run_plan(plan, out, options.jobs, limits)
 
     script = os.path.relpath(Path(sys.argv[0]).resolve(), ROOT)
-    command = shlex.join([script, *sys.argv[1:]])
+    command = shlex.join([script, *(sys.argv[1:] if argv is None else argv)])
     drawn = [cell["name"] for cell in tomllib.loads((ROOT / "signoff/wesplit.toml").read_text())
              .get("cell", []) if cell.get("layout")]
     extracted = "".join(f", and the extracted layout of {name}" for name in drawn)
     heading = (f"# generated by {command} at {started}, nominal (--samples 0); "
                f"ac sp noise current on: {' / '.join(bench_views) or 'view not printed'}{extracted}; "
                f"op (--schematic) on: {' / '.join(op_views) or 'view not printed'}")
-    write_record(ROOT / RECORD, heading, rows)
-    write_rst(ROOT / TABLE, heading, rows)
+
+    # A partial run is kept beside its runs, so the committed record is whole
+    record, table = ROOT / RECORD, ROOT / TABLE
+    if options.only:
+        record, table = out / Path(RECORD).name, out / Path(TABLE).name
+    write_record(record, heading, rows)
+    write_rst(table, heading, rows)
     print_table(rows)
-    print(f"\nwrote {RECORD} and {TABLE}")
+    shown = [path.relative_to(ROOT) if path.is_relative_to(ROOT) else path for path in (record, table)]
+    print(f"\nwrote {shown[0]} and {shown[1]}")
 
     failed = [row["crossing"] for row in rows if row["failures"]]
     if failed:
