@@ -91,17 +91,23 @@ typical: $(CORE_GDS) | $(VPYTHON)
 	@$(SIM) ac sp noise current --corner tt --samples 0 --out $(SIM_OUT)/typical \
 	    | $(SHOW) ac sp noise current --show $(TYPICAL)
 
+# signoff sim also exits 1 when a row misses its limit, so these loops run
+# every corner and then fail if any run did.
 corners: $(CORE_GDS) | $(VPYTHON)
-	@for corner in $(CORNERS); do \
+	@status=0; \
+	for corner in $(CORNERS); do \
 	    $(SIM) ac sp noise current --corner $$corner --samples 0 --at vdd=$(VDD) --at temp=$(TEMP) \
-	        --out $(SIM_OUT)/corners | $(SHOW) ac sp noise current; \
-	done
+	        --out $(SIM_OUT)/corners | $(SHOW) ac sp noise current || status=1; \
+	done; \
+	exit $$status
 
 mismatch: $(CORE_GDS) | $(VPYTHON)
-	@$(SIM) ripple --corner tt --samples 20 --out $(SIM_OUT)/mismatch | $(SHOW) ripple
-	@for corner in $(CORNERS); do \
-	    $(SIM) ac --corner $$corner --samples 20 --out $(SIM_OUT)/mismatch | $(SHOW) ac; \
-	done
+	@status=0; \
+	$(SIM) ripple --corner tt --samples 20 --out $(SIM_OUT)/mismatch | $(SHOW) ripple || status=1; \
+	for corner in $(CORNERS); do \
+	    $(SIM) ac --corner $$corner --samples 20 --out $(SIM_OUT)/mismatch | $(SHOW) ac || status=1; \
+	done; \
+	exit $$status
 
 tuning: $(CORE_GDS) | $(VPYTHON)
 	$(SIM) tuning --corner tt --schematic --out $(SIM_OUT)/tuning

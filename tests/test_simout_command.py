@@ -92,3 +92,11 @@ def test_no_output_fails(monkeypatch, capsys):
 ])
 def test_units(name, unit):
     assert simout.unit(name) == unit
+
+
+def test_missed_row_follows_the_figures(monkeypatch, capsys):
+    text = OUTPUT.replace("row gain, met on the schematic: 15.46131 dB (at least 6) at tt",
+                          "row cmrr_typical, missed on the schematic: 28.35085 dB (at least 40) at tt")
+    status, out, _ = run(monkeypatch, capsys, text, "ac", "--show", "cmrr_db")
+    assert status == 0
+    assert out.splitlines()[1] == "row cmrr_typical, missed on the schematic: 28.35085 dB (at least 40) at tt"

@@ -129,10 +129,15 @@ def main(argv=None):
         width = max(len(name) for name in options.show)
         for name in options.show:
             value = figures[name]
-            text = str(value) if isinstance(value, Spread) else f"{value:10.4g}"
-            print(f"{name:<{width}}  {text}  {unit(name)}".rstrip())
+            shown = str(value) if isinstance(value, Spread) else f"{value:10.4g}"
+            print(f"{name:<{width}}  {shown}  {unit(name)}".rstrip())
     else:
         for line, _ in lines:
+            print(line)
+
+    # signoff's verdicts on missed rows follow the figures
+    for line in text.splitlines():
+        if line.startswith("row ") and (", missed" in line or ", not measured" in line):
             print(line)
     if view:
         print(f"view: {view}")
