@@ -46,12 +46,13 @@ XQT qt qtg 0 0 sky130_fd_pr__nfet_01v8 w=300 l=1 nf=60
 + ad=43.5 as=43.5 pd=334.8 ps=334.8
 VQT qt 0 dc {vtail_dc} ac 1
 VQTG qtg 0 dc {vbt_dc}
-* copy of C_blk and the tail coil
+* copy of C_tune, and of C_blk with the tail coil
+XET e1 0 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85
 XEC e1 e2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=2 m=2
 XEL e2 0 0 wesplit_coil l={l_tail} q={q_coil} cw={c_wind}
 VE e1 0 dc 0 ac 1
-* copy of C_drn and the drain coil
-XDC d1 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* copy of C_drn and the drain coil, both returned to vdd_drn
+XDC d1 0 sky130_fd_pr__cap_mim_m3_1 w=8 l=13.6
 XDL d1 0 0 wesplit_coil l={l_drn} q={q_coil} cw={c_wind}
 VD d1 0 dc 0 ac 1
 
@@ -96,8 +97,14 @@ echo "dnode_elem_g_ms = $&dnode_elem_g_ms"
 echo "dnode_elem_b_ms = $&dnode_elem_b_ms"
 echo "mt_gds_ms = $&mt_gds_ms"
 echo "m1_gm_ms = $&m1_gm_ms"
+set tail_node_g = "$&tail_node_g_ms"
 set tail_node_b = "$&tail_node_b_ms"
+set tail_elem_g = "$&tail_elem_g_ms"
+set tail_elem_b = "$&tail_elem_b_ms"
 set dnode_node_b = "$&dnode_node_b_ms"
+set dnode_elem_g = "$&dnode_elem_g_ms"
+set dnode_elem_b = "$&dnode_elem_b_ms"
+set m1_gm = "$&m1_gm_ms"
 
 * -Z21odd/2 of each pair, and the element that each node needs
 sp lin 1 2.44e9 2.44e9
@@ -119,5 +126,26 @@ echo "dnode_zcp_re_ohm = $&dnode_zcp_re_ohm"
 echo "dnode_zcp_im_ohm = $&dnode_zcp_im_ohm"
 echo "dnode_need_b_ms = $&dnode_need_b_ms"
 echo "dnode_elem_need_b_ms = $&dnode_elem_need_b_ms"
+
+* presented Zcp, 1/(Y_node + Y_elem), beside the needed one
+let tail_y_ms  = ($tail_node_g + $tail_elem_g) + j($tail_node_b + $tail_elem_b)
+let dnode_y_ms = $dnode_elem_g + j($dnode_node_b + $dnode_elem_b)
+let tail_pres_re_ohm  = real(1e3/tail_y_ms)
+let tail_pres_im_ohm  = imag(1e3/tail_y_ms)
+let dnode_pres_re_ohm = real(1e3/dnode_y_ms)
+let dnode_pres_im_ohm = imag(1e3/dnode_y_ms)
+echo "tail_pres_re_ohm = $&tail_pres_re_ohm"
+echo "tail_pres_im_ohm = $&tail_pres_im_ohm"
+echo "dnode_pres_re_ohm = $&dnode_pres_re_ohm"
+echo "dnode_pres_im_ohm = $&dnode_pres_im_ohm"
+
+* Stage 1 bound 2gm/G_tail. The needed conductance, -1/(2gm) in the main, is
+* negative, so it adds to the node's and the element's.
+let tail_need_g_ms = real(1/zcp_tail)*1e3
+let tail_g_eff_ms  = $tail_node_g + $tail_elem_g - tail_need_g_ms
+let stage1_bound_db = 20*log10(2*$m1_gm/tail_g_eff_ms)
+echo "tail_need_g_ms = $&tail_need_g_ms"
+echo "tail_g_eff_ms = $&tail_g_eff_ms"
+echo "stage1_bound_db = $&stage1_bound_db"
 .endc
 .end

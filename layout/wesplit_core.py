@@ -32,7 +32,9 @@ FOLLOWER_NF     = 8
 SINK_W          = 150.0     # Ms1, Ms2
 SINK_L          = 1.0
 SINK_NF         = 30
-TRIM_SIDE       = 7.0       # C_drn, bottom plate on vdd
+TRIM_W          = 8.0       # C_drn across, bottom plate on vdd_drn
+TRIM_L          = 13.6      # C_drn along the axis
+TUNE_SIDE       = 3.85      # C_tune, tail to vss
 COUPLING_SIDE   = 22.3      # Cc1, Cc2
 
 # ==============================================================================
@@ -283,9 +285,9 @@ def head_metal(xc, y, reach):
     rect("met1", xc - 0.6, y, xc + 0.6, reach)
 
 
-def mim(x1, y1, side_length):
+def mim(x1, y1, width, height=None):
     """cap_mim_m3_1 unit: capm with a via3 field under its met4 top plate."""
-    x2, y2 = x1 + side_length, y1 + side_length
+    x2, y2 = x1 + width, y1 + (height or width)
     rect("capm", x1, y1, x2, y2)
     cuts("via3", x1 + MIM_CUT_INSET, y1 + MIM_CUT_INSET, x2 - MIM_CUT_INSET, y2 - MIM_CUT_INSET, 0.2, 0.2)
     inset = MIM_SURROUND - 0.005
@@ -497,11 +499,12 @@ for part, net in ((RIGHT, "A"), (LEFT, "B")):
 # Drain node trim C_drn, on the axis over the pair
 # ==============================================================================
 
-trim_y = finger_w / 2 - TRIM_SIDE / 2
-mim(-TRIM_SIDE / 2, trim_y, TRIM_SIDE)
-rect("met3", -TRIM_SIDE / 2 - MIM_SURROUND, trim_y - MIM_SURROUND,
-     TRIM_SIDE / 2 + MIM_SURROUND, trim_y + TRIM_SIDE + MIM_SURROUND)
-rect("met3", -1.0, trim_y + TRIM_SIDE, 1.0, ring_high + TAP_W)
+# The plate runs up over the load lanes rather than down over Mt, so that
+# it adds nothing to the tail and crosses d_p and d_n alike.
+trim_y = -1.5
+mim(-TRIM_W / 2, trim_y, TRIM_W, TRIM_L)
+rect("met3", -TRIM_W / 2 - MIM_SURROUND, trim_y - MIM_SURROUND,
+     TRIM_W / 2 + MIM_SURROUND, trim_y + TRIM_L + MIM_SURROUND)
 
 # ==============================================================================
 # Tail sink Mt, two rows facing a shared gate bar
@@ -554,6 +557,24 @@ for strap in STRAPS:
         # the strap also covers the d_n lane, matching its crossing of d_p
         part.rect("met3", strap - STRAP_W / 2, strap_low, strap + STRAP_W / 2, pair_lanes[2][2] + 0.1)
         part.stack(strap - STRAP_W / 2, strap_low, strap + STRAP_W / 2, strap_low + 1.0, "met3", "met4")
+
+# ==============================================================================
+# Tail trim C_tune on the axis over Mt
+# ==============================================================================
+# The bottom plate drops onto Mt's two vss lanes, and the top plate reaches
+# the inner straps on met4.
+
+tune_y = sum(bar) / 2 - TUNE_SIDE / 2
+upper_vss = (upper_y + 0.3, upper_y + 1.9)
+lower_vss = (lower_y + tail_w - 1.9, lower_y + tail_w - 0.3)
+mim(-TUNE_SIDE / 2, tune_y, TUNE_SIDE)
+rect("met3", -4.4, lower_vss[0] + 0.03, 4.4, upper_vss[1] - 0.1)
+for part in (RIGHT, LEFT):
+    part.stack(3.0, upper_vss[0], 4.2, upper_vss[1] - 0.1, "met2", "met3")
+    part.stack(3.0, lower_vss[0] + 0.03, 4.2, lower_vss[1], "met2", "met3")
+    part.stack(STRAPS[0] - STRAP_W / 2, sum(bar) / 2 - 0.5, STRAPS[0] + STRAP_W / 2, sum(bar) / 2 + 0.5,
+               "met3", "met4")
+rect("met4", -STRAPS[0] - STRAP_W / 2, sum(bar) / 2 - 0.5, STRAPS[0] + STRAP_W / 2, sum(bar) / 2 + 0.5)
 
 # ==============================================================================
 # Follower sinks Ms1 (left) and Ms2 (right), rows as Mt's
@@ -633,7 +654,7 @@ ports = [
     ("vb_tail",  "met1", 0.0, sum(bar) / 2),
     ("vb_fol",   "met2", 0.0, sum(bias_y) / 2),
     ("vdd_load", "met2", 0.0, sum(supply_y) / 2),
-    ("vdd",      "met3", 0.0, ring_high),
+    ("vdd_drn",  "met3", 0.0, ring_high),
     ("vss",      "met1", 0.0, ring_low + TAP_W / 2),
 ]
 inner = [

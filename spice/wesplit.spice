@@ -44,7 +44,7 @@ XLIN rf_x g_p vss wesplit_coil l={l_in} q={q_coil} cw={c_wind}
 * Drawn core with its gate resistors, coils and supply filters
 * ==============================================================================
 .subckt wesplit_amp g_p g_n out_p out_n vb_tail vb_fol vdd vss
-XCORE gate_p gate_n out_p out_n tail_x dnode vb_tail vb_fol vdd_load vdd vss wesplit_core
+XCORE gate_p gate_n out_p out_n tail_x dnode vb_tail vb_fol vdd_load vdd_drn vss wesplit_core
 
 * ------------------------------------------------------------------------------
 * Gate resistance of the pair
@@ -67,16 +67,17 @@ XLDRN vdd_drn dnode vss wesplit_coil l={l_drn} q={q_coil} cw={c_wind}
 * Supply filters
 * ------------------------------------------------------------------------------
 * Ripple on the drains reaches the driven gate through Cgd, and g_n is
-* bypassed, so drain ripple becomes a differential input. 25 ohm and 58 pF
-* put the load filter's corner near 110 MHz, and hold the drains' ripple at
-* 2.44 GHz to what the pair's Cgd can pass.
-XRF vdd vdd_load vss sky130_fd_pr__res_high_po w=5.73 l=0.48 mult=4 m=4
-XCF vdd_load vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=32 m=32
+* bypassed, so drain ripple becomes a differential input with little loss.
+* 29 ohm and 87 pF put the load filter's corner near 65 MHz, for a 170 mV
+* drop that leaves the follower sinks 130 mV above saturation at ss_cold.
+XRF vdd vdd_load vss sky130_fd_pr__res_high_po w=5.73 l=0.48 mult=3 m=3
+XCF vdd_load vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=48 m=48
 
 * Ripple on dnode reaches both drains through the followers' Cgd and then
-* the driven gate. 25 ohm and 20 pF take 10 dB off it at 2.44 GHz for a
-* 75 mV drop.
-XRD vdd vdd_drn vss sky130_fd_pr__res_high_po w=5.73 l=0.48 mult=4 m=4
+* the driven gate. The dnode tank resonates just below the band, and C_drn
+* returns to vdd_drn, so this filter is the tank's only supply path. 86 ohm
+* and 20 pF cost a 260 mV drop, which the followers' 0.9 V of margin takes.
+XRD vdd vdd_drn vss sky130_fd_pr__res_high_po w=5.73 l=0.48
 XCD vdd_drn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=11 m=11
 
 .ends wesplit_amp

@@ -38,4 +38,12 @@ XMT tail vb_tail vss vss sky130_fd_pr__nfet_01v8 w=300 l=1 nf=60
 * DC block in series with the tail coil, 3.6 pF
 XCBLK tail tail_x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=2 m=2
 
+* ==============================================================================
+* Tail trim
+* ==============================================================================
+* 29.6 fF from the tail to vss. A 9.9 nH coil is too small to leave 2Cgd on
+* the tail by itself, so the node is topped up here rather than across the
+* coil, where the trim would raise the loss that C_blk passes on.
+XCTUNE tail vss sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85
+
 .ends wesplit_stage1

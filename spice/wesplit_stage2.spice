@@ -2,10 +2,10 @@
 * wesplit_stage2.spice
 * Source-follower pair with the shared drain node
 * ------------------------------------------------------------------------------
-* The followers' drains meet at dnode, which the external coil feeds from vdd.
-* That node is the second element and is tuned to look slightly inductive.
+* The followers' drains meet at dnode, which the external coil feeds from the
+* filtered supply vdd_drn. That node is the second element.
 
-.subckt wesplit_stage2 d_p d_n dnode src_p src_n out_p out_n vb_fol vdd vss
+.subckt wesplit_stage2 d_p d_n dnode src_p src_n out_p out_n vb_fol vdd_drn vss
 
 * ==============================================================================
 * Followers
@@ -30,8 +30,10 @@ XMS2 src_n vb_fol vss vss sky130_fd_pr__nfet_01v8 w=150 l=1 nf=30
 * ==============================================================================
 * Drain node trim
 * ==============================================================================
-* 0.1 pF lets a 28.5 nH coil tune dnode, against 60 nH for the node alone
-XCDRN dnode vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* 0.22 pF across the 9.9 nH coil. It returns to the coil's own supply end,
+* vdd_drn, which the supply filter keeps quiet, because returned to the bare
+* vdd it drives the dnode tank with the ripple.
+XCDRN dnode vdd_drn sky130_fd_pr__cap_mim_m3_1 w=8 l=13.6
 
 * ==============================================================================
 * Output coupling
