@@ -499,8 +499,8 @@ for part, net in ((RIGHT, "A"), (LEFT, "B")):
 # Drain node trim C_drn, on the axis over the pair
 # ==============================================================================
 
-# The plate runs up over the load lanes rather than down over Mt, so that
-# it adds nothing to the tail and crosses d_p and d_n alike.
+# The plate runs up over the load lanes rather than down over Mt's tail
+# lanes, and crosses the d_p and d_n lanes alike.
 trim_y = -1.5
 mim(-TRIM_W / 2, trim_y, TRIM_W, TRIM_L)
 rect("met3", -TRIM_W / 2 - MIM_SURROUND, trim_y - MIM_SURROUND,

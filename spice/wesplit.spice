@@ -69,14 +69,14 @@ XLDRN vdd_drn dnode vss wesplit_coil l={l_drn} q={q_coil} cw={c_wind}
 * Ripple on the drains reaches the driven gate through Cgd, and g_n is
 * bypassed, so drain ripple becomes a differential input with little loss.
 * 29 ohm and 87 pF put the load filter's corner near 65 MHz, for a 170 mV
-* drop that leaves the follower sinks 130 mV above saturation at ss_cold.
+* drop that leaves the follower sinks 120 mV above saturation at ss_cold.
 XRF vdd vdd_load vss sky130_fd_pr__res_high_po w=5.73 l=0.48 mult=3 m=3
 XCF vdd_load vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=48 m=48
 
 * Ripple on dnode reaches both drains through the followers' Cgd and then
 * the driven gate. The dnode tank resonates just below the band, and C_drn
 * returns to vdd_drn, so this filter is the tank's only supply path. 86 ohm
-* and 20 pF cost a 260 mV drop, which the followers' 0.9 V of margin takes.
+* and 20 pF drop 260 mV, and leave the followers 0.65 V above saturation.
 XRD vdd vdd_drn vss sky130_fd_pr__res_high_po w=5.73 l=0.48
 XCD vdd_drn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=11 m=11
 

@@ -41,9 +41,8 @@ XCBLK tail tail_x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=2 m=2
 * ==============================================================================
 * Tail trim
 * ==============================================================================
-* 29.6 fF from the tail to vss. A 9.9 nH coil is too small to leave 2Cgd on
-* the tail by itself, so the node is topped up here rather than across the
-* coil, where the trim would raise the loss that C_blk passes on.
+* The 9.9 nH coil with C_blk takes away more susceptance than the tail holds
+* beyond 2Cgd, so 29.6 fF from the tail to vss makes up the difference.
 XCTUNE tail vss sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85
 
 .ends wesplit_stage1

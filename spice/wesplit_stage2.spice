@@ -3,7 +3,10 @@
 * Source-follower pair with the shared drain node
 * ------------------------------------------------------------------------------
 * The followers' drains meet at dnode, which the external coil feeds from the
-* filtered supply vdd_drn. That node is the second element.
+* filtered supply vdd_drn. That node is the second element. It is tuned for
+* the least output common mode over the corners, which leaves it slightly
+* capacitive at 2.44 GHz with its tank resonating near 2.2 GHz. Tuned
+* inductive to its own -Z21odd/2, it gave at most 31 dB.
 
 .subckt wesplit_stage2 d_p d_n dnode src_p src_n out_p out_n vb_fol vdd_drn vss
 
@@ -31,8 +34,9 @@ XMS2 src_n vb_fol vss vss sky130_fd_pr__nfet_01v8 w=150 l=1 nf=30
 * Drain node trim
 * ==============================================================================
 * 0.22 pF across the 9.9 nH coil. It returns to the coil's own supply end,
-* vdd_drn, which the supply filter keeps quiet, because returned to the bare
-* vdd it drives the dnode tank with the ripple.
+* vdd_drn, which the supply filter keeps quiet. Returned to the bare vdd it
+* drives the dnode tank with the ripple, which then peaked at -20 to -26 dB
+* near 2.2 GHz.
 XCDRN dnode vdd_drn sky130_fd_pr__cap_mim_m3_1 w=8 l=13.6
 
 * ==============================================================================
