@@ -8,7 +8,7 @@
 * can copy them and the crossings can move them. c_wind scales every coil's
 * winding capacitance for the crossings.
 
-.param l_in   = 7n
+.param l_in   = 6.8n
 .param l_tail = 9.9n
 .param l_drn  = 9.9n
 .param q_coil = 10

@@ -12,19 +12,21 @@
 * ==============================================================================
 * 3.6 pF, -18 ohm at 2.44 GHz, taken up by the coil
 XCIN rf_in rf_x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=2 m=2
-* 610 ohm: 58.7 ohm head plus 9.5 um of 5.73 um body. Stepping up to
-* 610 rather than 300 ohm takes 1.6 dB off the noise figure.
-XRTERM vg g_p vss sky130_fd_pr__res_high_po w=5.73 l=9.5
-* 0.16 pF, with the drawn gate and its wiring near the 0.35 pF that a Qp of
+* 711 ohm: 58.7 ohm head plus 11.5 um of 5.73 um body. The coil's substrate
+* loss of 3.7 kohm sits across it, so g_p is stepped up to about 600 ohm.
+* Each 100 ohm more here takes about 0.3 dB off the noise figure at ss and
+* 85 C and narrows the match.
+XRTERM vg g_p vss sky130_fd_pr__res_high_po w=5.73 l=11.5
+* 0.2 pF, with the drawn gate and its wiring near the 0.36 pF that a Qp of
 * 3.3 needs
-XCSH g_p vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XCSH g_p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ==============================================================================
 * Held gate
 * ==============================================================================
-* Same 610 ohm as R_term so both gates see the same source at low frequency.
+* Same 711 ohm as R_term so both gates see the same source at low frequency.
 * The 3.6 pF bypass shorts its noise at 2.44 GHz (0.3 ohm real part).
-XRGN vg g_n vss sky130_fd_pr__res_high_po w=5.73 l=9.5
+XRGN vg g_n vss sky130_fd_pr__res_high_po w=5.73 l=11.5
 XCGN g_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=2 m=2
 
 * ==============================================================================
