@@ -9,7 +9,7 @@
 * winding capacitance for the crossings.
 
 .param l_in   = 6.8n
-.param l_tail = 9.9n
+.param l_tail = 9.6n
 .param l_drn  = 9.9n
 .param q_coil = 10
 .param c_wind = 1

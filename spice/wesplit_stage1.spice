@@ -30,9 +30,10 @@ XRL2 vdd_load d_p vss sky130_fd_pr__res_high_po w=5.73 l=5.77 mult=4 m=4
 * ==============================================================================
 * Tail sink and first element
 * ==============================================================================
-* 6 mA with 0.75 V across it at tt. L of 1 um holds gds to 0.36 mS at tt and
-* 0.5 mS at ss_hot, where a longer device nears triode. 60 fingers of 5 um
-* keep the tail capacitance, and so the coil's loss, low.
+* 6 mA with 0.57 V across it at tt and 0.54 V at ss_hot, where the gate bias
+* is held below vdd. L of 1 um gives gds of 0.59 mS at tt and 0.84 mS at
+* ss_hot. A wider sink has more margin but its drain asks more of the lossy
+* tail coil, and a longer one nears triode. 60 fingers of 5 um.
 XMT tail vb_tail vss vss sky130_fd_pr__nfet_01v8 w=300 l=1 nf=60
 + ad=43.5 as=43.5 pd=334.8 ps=334.8
 * DC block in series with the tail coil, 3.6 pF
@@ -41,8 +42,9 @@ XCBLK tail tail_x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=2 m=2
 * ==============================================================================
 * Tail trim
 * ==============================================================================
-* The 9.9 nH coil with C_blk takes away more susceptance than the tail holds
-* beyond 2Cgd, so 29.6 fF from the tail to vss makes up the difference.
+* 29.6 fF from the tail to vss. L_tail with C_blk takes away more
+* susceptance than the tail holds beyond 2Cgd, and this capacitor and
+* L_tail's value between them set where the tank sits over the corners.
 XCTUNE tail vss sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85
 
 .ends wesplit_stage1
