@@ -30,7 +30,7 @@ RS src rf_in 50
 .param sig_head_load = {sw_mm_sky130_fd_pr__res_generic_po_head/sqrt((5.73+0.1558)*4)}
 .param sig_body_load = {sw_mm_sky130_fd_pr__res_high_po/sqrt(5.73*(5.77+0.247)*4)}
 .param sig_head_term = {sw_mm_sky130_fd_pr__res_generic_po_head/sqrt(5.73+0.1558)}
-.param sig_body_term = {sw_mm_sky130_fd_pr__res_high_po/sqrt(5.73*(9.5+0.247))}
+.param sig_body_term = {sw_mm_sky130_fd_pr__res_high_po/sqrt(5.73*(11.5+0.247))}
 .param sig_head_mixb = {sw_mm_sky130_fd_pr__res_generic_po_head/sqrt(0.69+0.1558)}
 .param sig_body_mixb = {sw_mm_sky130_fd_pr__res_high_po/sqrt(0.69*(9.5+0.247))}
 .param sig_cc    = {sw_mm_cmim/22.3}

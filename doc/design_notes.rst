@@ -8,11 +8,12 @@ wesplit design notes
 Both elements are set from Y_elem = 1/Zcp - Y_node, where Zcp = -Z21odd/2 of
 the pair's odd-mode half circuit and Y_node is what the common node already
 holds. The tuning bench (``make tuning``, that is ``signoff sim
-signoff/wesplit.toml tuning --corner tt --schematic``) copies M1, Mt and Mf1 at the whole
-circuit's operating point and prints the values below. Susceptances are
-positive for a capacitive node. The record is of the schematic, whose nodes
-hold junctions but no wiring, with the coils as tuned on the extracted core
-(section 6.4).
+signoff/wesplit.toml tuning --corner tt --schematic``) copies M1, Mt and Mf1
+at the whole circuit's operating point and prints the values below.
+Susceptances are positive for a capacitive node, and the presented Zcp is
+1/(Y_node + Y_elem). The record is of the schematic, whose nodes hold
+junctions and the core's capacitors but no wiring, with the coils as tuned
+on the extracted core (section 6.5).
 
 .. list-table:: Common-node record at tt, 2.44 GHz (schematic, make tuning)
    :header-rows: 1
@@ -20,41 +21,101 @@ hold junctions but no wiring, with the coils as tuned on the extracted core
    * - Quantity
      - Tail (stage 1)
      - dnode (stage 2)
-   * - -Z21odd/2
-     - -89 - j498 ohm
-     - 33 + j977 ohm
+   * - Needed Zcp, -Z21odd/2
+     - -95 - j516 ohm
+     - 34 + j968 ohm
    * - Susceptance that the node needs, Im(1/Zcp)
-     - +1.95 mS
-     - -1.02 mS
+     - +1.88 mS
+     - -1.03 mS
    * - Node's own admittance
-     - 0.48 mS + j4.40 mS
-     - +j0.36 mS
+     - 0.74 mS + j4.85 mS
+     - +j0.37 mS
    * - Element needed, Im(1/Zcp - Y_node)
-     - -2.46 mS
-     - -1.38 mS
+     - -2.97 mS
+     - -1.40 mS
    * - Element as built
-     - 0.29 mS - j2.77 mS
-     - 0.23 mS - j0.70 mS
+     - 0.52 mS - j3.51 mS
+     - 0.45 mS - j0.004 mS
+   * - Presented Zcp, 1/(Y_node + Y_elem)
+     - 374 - j397 ohm
+     - 1330 - j1079 ohm
    * - Parts
-     - C_blk 3.6 pF, L_tail 24.5 nH
-     - C_drn 0.1 pF, L_drn 28.5 nH
+     - C_blk 3.6 pF, L_tail 9.6 nH, C_tune 29.6 fF
+     - C_drn 0.22 pF to vdd_drn, L_drn 9.9 nH
 
-The built tail element is 0.3 mS more inductive than the schematic's node
-needs, and the drawn core's wiring on the tail takes that up.
+The tail holds about 320 fF, of which C_tune is 29.6 fF, against the 2Cgd
+of about 120 fF that it must keep, so the first element is inductive. With
+C_blk the tail tank resonates below the band and leaves a net capacitance at
+2.44 GHz, as the element rule asks. L_tail and C_tune were then set on the
+extracted core over the five corners, because one value must serve them all
+(section 6.5). The element's conductance of 0.52 mS is the coil's loss seen
+through C_blk, and it is the largest single term after Mt's gds in the bound
+of section 5.
 
-The tail holds about 300 fF against the 2Cgd of about 130 fF that it must
-keep, so the first element is inductive. With C_blk the tail tank resonates
-below the band and leaves a net capacitance at 2.44 GHz, as the element rule
-asks. L_tail was then set by sweeping the whole circuit over the five corners,
-because one value must serve them all (section 5).
+The follower node is different. The coil's own loss of 0.45 mS is of the
+same order as the element that the node needs, so the null is shallow and is
+not where the lossless rule puts it. On the extracted core the least output
+common mode comes with dnode slightly capacitive, its tank resonating near
+2.2 GHz, and the presented Zcp is far from the needed one. Tuned inductive,
+as the rule asks, the least CMRR over the corners was at most 31 dB (C_drn
+of 140 to 200 fF) against 33.9 dB capacitive, both before the gate bias was
+changed (section 2.12). C_drn returns to vdd_drn, the filtered end of
+L_drn, so that the tank and its supply filter form one path (section 2.11).
 
-The follower node is different. The coil's own loss of 0.22 mS is of the same
-order as the element that the node needs, and the null is shallow and is not
-where the lossless rule puts it. L_drn was therefore chosen on the whole
-circuit. Below about 26 nH the dnode tank resonates in the band and the
-rejection at ss_hot falls to 30 dB, so L_drn sits on the inductive side at
-30 nH, where every corner is flat. Without C_drn the same null needs about
-60 nH, which is too large for an integrated coil.
+1.1 Coils that can be drawn
+---------------------------
+
+No coil is larger than 9.9 nH, the largest spiral of the kit
+(sky130_fd_pr__ind_05_220, 9.92 nH). wesplit_coil carries the parasitics of
+a spiral of its value, read from the kit's two spiral models: the winding
+capacitance of ind_05_220 (205 fF through 9.064 ohm) scaled by l/9.92 nH,
+and at each end the substrate branch of the kit cell nearest in value
+(357 fF and 3.67 kohm of ind_05_125 below 7.855 nH, 223.7 fF and 5.358 kohm
+of ind_05_220 above). Its series resistance gives a terminal Q of 10 at
+2.44 GHz, with the far end and the substrate grounded, and is never below the
+kit spiral's own 4.118 ohm scaled by value. The rule is written beside the
+elements in spice/wesplit_coil.spice, and tests/test_coil.py checks each
+coil of the top level against it in ngspice. The three coils are given in
+the table below, computed from that rule at 2.44 GHz.
+
+.. list-table:: Coils of the balun at 2.44 GHz (wesplit_coil rule)
+   :header-rows: 1
+
+   * - Coil
+     - Value
+     - Winding
+     - Substrate branch
+     - Series resistance
+     - Terminal Q
+     - Effective inductance
+   * - L_in
+     - 6.8 nH
+     - 141 fF
+     - 357 fF, 3.67 kohm
+     - 4.65 ohm
+     - 10.0
+     - 8.7 nH
+   * - L_tail
+     - 9.6 nH
+     - 198 fF
+     - 224 fF, 5.36 kohm
+     - 3.99 ohm (kit floor)
+     - 8.2
+     - 17.2 nH
+   * - L_drn
+     - 9.9 nH
+     - 205 fF
+     - 224 fF, 5.36 kohm
+     - 4.11 ohm (kit floor)
+     - 7.6
+     - 18.6 nH
+
+A coil's shunt loss at 2.44 GHz is about its susceptance over its Q, 0.46 mS
+for both L_tail and L_drn. A smaller coil has a higher Q but a larger
+susceptance, and the capacitor that must then cancel the excess leaves the
+loss where it was, so the largest coils serve the common nodes best. The
+coils' own capacitance is counted in every figure of these notes, and the
+substrate branch of L_in sits in parallel with R_term at g_p.
 
 2 Design failures
 =================
@@ -158,62 +219,217 @@ differs between ss_cold and ff_hot) and falls across the band. Raising L_tail
 moves it down at every corner, and the retuning of section 5 centred it, so
 that the worst of 20 samples is near 1.1 degrees on the schematic.
 
+2.10 Coils larger than any spiral of the kit (RV3-9)
+---------------------------------------------------
+
+The landed L_tail of 24.5 nH and L_drn of 28.5 nH were 2.5 and 2.9 times
+the kit's largest spiral, and the coil model carried no capacitance, so both
+tanks were tuned with coils that cannot be drawn. With a spiral's 205 fF
+across them they would resonate at 2.25 and 2.08 GHz and look capacitive in
+the band. The cause was a coil model defined by its bare inductance. Every
+coil is now at most 9.9 nH and carries the kit spiral's parasitics (section
+1.1). With the new coils and nothing else retuned, CMRR at tt was 28.4 dB
+and the rule gives no series resistance for a 28.5 nH coil at all (the
+coil is already capacitive), which fails the run.
+
+2.11 The dnode tank carried supply ripple into the band
+-------------------------------------------------------
+
+With the new coils alone, ripple_2g44 read -21 to -28 dB nominal over the
+corners, and the ripple rose to the end of the 2.44 GHz sweep. The dnode
+tank resonated at 2.46 to 2.53 GHz, driven through C_drn, which returned to
+the bare vdd, so that dnode followed vdd by up to +9.6 dB at 2.44 GHz. C_drn
+was made 0.22 pF and returned to vdd_drn, the filtered end of L_drn, and the
+dnode filter's resistor went from 21.5 to 86 ohm. Ripple then came mainly
+through vdd_load and the pair's Cgd to g_p (-30.4 dB at ss_hot, nominal),
+so the load filter went from 21.5 ohm and 58 pF to 28.7 ohm and 87 pF. A
+hump near 2.2 GHz remains, 1.6 to 3.0 dB above the 2.44 GHz figure
+(section 5.3). A 172 ohm resistor in the dnode filter and, separately, 40 pF
+on its capacitor moved the hump by 0.5 dB or less, because it is excited from
+the drains through the followers' Cgd rather than from the supply end.
+
+2.12 Gate bias out of saturation, and its price in rejection (RV3-10)
+---------------------------------------------------------------------
+
+The gate replica's pfet XMPR sat 134 mV into triode at ss_cold, 141 mV at
+ss_hot and 34 mV at tt, carrying 10 uA of its 43 uA at ss_cold, so vg
+followed vdd there. The cause is headroom: a copy of M1 on a diode at the
+tail voltage needs vg near 1.65 V, and at 1.62 V the pfet can give at most
+1.43 to 1.46 V with 100 mV above its saturation voltage. A diode stack whose
+drift was set by ss_cold left the tail at about 0.45 V at ss_hot, and an
+nfet in triode in its place left a bias device out of saturation. vg is now
+set by one nfet diode in strong inversion on a res_high_po resistor, whose
+drifts cancel, so vg stays at 1.41 to 1.43 V at every corner. XMPR is fed
+from its own wide pfet diode and carries 84 uA, so that vg settles within
+1 us of en rising (1.8 mV off at tt and 3.6 mV at ss_cold at 1.02 us), and
+2 kohm between its drain and vg keep the supply ripple that its drain
+capacitance couples off the gates. XMPR now keeps 126 mV above saturation at
+ss_cold and 110 mV at ss_hot (op bench, section 3).
+
+The price is the tail voltage. It fell from 0.75 to 0.56 V at tt and from
+0.65 to 0.54 V at ss_hot, Mt's gds rose from 0.36 to 0.59 mS at tt and from
+0.50 to 0.85 mS at ss_hot, and the nominal CMRR fell by 1.9 dB at tt and
+ss_cold and 2.4 dB at ss_hot (``signoff sim signoff/wesplit.toml ac
+--corner C --samples 0`` before and after the bias change, on the extracted
+core before its redraw, with temporary trims at tail_x and dnode).
+A wider Mt, which has more margin at the same voltage, was tried at 450 and
+600 um with L_tail swept from 8.1 to 9.9 nH (schematic, nominal): its drain
+capacitance asks more susceptance of the lossy coil, and at the best L_tail
+CMRR at ss_hot fell by 0.6 dB (450 um) and 2.4 dB (600 um). The loss was taken back in part by moving L_tail
+from 9.9 to 9.6 nH (section 6.5).
+
+2.13 Stage 1 alone no longer meets the CMRR row at ss_hot
+---------------------------------------------------------
+
+The architecture's budget has stage 1 meet the CMRR row by itself, with
+stage 2 adding margin. With the coils that can be drawn and the gate bias
+below vdd, the model's stage1_cmrr_db is 29.4 dB at ss_hot and 31.5 to
+34.0 dB at the other corners, and the whole circuit's 32.0 dB there
+(``signoff run signoff/wesplit.toml``, model bench, nominal). Stage 2 adds
+1.6 to 2.8 dB. The cause is the tail conductance of section 5: the coil's
+loss through C_blk is 0.52 mS against 0.24 to 0.29 mS with the old coils,
+and Mt's gds is 0.85 mS at ss_hot. The row itself is met over 20 samples at
+every corner (31.2 dB worst).
+
 3 Saturation margins
 ====================
 
-The op bench (``signoff sim signoff/wesplit.toml op --corner C``, schematic,
+The op bench (``signoff sim signoff/wesplit.toml op --corner C --schematic``,
 nominal) gives each device's drain-source voltage less its saturation
-voltage, read from the operating point. The table below gives the margins in
-mV, and Mt's gds.
+voltage, read from the operating point, for the signal path and for every
+bias device. pfet margins are given as magnitudes. The enable switches are
+off or in triode by design and are left out. The table below gives the
+margins in mV, with Mt's gds, the tail and vg.
 
-.. list-table:: Margins above saturation (mV), schematic
+.. list-table:: Margins above saturation (mV), schematic, nominal
    :header-rows: 1
 
-   * - Corner
-     - M1, M2
-     - Mt
-     - Mf1, Mf2
-     - Ms1, Ms2
-     - Mixer copy sink
-     - Mt gds (mS)
-   * - tt
-     - 508
-     - 439
+   * - Device
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - M1, M2
+     - 662
+     - 532
+     - 551
+     - 782
      - 828
-     - 383
+   * - Mt
+     - 249
+     - 244
+     - 164
+     - 350
+     - 256
+   * - Mf1, Mf2
+     - 776
+     - 890
+     - 754
+     - 781
+     - 651
+   * - Ms1, Ms2
+     - 341
+     - 125
+     - 155
+     - 558
+     - 594
+   * - Mixer copy sink
      - 236
-     - 0.36
-   * - ss_cold
-     - 430
-     - 387
-     - 956
-     - 169
      - 342
-     - 0.41
-   * - ss_hot
-     - 468
-     - 281
-     - 785
-     - 189
      - 114
-     - 0.50
-   * - ff_cold
-     - 628
-     - 548
-     - 852
-     - 610
      - 365
-     - 0.34
-   * - ff_hot
-     - 718
-     - 402
-     - 683
-     - 634
      - 135
-     - 0.38
+   * - XMREF
+     - 600
+     - 672
+     - 572
+     - 640
+     - 540
+   * - XMFEED
+     - 468
+     - 219
+     - 326
+     - 605
+     - 714
+   * - XMFEEDR
+     - 639
+     - 361
+     - 519
+     - 747
+     - 908
+   * - XMPD
+     - 992
+     - 1115
+     - 907
+     - 1092
+     - 882
+   * - XMPT
+     - 628
+     - 473
+     - 401
+     - 863
+     - 795
+   * - XMPF
+     - 752
+     - 576
+     - 543
+     - 966
+     - 935
+   * - XMPRD
+     - 926
+     - 1066
+     - 828
+     - 1043
+     - 804
+   * - XMPR
+     - 292
+     - 126
+     - 110
+     - 486
+     - 480
+   * - XMDT
+     - 674
+     - 740
+     - 647
+     - 709
+     - 616
+   * - XMDF
+     - 632
+     - 702
+     - 603
+     - 672
+     - 573
+   * - XMR
+     - 756
+     - 816
+     - 730
+     - 790
+     - 702
+   * - Mt gds (mS)
+     - 0.59
+     - 0.62
+     - 0.85
+     - 0.47
+     - 0.57
+   * - Tail (V)
+     - 0.564
+     - 0.494
+     - 0.535
+     - 0.600
+     - 0.625
+   * - vg (V)
+     - 1.432
+     - 1.430
+     - 1.423
+     - 1.430
+     - 1.413
 
-Every sink and the pair are 100 mV or more above saturation at ss_hot and
-ss_cold.
+Every device is in saturation at every corner. The least margins are the
+gate bias source XMPR at ss_hot (110 mV) and ss_cold (126 mV), and the
+mixer copy's sink at ss_hot (114 mV). The follower sinks keep 125 mV at
+ss_cold, 44 mV less than before, because the stiffer load filter of
+section 2.11 drops about 43 mV more.
 
 4 Mismatch sensitivity
 ======================
@@ -226,30 +442,30 @@ area for MIM), reads the change of the residual (v+ + v-)/(v+ - v-) at
 are taken from the kit's mismatch coefficients in the deck itself. The
 mixer copy's devices are counted because the mismatch samples vary them too.
 
-.. list-table:: Share of the common-mode variance (%), schematic
+.. list-table:: Share of the common-mode variance (%), schematic, ``signoff sim signoff/wesplit.toml sensitivity --corner C --schematic``
    :header-rows: 1
 
    * - Pair
      - tt
      - ss_hot
    * - Loads RL1, RL2
-     - 84.5
-     - 46.3
+     - 92.8
+     - 56.0
    * - Pair M1, M2
-     - 3.9
-     - 24.8
+     - 1.8
+     - 20.6
    * - Followers Mf1, Mf2
-     - 2.3
-     - 19.5
+     - 1.4
+     - 18.6
    * - Mixer copy bias resistors
-     - 6.9
-     - 7.4
+     - 2.8
+     - 3.6
    * - Mixer copy pair
-     - 2.3
-     - 1.2
+     - 0.9
+     - 0.6
    * - Follower sinks Ms1, Ms2
      - 0.2
-     - 0.8
+     - 0.6
    * - Coupling capacitors Cc1, Cc2
      - under 0.01
      - under 0.01
@@ -257,7 +473,7 @@ mixer copy's devices are counted because the mismatch samples vary them too.
      - under 0.01
      - under 0.01
 
-The summed sigma is -19.9 dB of the nominal residual at tt and -21.7 dB at
+The summed sigma is -24.3 dB of the nominal residual at tt and -24.1 dB at
 ss_hot, so the spread over mismatch is small beside the nominal residual,
 which is set by conductance (section 5).
 
@@ -275,16 +491,20 @@ a negative real part near -1/(2gm), which cannot be built, so the conductance
 that sets the bound is G_tail less that negative part, and stage 1 is bound
 near 2gm/(G_tail - Re(1/Zcp)).
 
-The table below was taken on the schematic before the core was drawn, with
-its estimated wire loads and with L_tail of 29 nH and L_drn of 30 nH (benches
-tuning and ac at each corner, nominal).
+The table below gives the parts of the bound from the tuning bench
+(``signoff sim signoff/wesplit.toml tuning --corner C --schematic``) beside
+the residual of the extracted core from the ac bench (``signoff sim
+signoff/wesplit.toml ac --corner C --samples 0``), both nominal, with the
+coils that can be drawn. The tail node's conductance holds Mt's gds at
+2.44 GHz and the pair's sources, the element is the loss of L_tail through
+C_blk, and the bound is 2gm/(G_node + G_elem - Re(1/Zcp)).
 
-.. list-table:: Tail conductance and residual at 2.44 GHz, schematic, nominal
+.. list-table:: Tail conductance at 2.44 GHz (schematic) and residual (extracted core), nominal
    :header-rows: 1
 
    * - Corner
      - gm (mS)
-     - Mt (mS)
+     - Tail node (mS)
      - Mt gds (mS)
      - Element (mS)
      - Re(1/Zcp) (mS)
@@ -293,59 +513,64 @@ tuning and ac at each corner, nominal).
      - In phase (dB)
      - Quadrature (dB)
    * - tt
-     - 36.7
-     - 0.48
-     - 0.36
-     - 0.24
+     - 36.6
+     - 0.74
+     - 0.59
+     - 0.52
      - -0.35
-     - 36.7
-     - 38.2
-     - -38.2
-     - -57.9
+     - 33.2
+     - 34.31
+     - -34.3
+     - -57.7
    * - ss_cold
-     - 39.1
-     - 0.57
-     - 0.41
-     - 0.24
+     - 38.8
+     - 0.81
+     - 0.62
+     - 0.51
      - -0.36
-     - 36.5
-     - 36.0
-     - -36.6
-     - -44.5
+     - 33.3
+     - 33.09
+     - -33.7
+     - -41.6
    * - ss_hot
-     - 32.9
-     - 0.66
-     - 0.50
-     - 0.24
+     - 32.6
+     - 1.04
+     - 0.85
+     - 0.53
      - -0.40
-     - 34.0
-     - 35.3
-     - -35.8
-     - -44.9
+     - 30.4
+     - 31.98
+     - -32.2
+     - -45.6
    * - ff_cold
-     - 45.2
-     - 0.43
-     - 0.34
-     - 0.24
-     - -0.28
-     - 39.6
-     - 38.2
-     - -40.1
-     - -42.7
+     - 46.2
+     - 0.58
+     - 0.47
+     - 0.51
+     - -0.27
+     - 36.6
+     - 35.83
+     - -36.8
+     - -42.9
    * - ff_hot
      - 35.5
-     - 0.47
-     - 0.38
-     - 0.24
+     - 0.68
+     - 0.57
+     - 0.53
      - -0.33
-     - 36.6
-     - 39.0
-     - -41.0
-     - -43.3
+     - 33.3
+     - 34.37
+     - -36.6
+     - -38.3
 
-The in-phase part sets the rejection at tt and at the slow corners, and the
-quadrature part at the fast ones. Stage 2 adds about 3 dB at tt: the drains
-alone give 35.0 dB, in phase -35.2 dB.
+The in-phase part sets the rejection at every corner but ff_hot, where the
+quadrature part is close to it. The bound is least at ss_hot, where Mt's
+gds at the tail of 0.54 V is the largest term, and the coil's loss of
+0.52 mS is the next. With the old coils of 24.5 and 28.5 nH the element was
+0.24 to 0.29 mS and Mt's gds 0.36 to 0.50 mS, which put the bound 3.0 to
+3.6 dB higher. The schematic alone (``--schematic``, no wiring) gives 31.5 to
+33.5 dB nominal, with 2.9 degrees of phase imbalance at ff_hot, because the
+coils are tuned for the drawn core.
 
 5.1 Retuning for the wider pair
 -------------------------------
@@ -399,6 +624,88 @@ More tail current raises gm and Mt's gds together, so it moves the bound
 little. On the schematic the row stayed at 38.2 dB. The retuning on the
 extracted core (section 6.4) meets it at 40.1 dB, with 0.1 dB to spare.
 
+5.3 Supply ripple over 0.1 to 3 GHz
+-----------------------------------
+
+The ripple bench sweeps 0.1 to 3 GHz in 10 MHz steps and prints the worst
+point (ripple_peak_db) and its frequency beside the two sampled figures. The
+table below gives them at each corner (``signoff sim signoff/wesplit.toml
+ripple --corner C``, first of the 20 samples of the sign-off run).
+
+.. list-table:: Supply ripple to the differential output (dB), extracted core
+   :header-rows: 1
+
+   * - Corner
+     - 100 MHz
+     - 2.44 GHz
+     - Worst, 0.1 to 3 GHz
+     - At (GHz)
+   * - tt
+     - -42.1
+     - -40.3
+     - -38.0
+     - 2.18
+   * - ss_cold
+     - -41.1
+     - -41.8
+     - -38.8
+     - 2.11
+   * - ss_hot
+     - -40.9
+     - -40.1
+     - -37.8
+     - 2.24
+   * - ff_cold
+     - -42.0
+     - -40.3
+     - -38.0
+     - 2.12
+   * - ff_hot
+     - -42.7
+     - -39.0
+     - -37.5
+     - 2.24
+
+The worst point lies below the band at every corner, 1.6 to 3.0 dB above
+the 2.44 GHz figure, where the landed design peaked at -24.4 dB (ss_cold,
+1.98 GHz). The project's row ripple_peak_corners holds the worst point to
+-30 dB over 20 samples at every corner (-37.3 dB worst, ff_hot). The hump
+that remains below the band is listed in signoff/pending (section 2.11).
+
+5.4 The stretch rejection with coils that can be drawn
+------------------------------------------------------
+
+The stretch row cmrr_typical (40 dB at tt) was met at 40.1 dB with the old
+coils and is now missed, at 34.3 dB (``signoff run signoff/wesplit.toml``).
+The bound of the table above is 33.2 dB at tt, so the row needs about 6 dB
+less conductance at the tail. The attempts below were each run with the ac
+bench at the five corners on the extracted core, nominal.
+
+.. list-table:: Attempts at the stretch rejection with the new coils
+   :header-rows: 1
+
+   * - Attempt
+     - tt (dB)
+     - Result
+   * - C_tune and C_drn swept on a grid, gate bias of the landed design
+     - 36.1 at best
+     - 4 dB short, set by the coil's loss through C_blk
+   * - C_blk raised from 3.6 to 7.2 and 10.8 pF
+     - +0.1 to +0.2
+     - not kept, for the area
+   * - Tail trim across the coil at tail_x in place of the tail
+     - within 0.1
+     - no gain
+   * - L_tail 9.3 to 9.9 nH and L_drn 9.1 to 9.9 nH, gate bias below vdd
+     - 35.0 at best (9.6 and 9.1 nH)
+     - 4.4 degrees of phase imbalance at ff_hot
+   * - Mt of 450 and 600 um, L_tail 8.1 to 9.9 nH (schematic)
+     - 32.0 and 30.2 at best
+     - worse: the wider drain asks more of the lossy coil
+
+The row is a stretch goal, so it gates nothing, and it is listed in
+signoff/pending with its best figure.
+
 6 The drawn core
 ================
 
@@ -408,7 +715,7 @@ is drawn by layout/wesplit_core.py in klayout.db and is 109.4 by 75.2 um,
 signoff/wesplit_core.toml``). It has zero DRC errors in the kit's KLayout
 deck and in Magic's full rules, and matches its schematic in LVS. Every row
 of signoff/wesplit.toml is simulated with its extracted netlist, which holds
-756 fF of wiring capacitance (wesplit_core.wiring_fF).
+771 fF of wiring capacitance (wesplit_core.wiring_fF, same run).
 
 6.1 Matching in the drawing
 ---------------------------
@@ -524,7 +831,87 @@ and meet the stretch rejection of 40 dB at tt. The wiring on g_p moved the
 match toward the cold corners, and C_sh went from 10 to 9 um square, which
 gives a worst S11 of -14.3 dB (ff_cold). Over 20 samples at each corner the
 worst CMRR was then 34.8 dB (ss_cold) and the worst phase imbalance 1.73
-degrees (ff_hot). Section 8 gives the figures that stand now.
+degrees (ff_hot). These coils could not be drawn, and section 6.5 gives
+their replacement and the figures that stand now.
+
+6.5 Retuning with coils that can be drawn
+-----------------------------------------
+
+With every coil at 9.9 nH or less, the tail and dnode were tuned on MIM
+capacitance inside the drawn core. C_tune (3.85 by 3.85 um, 29.6 fF) sits on
+the axis over Mt, with its bottom plate on Mt's vss lanes and its top plate
+on the inner tail straps in metal4, and C_drn (8 by 13.6 um, 0.22 pF) is one
+plate on the axis over the load lanes, returned to the new pin vdd_drn. The
+drawing keeps its mirror symmetry and its area of 8229 um2, and ``signoff run
+signoff/wesplit_core.toml`` ends in SIGNOFF PASS with core_cmrr 31.98 dB
+least (ss_hot). C_blk stayed at 3.6 pF (section 5.4).
+
+After the gate bias moved below vdd (section 2.12), L_tail and L_drn were
+swept again on the extracted core with ``signoff sim signoff/wesplit.toml ac
+--corner C --samples 0 --at l_tail=... --at l_drn=...``. The slow corners
+gain from a smaller L_tail and ff_hot loses phase, as the table below shows.
+
+.. list-table:: Coil sweep with the drawable coils, extracted core, nominal
+   :header-rows: 1
+
+   * - L_tail, L_drn (nH)
+     - ss_hot CMRR (dB)
+     - ss_cold CMRR (dB)
+     - ff_hot phase imbalance (deg)
+   * - 9.9, 9.9
+     - 31.34
+     - 32.28
+     - 1.45
+   * - 9.6, 9.9
+     - 31.98
+     - 33.09
+     - 1.87
+   * - 9.3, 9.9
+     - 32.46
+     - 33.77
+     - 2.32
+   * - 9.6, 9.5
+     - 32.51
+     - 33.49
+     - 2.55
+   * - 9.3, 9.1
+     - 30.53
+     - 34.72
+     - 4.88
+
+Over 20 samples at every corner L_tail of 9.6 nH gives a worst CMRR of
+31.22 dB (ss_hot sample 8) and a worst phase imbalance of 2.05 degrees
+(ff_hot sample 9), and 9.75 nH gives 30.97 dB and 1.83 degrees (``signoff
+sim signoff/wesplit.toml ac --corner C --at l_tail=...``). L_tail of 9.6 nH
+and L_drn of 9.9 nH were kept. Against the landed design, with its coils
+that could not be drawn, the worst CMRR over mismatch fell by 3.4 dB (34.57
+to 31.22 dB) and the worst phase imbalance rose by 0.31 degrees. The coils
+took 2.1 dB (32.43 dB worst with the landed gate bias), the lower tail
+voltage that the gate bias's headroom allows took 1.7 dB more (30.70 dB with
+L_tail of 9.9 nH), and the retune of L_tail gave 0.5 dB back (sections 2.12
+and 5).
+
+6.6 The match with L_in's own parasitics
+----------------------------------------
+
+L_in carries its winding capacitance and, at g_p, the substrate branch of
+ind_05_125 (3.67 kohm at 2.44 GHz), which sits in parallel with R_term
+(CR-5). The match was retuned to L_in of 6.8 nH, C_sh of 10 by 10 um
+(0.2 pF) and R_term of 11.5 um (711 ohm, with R_gn the same), with C_in kept
+at 3.6 pF (``signoff sim signoff/wesplit.toml ac sp noise --corner C
+--samples 0 --at l_in=...``, extracted core). A coil above 7.855 nH, which
+takes the lighter substrate branch of ind_05_220, raised the noise figure
+(8.16 dB at ss_hot with 8.3 nH), because of its series loss and the kit's
+resistance floor. Coils of 6.0 to 6.6 nH with more C_sh gained only 0.1 to
+0.15 dB. A higher R_term is the main lever: each 100 ohm takes about 0.3 dB
+off the noise figure at ss_hot and narrows the match, so that 824 ohm gave
+6.64 dB but S11 of -9.5 dB. 711 ohm keeps S11 at -12.9 dB at the worst
+corner (ss_hot).
+
+The noise figure at ss_hot is now 6.90 dB, 1.10 dB inside the 8 dB limit,
+against 7.38 dB and 0.62 dB before the coils were changed (``signoff run
+signoff/wesplit.toml``). That margin is what the bypass switch of the
+low-gain mode will take from (CR-4).
 
 7 Crossings
 ===========
@@ -537,8 +924,14 @@ saturation, and gds is Mt's.
 
 .. include:: records/crossings.rst
 
-Every crossing meets every limit. The closest approach of each figure is
-given in the table below.
+Two crossings miss a limit, both at ss_hot with every coil's winding
+capacitance moved by 20% (CR-3): 20% low gives 2.55 degrees of phase
+imbalance, and 20% high gives 29.58 dB of CMRR and 2.50 degrees. Both are
+listed in signoff/pending. A coil of 9.6 or 9.9 nH works at about 70% of its
+self-resonance, so its susceptance moves by about 0.6 mS for 20% on its
+winding capacitance, which detunes the tail by more than the margin that
+ss_hot leaves. The closest approach of each figure is given in the table
+below.
 
 .. list-table:: Closest approach over the crossings (make crossings)
    :header-rows: 1
@@ -547,32 +940,35 @@ given in the table below.
      - Crossing
      - Value
      - Limit
-   * - Noise figure
-     - ss_hot, all coils at a Q of 8
-     - 7.62 dB
-     - at most 8 dB
    * - CMRR
-     - ss_hot, all coils at a Q of 8
-     - 35.9 dB
+     - ss_hot, winding capacitance 20% high
+     - 29.58 dB, missed
      - at least 30 dB
    * - Phase imbalance
-     - ff at 1.62 V and 85 C
-     - 1.66 deg
+     - ss_hot, winding capacitance 20% low
+     - 2.55 deg, missed
      - at most 2.5 deg
+   * - Noise figure
+     - ss_hot, every coil at the kit spiral's Q of 7.5
+     - 7.21 dB
+     - at most 8 dB
    * - S11
      - ss_hot, L_in 5% low
-     - -13.9 dB
+     - -10.05 dB
      - at most -8 dB
    * - Gain
      - ff at 1.62 V and 85 C
-     - 12.1 dB
+     - 13.26 dB
      - at least 6 dB
 
-Mt's gds is highest at ss_hot (0.50 mS), under the 0.9 mS that the budget
-allows, and every sink of the balun keeps 188 mV or more above saturation at
-every crossing. The mixer copy's sink is closest, at 114 mV (ss_hot at either
-supply). A Q of 8 on every coil costs about 1.3 dB of CMRR at tt and 1.5 dB
-at ss_hot, and each coil 5% off moves CMRR by at most 0.7 dB.
+Without the two winding-capacitance crossings at ss_hot, the least CMRR is
+30.92 dB (ss_hot, L_tail 5% high) and the largest phase imbalance 2.06
+degrees (ff at 1.62 V and 85 C). At tt every crossing meets every limit,
+and the Q of 7.5 costs 0.3 dB of CMRR at tt and 0.2 dB at ss_hot. Mt's gds
+is highest with ss transistors, passives low and cold (0.885 mS), just
+under the 0.9 mS that the budget allows, and every sink of the balun keeps
+155 mV or more above saturation at every crossing. The mixer copy's sink is
+closest, at 114 mV (ss_hot at either supply).
 
 8 The two-port model
 ====================
@@ -596,12 +992,12 @@ mode.
 
 Every figure is printed beside the whole circuit's, which the same run
 simulates in the same folder. The table below gives the model at each corner
-from ``signoff sim signoff/wesplit.toml model --corner C``, extracted core,
-nominal. The model and the transistors agree within 4e-5 dB in CMRR and
+from the model bench of ``signoff run signoff/wesplit.toml``, extracted core,
+nominal. The model and the transistors agree within 2e-4 dB in CMRR and
 within 0.001 dB in every other figure, because both are the same linear
 circuit at the same operating point.
 
-.. list-table:: Model figures at each corner (extracted core, nominal)
+.. list-table:: Model figures at each corner (extracted core, nominal, ``signoff run signoff/wesplit.toml``)
    :header-rows: 1
 
    * - Figure
@@ -611,73 +1007,68 @@ circuit at the same operating point.
      - ff_cold
      - ff_hot
    * - CMRR (dB)
-     - 40.12
-     - 36.59
-     - 37.41
-     - 40.42
-     - 38.66
+     - 34.31
+     - 33.09
+     - 31.98
+     - 35.83
+     - 34.37
    * - Stage 1 alone (dB)
-     - 34.44
-     - 32.98
-     - 31.01
-     - 36.05
-     - 34.15
+     - 32.19
+     - 31.53
+     - 29.42
+     - 34.01
+     - 31.58
    * - K, odd mode, least
-     - 61.6
-     - 59.3
-     - 70.1
-     - 55.4
-     - 65.9
+     - 84.8
+     - 74.9
+     - 109.1
+     - 68.1
+     - 104.1
    * - \|delta\|, odd mode, largest
-     - 0.917
-     - 0.914
-     - 0.919
-     - 0.916
+     - 0.922
+     - 0.920
+     - 0.924
      - 0.921
-   * - K, even mode, least
-     - 128
-     - 128
-     - 126
-     - 137
-     - 130
-   * - \|delta\|, even mode, largest
-     - 0.919
-     - 0.916
-     - 0.923
-     - 0.917
      - 0.925
+   * - K, even mode, least
+     - 114.8
+     - 89.7
+     - 188.1
+     - 79.4
+     - 168.8
+   * - \|delta\|, even mode, largest
+     - 0.925
+     - 0.921
+     - 0.929
+     - 0.922
+     - 0.929
    * - Noise figure (dB)
-     - 5.94
-     - 4.74
-     - 7.38
-     - 4.49
-     - 7.07
+     - 5.40
+     - 4.30
+     - 6.90
+     - 3.92
+     - 6.48
 
 The largest \|delta\| is at 0.1 GHz, where the input's DC block and the
-output coupling capacitors leave both ports nearly reflecting. At tt the
-odd-mode K is least near 6 GHz. Stage 1 alone gives 31.0 dB at ss_hot, 1 dB under the 32 dB that the
-CMRR budget of the architecture sets for it, and stage 2 adds 6.4 dB there,
-more than the 0 to 5 dB budgeted. The whole circuit's row is met at every
-corner over mismatch (34.6 dB worst, ss_cold sample 4), so nothing was
-changed.
+output coupling capacitors leave both ports nearly reflecting. Stage 1 alone
+gives 29.4 dB at ss_hot, under the 30 dB row, and stage 2 adds 2.6 dB there
+(section 2.13). The whole circuit's row is met at every corner over
+mismatch (31.22 dB worst, ss_hot sample 8).
 
 Splitting the top level into wesplit_match, wesplit_amp and the bias, so that
 the model can simulate each block as the benches see it, left every nominal
-figure as it was (CMRR 36.587 dB at ss_cold before and after, bench ac) but
-moved the mismatch samples. The seed of each sample is fixed, and ngspice takes
-the draws device by device as it expands the netlist, so the new hierarchy
-gives each device another draw. Bench ac at ss_cold gave a worst CMRR of
-34.78 dB (sample 4) before the split and 34.57 dB (sample 4) after it. In
-``signoff run signoff/wesplit.toml`` after the split, the worst of the 20
-samples at every corner is 34.57 dB CMRR (ss_cold sample 4) and 1.74 degrees
-of phase imbalance (ff_hot sample 14), and the ripple rows at tt are -41.12 dB
-(100 MHz) and -38.31 dB (2.44 GHz). These are the figures of the README and
-the datasheet.
+figure as it was but moved the mismatch samples. The seed of each sample is
+fixed, and ngspice takes the draws device by device as it expands the
+netlist, so a new hierarchy or a new device gives each device another draw.
+The same holds for every device added since, such as C_tune and the gate
+bias's new devices, so the worst sample of a row can move between designs
+whose nominal figures are close.
 
-A slip of L_tail to 2.45 nH, planted as a fault, leaves the tail inductive at
-2.44 GHz and takes the model's CMRR to 8.8 dB at tt. Swapping L_tail for
-L_drn's 28.5 nH was tried as the fault first and is not caught: CMRR stays
-at 35.2 dB or more at every corner, which agrees with the crossings.
+A slip of L_tail to 0.96 nH for 9.6 nH, planted as a fault, leaves the tail
+strongly inductive at 2.44 GHz and takes the model's CMRR to 2.6 dB at tt
+(the patch applied to a copy, ``signoff sim signoff/wesplit.toml model
+--corner tt``). With the old coils, swapping L_tail for L_drn was tried as
+the fault first and was not caught (CMRR stayed at 35.2 dB or more).
 
 9 Tool traps met
 ================

@@ -11,7 +11,9 @@ the plan was fixed, and no limit of the specification was eased. The table
 gives the failing case, its severity, the fix and the bench, row or test that
 covers it in this project. Figures are from ``signoff run
 signoff/wesplit.toml`` with the extracted core, unless another run or view
-is named.
+is named. Sections 2 to 5 give the figures of the design as it stood when
+each finding was closed, with coils larger than the kit can draw. Section 6
+gives those of the design with coils that can be drawn, which stand now.
 
 2 First review
 ==============
@@ -291,3 +293,138 @@ the table below.
      - The crossings include ff at 1.62 V and 85 C and ss at 1.98 V and
        -40 C, and ``make layout extract`` runs DRC as well as LVS.
      - ``make crossings`` and ``make layout extract``.
+
+6 Review of the signed-off design, and of the plan for coils that can be built
+==============================================================================
+
+The signed-off design was read and run against the specification, and the
+plan's change for coils that can be drawn was worked through with runs of
+the extracted core. The findings on the commands, the checks, the coils, the
+bias and the supply ripple are listed in the table below. Figures are from
+``signoff run signoff/wesplit.toml`` with the extracted core, except where
+another run is named. The findings on the model and the documents follow
+with the next change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV3-4
+     - The Makefile tested the status of ``head`` after each bench, so
+       ``make typical`` with a broken configuration exited 0.
+     - serious
+     - Recipes run in bash with pipefail, and the figures are printed by
+       wesplit.simout, which fails when a bench printed none.
+     - tests/test_first_command.py: ``make typical`` in a fresh clone with
+       signoff/wesplit.toml removed exits non-zero and names the file.
+   * - RV3-5
+     - A supply current read with the source's sign (-8.5 mA) met the
+       11 mA limit.
+     - minor
+     - A supply current at or below zero is an error of the measurement.
+     - The current tests of tests/test_measure.py (-8.5 mA and 0 fail).
+   * - RV3-6
+     - benches/crossings.py passed over a figure that a bench did not print,
+       so a crashed bench read as met.
+     - serious
+     - A missing figure is listed as not measured and fails the crossing.
+     - tests/test_crossings.py.
+   * - RV3-7
+     - The input 1 dB compression is -13.6 dBm at tt, below the -10 dBm that
+       a Bluetooth LE receiver must take.
+     - serious for the product, not a row
+     - The low-gain mode of the plan, a switched pad ahead of L_in, which is
+       the next step. This change adds nothing for it.
+     - Not covered yet. The low-gain rows come with the mode.
+   * - RV3-8
+     - In a fresh clone ``make typical`` found no drawn core and exited 0.
+     - serious
+     - Every target that simulates depends on build/gds/wesplit_core.gds,
+       which a file target draws from layout/wesplit_core.py.
+     - tests/test_first_command.py: ``make typical`` in a fresh clone with
+       an empty HOME builds its environment, draws the core, prints the
+       seven figures and exits 0.
+   * - RV3-9
+     - L_tail of 24.5 nH and L_drn of 28.5 nH were 2.5 and 2.9 times the
+       kit's largest spiral, and with a spiral's capacitance they would be
+       capacitive in the band.
+     - serious
+     - Every coil is at most 9.9 nH and carries the kit spiral's
+       parasitics (design notes, section 1.1). The tail and dnode are tuned
+       on MIM inside the drawn core (C_tune 29.6 fF, C_drn 0.22 pF), with
+       L_tail 9.6 nH, L_drn 9.9 nH and L_in 6.8 nH.
+     - Every row at every corner with the new coils (CMRR 31.22 dB worst,
+       ss_hot sample 8; phase imbalance 2.05 degrees, ff_hot sample 9),
+       tests/test_coil.py, and the crossings of CR-3. The review's own run
+       with the kit's spiral cell was not repeated here.
+   * - RV3-10
+     - The gate replica's pfet XMPR sat 134 mV into triode at ss_cold, so vg
+       followed vdd there.
+     - minor
+     - vg comes from a strong-inversion diode on a res_high_po resistor, fed
+       by a wide pfet source with its own diode, 1.41 to 1.43 V at every
+       corner. The tail falls to 0.49 to 0.63 V, which costs about 2 dB of
+       CMRR (design notes, section 2.12).
+     - The op bench prints the margin of every bias device (XMPR 126 mV at
+       ss_cold and 110 mV at ss_hot). Rows ripple_100m_corners and
+       ripple_2g44_corners, 20 samples at every corner (-39.5 dB and
+       -38.9 dB worst).
+   * - RV3-11
+     - The dnode tank peaked at -24.4 dB between the sampled frequencies.
+     - minor
+     - C_drn returns to the filtered vdd_drn, and both supply filters are
+       stiffer. The ripple bench sweeps 0.1 to 3 GHz and prints the worst
+       point and its frequency.
+     - Row ripple_peak_corners, 20 samples at every corner (-37.3 dB worst,
+       ff_hot). The worst point still lies below the band, 1.6 to 3.0 dB
+       above the 2.44 GHz figure, which is listed in signoff/pending.
+   * - CR-1
+     - With the first coil rule the best nominal CMRR at ss_hot was 30.7 dB,
+       and over 20 samples CMRR or phase imbalance missed.
+     - serious
+     - The coil rule of CR-2, the tuning on MIM net of the coils' own
+       capacitance, and the bound 2gm/G_tail budgeted at every corner with
+       the coil's loss through C_blk and the -1/(2gm) part included.
+     - The tuning bench prints the needed and presented Zcp of each stage
+       and stage1_bound_db (30.4 dB at ss_hot to 36.6 dB at ff_cold,
+       schematic, design notes section 5). Rows cmrr and phase_imbalance as
+       for RV3-9.
+   * - CR-2
+     - A series loss of wL/10 on the bare coil gives a 9.9 nH coil a Q of
+       3.6 at its terminals.
+     - serious
+     - The series resistance is solved for a terminal Q of 10 with one end
+       and the substrate grounded, and is never below the kit spiral's own
+       4.118 ohm scaled by value.
+     - tests/test_coil.py runs each coil of the top level in ngspice at
+       2.44 GHz against the rule computed in Python, and the kit cell's own
+       figures (Q 7.54, 18.7 nH). The crossing at the kit's Q of 7.5.
+   * - CR-3
+     - A crossing of 50% on the coils' capacitance cannot pass.
+     - serious
+     - The crossings move every coil's winding capacitance by 20% and set
+       every coil's Q to 7.5, at tt and at ss_hot, the corner worst for
+       CMRR.
+     - ``make crossings``, recorded in doc/records/crossings.csv. At tt all
+       three meet every limit. At ss_hot 20% low gives 2.55 degrees and 20%
+       high gives 29.58 dB and 2.50 degrees, both listed in
+       signoff/pending.
+   * - CR-4
+     - The noise row left no room for the low-gain mode's bypass switch.
+     - serious
+     - The match was retuned with L_in's own parasitics and R_term of
+       711 ohm. The bypass switch's own budget of 2 ohm comes with the
+       low-gain mode.
+     - Row noise_figure: 6.90 dB at ss_hot, 1.10 dB inside the limit.
+   * - CR-5
+     - Scaling ind_05_220 by value puts a substrate branch of 5.36 kohm at
+       g_p where the nearer kit cell has 3.67 kohm.
+     - minor
+     - The substrate branch is the nearest kit cell's, so L_in of 6.8 nH
+       carries ind_05_125's 357 fF and 3.67 kohm.
+     - tests/test_coil.py and row noise_figure.

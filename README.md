@@ -6,7 +6,7 @@ Balance comes from even-mode transmission cancellation. Each differential pair's
 
 ## 1 Design
 
-The input network steps 50 ohm up to a 610 ohm gate termination through a series coil. A common-source pair, driven on one gate, sets the gain and converts the signal, and its tail is tuned by a coil in series with a MIM DC block. A source-follower pair with a shared drain node drives the mixer through coupling capacitors, and the coil that feeds that node tunes it as the second element. A mirror from a 20 uA reference biases everything, and the enable pin switches it.
+The input network steps 50 ohm up to a 711 ohm gate termination through a series coil. A common-source pair, driven on one gate, sets the gain and converts the signal, and its tail is tuned by a coil in series with a MIM DC block and a small MIM trim. A source-follower pair with a shared drain node drives the mixer through coupling capacitors, and the coil that feeds that node, with C_drn, tunes it as the second element. Every coil is at most 9.9 nH, the largest spiral of the kit, and carries a spiral's parasitics. A mirror from a 20 uA reference biases everything, and the enable pin switches it.
 
 ```
                      L_in (coil)
@@ -23,9 +23,9 @@ The input network steps 50 ohm up to a 610 ohm gate termination through a series
               +--------------+    vb_fol, vg    L_tail to vss    L_drn and RC filter to vdd
 ```
 
-The blocks are hand-written SPICE subcircuits in spice/. The drawn core, wesplit_core, holds both stages (wesplit_stage1 and wesplit_stage2), the common-node capacitors and their sinks. The top level wesplit.spice holds the core, the input network, the bias, the three coils (lumped, with a Q of 10 at 2.44 GHz), the two supply filters and the computed gate resistance of the pair. It groups them into three subcircuits, the input network with L_in (wesplit_match), the core with its gate resistors, L_tail, L_drn and the supply filters (wesplit_amp), and the bias, which are the blocks that the two-port model simulates apart. The specification asks for no logic. The enable pin drives transistor switches inside wesplit_bias, so the project has no RTL, no reset test and no OpenROAD flow.
+The blocks are hand-written SPICE subcircuits in spice/. The drawn core, wesplit_core, holds both stages (wesplit_stage1 and wesplit_stage2), the common-node capacitors and their sinks. The top level wesplit.spice holds the core, the input network, the bias, the three coils (lumped, at most 9.9 nH, each with the winding and substrate parasitics of the kit's spirals and a terminal Q of 10 at 2.44 GHz, or less where the kit's own series resistance sets it; spice/wesplit_coil.spice gives the rule), the two supply filters and the computed gate resistance of the pair. It groups them into three subcircuits, the input network with L_in (wesplit_match), the core with its gate resistors, L_tail, L_drn and the supply filters (wesplit_amp), and the bias, which are the blocks that the two-port model simulates apart. The specification asks for no logic. The enable pin drives transistor switches inside wesplit_bias, so the project has no RTL, no reset test and no OpenROAD flow.
 
-The core is drawn by layout/wesplit_core.py, a klayout.db script, and is 109.4 by 75.2 um (8229 um2, wesplit_core.area_um2 from `signoff run signoff/wesplit_core.toml`). The pair is a common-centroid row of 4 um fingers contacted at both ends, the loads are interleaved with dummies, and the followers, sinks and coupling capacitors are mirrored about the pair's axis, on which Mt and C_blk sit. Every row of the specification is simulated with the core's extracted netlist. doc/layout.png (made by layout/plot.py) shows the drawing, and doc/design_notes.rst records the design, its failures and the retuning on the extracted core.
+The core is drawn by layout/wesplit_core.py, a klayout.db script, and is 109.4 by 75.2 um (8229 um2, wesplit_core.area_um2 from `signoff run signoff/wesplit_core.toml`). The pair is a common-centroid row of 4 um fingers contacted at both ends, the loads are interleaved with dummies, and the followers, sinks and coupling capacitors are mirrored about the pair's axis, on which Mt, C_blk, the tail trim C_tune and C_drn sit. Every row of the specification is simulated with the core's extracted netlist. doc/layout.png (made by layout/plot.py) shows the drawing, and doc/design_notes.rst records the design, its failures and the retuning on the extracted core.
 
 The pins are listed in the table below.
 
@@ -41,40 +41,52 @@ The pins are listed in the table below.
 
 ## 2 Results
 
-The table below gives the worst corner of each row, from tt, ss_cold, ss_hot, ff_cold and ff_hot, with the worst of the 20 fixed-seed mismatch samples where a row is held over them. Each bench loads the balun with a transistor copy of the mixer's input pair at its bias. The extracted column comes from `signoff run signoff/wesplit.toml`, whose decks hold the core's extracted netlist and the schematics of the input network, bias and coils. The run's own table labels its rows "on the schematic" because those blocks have no layout, and its note names them. The schematic column comes from the same benches with `signoff sim signoff/wesplit.toml ac sp noise current ripple step compression function --schematic`, over the same corners and samples, where the core's schematic has no wiring capacitance. The coils are tuned for the drawn core, so the schematic column is detuned, and its phase imbalance at ff_hot misses the limit. Only the extracted column is signed off. The model column comes from the model bench of the same run (section 2.1), with the extracted core, at each corner without mismatch.
+The table below gives the worst corner of each row, from tt, ss_cold, ss_hot, ff_cold and ff_hot, with the worst of the 20 fixed-seed mismatch samples where a row is held over them. Each bench loads the balun with a transistor copy of the mixer's input pair at its bias. The extracted column comes from `signoff run signoff/wesplit.toml`, whose decks hold the core's extracted netlist and the schematics of the input network, bias and coils. The run's own table labels its rows "on the schematic" because those blocks have no layout, and its note names them. The model column comes from the model bench of the same run (section 2.1), with the extracted core, at each corner without mismatch.
 
-| Row                                              | Schematic                 | Extracted core             | Model (nominal)            | Limit            |
-|--------------------------------------------------|---------------------------|----------------------------|----------------------------|------------------|
-| Gain, differential out over port voltage         | 12.84 dB (ff_hot)         | 13.07 dB (ss_hot)          | 13.07 dB (ss_hot)          | at least 6 dB    |
-| Phase imbalance, 2.40 to 2.48 GHz, 20 samples    | 2.59 deg (ff_hot), missed | 1.74 deg (ff_hot)          | 1.59 deg (ff_hot)          | at most 2.5 deg  |
-| CMRR at 2.44 GHz, 20 samples                     | 34.71 dB (ff_hot)         | 34.57 dB (ss_cold)         | 36.59 dB (ss_cold)         | at least 30 dB   |
-| CMRR at tt (stretch)                             | 38.01 dB                  | 40.12 dB                   | 40.12 dB                   | at least 40 dB   |
-| Whole circuit from enable, CMRR (transient)      | 35.94 dB (ff_hot)         | 36.60 dB (ss_cold)         |                            | at least 30 dB   |
-| Input S11, 2.40 to 2.48 GHz                      | -11.60 dB (ss_hot)        | -14.31 dB (ff_cold)        | -14.31 dB (ff_cold)        | at most -8 dB    |
-| Noise figure at 2.44 GHz                         | 7.40 dB (ss_hot)          | 7.38 dB (ss_hot)           | 7.38 dB (ss_hot)           | at most 8 dB     |
-| Supply current (tt)                              | 8.99 mA                   | 8.99 mA                    |                            | at most 11 mA    |
-| Supply ripple to output, 100 MHz, 20 samples (tt) | -40.82 dB                | -41.12 dB                  | -47.52 dB                  | at most -30 dB   |
-| Supply ripple to output, 2.44 GHz, 20 samples (tt) | -32.12 dB               | -38.31 dB                  | -38.70 dB                  | at most -30 dB   |
-| Step response, late over early ringing           | 0.0145 (ss_cold)          | 0.0147 (ss_cold)           |                            | at most 0.1      |
-| Input 1 dB compression (tt, stretch)             | -13.40 dBm                | -13.01 dBm                 |                            | at least -15 dBm |
-| Odd-mode K, least over 0.1 to 10 GHz             |                           |                            | 55.4 (ff_cold)             | at least 1       |
-| Odd-mode \|delta\|, largest over 0.1 to 10 GHz   |                           |                            | 0.921 (ff_hot)             | at most 1        |
-| Even-mode K, least over 0.1 to 10 GHz            |                           |                            | 126 (ss_hot)               | at least 1       |
-| Even-mode \|delta\|, largest over 0.1 to 10 GHz  |                           |                            | 0.925 (ff_hot)             | at most 1        |
-| Model CMRR less the transistors', magnitude      |                           |                            | 3.2e-5 dB (ff_cold)        | at most 3 dB     |
-| Core area                                        |                           | 8229 um2                   |                            |                  |
+| Row                                               | Extracted core                | Model (nominal)      | Limit            |
+|---------------------------------------------------|-------------------------------|----------------------|------------------|
+| Gain, differential out over port voltage          | 14.03 dB (ss_hot)             | 14.03 dB (ss_hot)    | at least 6 dB    |
+| Phase imbalance, 2.40 to 2.48 GHz, 20 samples     | 2.05 deg (ff_hot)             | 1.87 deg (ff_hot)    | at most 2.5 deg  |
+| CMRR at 2.44 GHz, 20 samples                      | 31.22 dB (ss_hot)             | 31.98 dB (ss_hot)    | at least 30 dB   |
+| CMRR at tt (stretch)                              | 34.31 dB, missed              | 34.31 dB             | at least 40 dB   |
+| Whole circuit from enable, CMRR (transient)       | 31.96 dB (ss_hot)             |                      | at least 30 dB   |
+| Input S11, 2.40 to 2.48 GHz                       | -12.89 dB (ss_hot)            | -12.88 dB (ss_hot)   | at most -8 dB    |
+| Noise figure at 2.44 GHz                          | 6.90 dB (ss_hot)              | 6.90 dB (ss_hot)     | at most 8 dB     |
+| Supply current (tt)                               | 8.98 mA                       |                      | at most 11 mA    |
+| Supply ripple to output, 100 MHz, 20 samples (tt) | -41.07 dB                     | -42.40 dB            | at most -30 dB   |
+| Supply ripple to output, 2.44 GHz, 20 samples (tt) | -40.07 dB                    | -40.36 dB            | at most -30 dB   |
+| Step response, late over early ringing            | 0.0077 (ss_hot)               |                      | at most 0.1      |
+| Input 1 dB compression (tt, stretch)              | -13.65 dBm                    |                      | at least -15 dBm |
+| Odd-mode K, least over 0.1 to 10 GHz              |                               | 68.1 (ff_cold)       | at least 1       |
+| Odd-mode \|delta\|, largest over 0.1 to 10 GHz    |                               | 0.925 (ff_hot)       | at most 1        |
+| Even-mode K, least over 0.1 to 10 GHz             |                               | 79.4 (ff_cold)       | at least 1       |
+| Even-mode \|delta\|, largest over 0.1 to 10 GHz   |                               | 0.929 (ff_hot)       | at most 1        |
+| Model CMRR less the transistors', magnitude       |                               | 1.6e-4 dB (ss_hot)   | at most 3 dB     |
+| Core area                                         | 8229 um2                      |                      |                  |
 
-The specification takes the ripple rows on the schematic. Here they are signed off on the extracted core, like every other row, and the schematic's figures are given beside them. The model's ripple figures are nominal, without the loads' mismatch that sets the rows. The drawn core alone is also held to the specification's main figure by signoff/wesplit_core.toml (row core_cmrr, least 36.59 dB at ss_cold), which adds DRC, LVS and extraction. The range crossings (`make crossings`) meet every limit, and are recorded in doc/records/crossings.csv.
+The project holds three rows of its own beside the specification's, in signoff/wesplit.toml. They are listed in the table below, from the same run.
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its least, typical and greatest value over the corners, the wideband and two-tone records, the area and the sign-off's open items. It is written by `make datasheet`. The records under doc/records/ are made outside continuous integration with the extracted core. `make wideband` sweeps every corner from 0.5 to 6.3 GHz, and `make twotone` gives an input third-order intercept of -3.3 dBm at tt, -4.7 dBm at ss_cold and -2.9 dBm at ff_hot, with tones at 2.43 and 2.45 GHz.
+| Row                                                          | Extracted core      | Limit          |
+|--------------------------------------------------------------|---------------------|----------------|
+| Supply ripple, 100 MHz, 20 samples at every corner           | -39.55 dB (ss_hot)  | at most -30 dB |
+| Supply ripple, 2.44 GHz, 20 samples at every corner          | -38.85 dB (ff_hot)  | at most -30 dB |
+| Worst supply ripple, 0.1 to 3 GHz, 20 samples at every corner | -37.30 dB (ff_hot) | at most -30 dB |
+
+The specification takes the ripple rows on the schematic. Here they are signed off on the extracted core, like every other row. The model's ripple figures are nominal, without the loads' mismatch that sets the rows. The drawn core alone is also held to the specification's main figure by signoff/wesplit_core.toml (row core_cmrr, least 31.98 dB at ss_hot), which adds DRC, LVS and extraction. The schematic view (`--schematic`, no wiring) is not signed off: nominal, it gives a CMRR of 31.5 to 33.5 dB and 2.92 degrees of phase imbalance at ff_hot (`signoff sim signoff/wesplit.toml ac --corner C --samples 0 --schematic`), because the coils are tuned for the drawn core.
+
+The coils that can be drawn cost rejection against the landed design, whose coils were larger than the kit's largest spiral: the worst CMRR over mismatch fell from 34.57 to 31.22 dB, and the stretch row of 40 dB at tt, met before at 40.12 dB, is now missed. The bias that keeps its source out of triode at 1.62 V holds the tail lower, which takes part of that (doc/design_notes.rst, sections 2.12 and 6.5). The noise figure gained, from 7.38 to 6.90 dB at ss_hot.
+
+The range crossings (`make crossings`, nominal) are recorded in doc/records/crossings.csv. Every crossing meets every limit except two at ss_hot with every coil's winding capacitance moved by 20%: 20% low gives 2.55 degrees of phase imbalance, and 20% high gives a CMRR of 29.58 dB and 2.50 degrees. Both stand in signoff/pending with the stretch row and the supply ripple's worst point, which still lies just below the band.
+
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its least, typical and greatest value over the corners, the wideband and two-tone records, the area and the sign-off's open items. It is written by `make datasheet`. The records under doc/records/ are made outside continuous integration with the extracted core. `make wideband` sweeps every corner from 0.5 to 6.3 GHz, and `make twotone` gives the input third-order intercept at tt, ss_cold and ff_hot, with tones at 2.43 and 2.45 GHz (IIP3_PLACEHOLDER).
 
 ### 2.1 The two-port model
 
-wesplit/model.py is the model bench. It simulates the input network with L_in, wesplit_amp (the extracted core with its gate resistors, coils and supply filters, probed at d_p and d_n), the bias and the mixer copy apart, each held at the bias that the whole circuit gives it at that corner. scikit-rf joins their admittance matrices, and the joined three-port from rf_in to out_p and out_n is turned into its differential and common modes. The odd-mode two-port (rf_in against the differential mode) and the even-mode two-port (rf_in against the common mode) give the stability rows. The model predicts gain, CMRR, stage 1's share of it (stage1_cmrr_db), imbalance, S11, supply rejection and the noise figure, the last from each block's noise correlation at its ports. The same run simulates the whole circuit, and row model_agreement holds the two CMRRs within 3 dB. They agree within 4e-5 dB, because both are the same linear circuit at the same operating point. `make model` prints every figure beside the transistors' at tt and writes doc/records/model.csv. Stage 1 alone gives 31.0 dB at ss_hot and 34.4 dB at tt, and doc/design_notes.rst lists the model's figures at every corner.
+wesplit/model.py is the model bench. It simulates the input network with L_in, wesplit_amp (the extracted core with its gate resistors, coils and supply filters, probed at d_p and d_n), the bias and the mixer copy apart, each held at the bias that the whole circuit gives it at that corner. scikit-rf joins their admittance matrices, and the joined three-port from rf_in to out_p and out_n is turned into its differential and common modes. The odd-mode two-port (rf_in against the differential mode) and the even-mode two-port (rf_in against the common mode) give the stability rows. The model predicts gain, CMRR, stage 1's share of it (stage1_cmrr_db), imbalance, S11, supply rejection and the noise figure, the last from each block's noise correlation at its ports. The same run simulates the whole circuit, and row model_agreement holds the two CMRRs within 3 dB. They agree within 2e-4 dB, because both are the same linear circuit at the same operating point. `make model` prints every figure beside the transistors' at tt and writes doc/records/model.csv. Stage 1 alone gives 29.4 dB at ss_hot and 32.2 dB at tt, and stage 2 adds 1.6 to 2.8 dB. doc/design_notes.rst lists the model's figures at every corner.
 
 ## 3 Use
 
-`make typical` runs the balun at 1.8 V and 27 C and prints gain, imbalance, CMRR, S11, noise figure and supply current. `make check` runs the tests, draws the core and runs the sign-off of both configurations, and is what continuous integration runs (through .ci/run).
+`make typical` draws the core if it is not drawn yet, runs the balun at 1.8 V and 27 C, and prints gain, phase and amplitude imbalance, CMRR, S11, noise figure and supply current, each once in its unit. It exits non-zero when a bench fails or a row misses its limit at tt. Every target that simulates runs in bash with pipefail, keeps its runs under build/sim, and takes `JOBS=N` for the cores that signoff sim may use. `make check` runs the tests, draws the core and runs the sign-off of both configurations, and is what continuous integration runs (through .ci/run).
 
 ```
 make typical
@@ -89,7 +101,7 @@ The other targets are listed in the table below.
 | `make mismatch`                  | the ripple bench over 20 samples at tt, and the ac bench over 20 samples at every corner |
 | `make tuning`                    | the common-node admittances against -Z21odd/2 (schematic)                     |
 | `make layout extract`            | draws the core, extracts it, runs DRC and LVS, and prints the ac figures at tt for the extracted core beside the schematic's |
-| `make crossings`                 | the benches at the crossings of the specification's ranges, written to doc/records/crossings.csv |
+| `make crossings`                 | the benches at the crossings of the specification's ranges, with every coil 5% low and high, every coil's winding capacitance 20% low and high, and every coil's Q at 7.5, at tt and ss_hot, written to doc/records/crossings.csv |
 | `make model`                     | the model bench at tt, printed beside the whole circuit's figures and written to doc/records/model.csv |
 | `make wideband`                  | gain, CMRR, imbalance, S11 and noise figure from 0.5 to 6.3 GHz at the five corners, written to doc/records/wideband.csv and .png |
 | `make twotone`                   | IIP3 at tt, ss_cold and ff_hot from a two-tone transient, written to doc/records/twotone.csv, iip3.csv and twotone.png |
@@ -101,6 +113,6 @@ The first command on a fresh machine makes a Python virtual environment in .venv
 
 ## 4 Sign-off
 
-The project needs the `signoff` command, which judges every row of the specification on the project's benches at the five corners of process, supply and temperature, with fixed-seed mismatch where matching matters. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason and best figure. Both configurations end in SIGNOFF PASS, and signoff/pending is empty: every row of the specification is met at every corner, and every part that it asks for is built.
+The project needs the `signoff` command, which judges every row of the specification on the project's benches at the five corners of process, supply and temperature, with fixed-seed mismatch where matching matters. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason and best figure. Both configurations end in SIGNOFF PASS: every binding row of the specification and every row of the project's own is met at every corner, and every part that the specification asks for is built. signoff/pending, which continuous integration prints, lists what is still short of its aim: the stretch rejection at tt, the two crossings at ss_hot with the coils' winding capacitance moved by 20%, and the supply ripple's worst point below the band.
 
-The locked limits are signoff/wesplit.limits.toml and signoff/wesplit_core.limits.toml. signoff/wesplit.toml names the blocks and benches, and gives the core its layout, so that its rows run on the extracted core. signoff/wesplit_core.toml holds the drawn core alone, for DRC, LVS and its own row. The benches are plain ngspice decks in benches/, and wesplit/measure.py turns the files that they write into figures. The model bench is a command, wesplit/model.py, that runs its own decks through the sign-off's header and netlist. Three planted faults, patches in tests/faults/ that the sign-off applies to a copy, check that a slip is caught: R_term's length typed 0.95 um for 9.5 um (caught by row s11), L_tail typed 2.45 nH for 24.5 nH (caught by row model_cmrr), and the coupling capacitors' via3 left out of the drawing (caught by LVS). A fault inside the drawn core's SPICE would move no figure, because every run simulates its extracted netlist, so the circuit faults lie outside it.
+The locked limits are signoff/wesplit.limits.toml and signoff/wesplit_core.limits.toml. signoff/wesplit.toml names the blocks and benches, and gives the core its layout, so that its rows run on the extracted core. signoff/wesplit_core.toml holds the drawn core alone, for DRC, LVS and its own row. The benches are plain ngspice decks in benches/, and wesplit/measure.py turns the files that they write into figures. The model bench is a command, wesplit/model.py, that runs its own decks through the sign-off's header and netlist. Three planted faults, patches in tests/faults/ that the sign-off applies to a copy, check that a slip is caught: R_term's length typed 1.15 um for 11.5 um (caught by row s11), L_tail typed 0.96 nH for 9.6 nH (caught by row model_cmrr), and the coupling capacitors' via3 left out of the drawing (caught by LVS). A fault inside the drawn core's SPICE would move no figure, because every run simulates its extracted netlist, so the circuit faults lie outside it.
