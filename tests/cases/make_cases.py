@@ -24,10 +24,10 @@ def ac_lines(v_p, v_n, v_in=1.0 + 0j):
     return lines
 
 
-def write(case, lines):
+def write(case, lines, name="ac_band.txt"):
     folder = HERE / case
     folder.mkdir(exist_ok=True)
-    (folder / "ac_band.txt").write_text("\n".join(lines) + "\n")
+    (folder / name).write_text("\n".join(lines) + "\n")
 
 
 # ideal, skewed and swapped baluns
@@ -67,15 +67,9 @@ def ripple_lines():
     return lines
 
 
-def write_ripple(case, lines):
-    folder = HERE / case
-    folder.mkdir(exist_ok=True)
-    (folder / "ripple.txt").write_text("\n".join(lines) + "\n")
-
-
 peaked = ripple_lines()
-write_ripple("ripple_peak", peaked)
-write_ripple("ripple_garbled", peaked[:201] + [peaked[201].replace("e-0", "e-O", 1)] + peaked[202:])
+write("ripple_peak", peaked, "ripple.txt")
+write("ripple_garbled", peaked[:201] + [peaked[201].replace("e-0", "e-O", 1)] + peaked[202:], "ripple.txt")
 
 # ==============================================================================
 # Two-port model cases
