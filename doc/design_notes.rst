@@ -117,6 +117,14 @@ loss where it was, so the largest coils serve the common nodes best. The
 coils' own capacitance is counted in every figure of these notes, and the
 substrate branch of L_in sits in parallel with R_term at g_p.
 
+The rule was checked against the kit's own cell. In a copy of the project
+kept outside it, sky130_fd_pr__ind_05_220 itself (9.92 nH) took the place of
+both L_tail and L_drn, and the ac bench (``signoff sim signoff/wesplit.toml
+ac --corner C --samples 0``, extracted core) gave a nominal CMRR of 33.93,
+32.20, 31.26, 36.34 and 35.18 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot,
+within 0.1 dB of wesplit_coil at 9.9 nH for both coils (33.99, 32.28, 31.34,
+36.34 and 35.16 dB), and a phase imbalance within 0.05 degrees of it.
+
 2 Design failures
 =================
 
@@ -925,8 +933,8 @@ saturation, and gds is Mt's.
 .. include:: records/crossings.rst
 
 Two crossings miss a limit, both at ss_hot with every coil's winding
-capacitance moved by 20% (CR-3): 20% low gives 2.55 degrees of phase
-imbalance, and 20% high gives 29.58 dB of CMRR and 2.50 degrees. Both are
+capacitance moved by 20% (CR-3): 20% low gives 2.551 degrees of phase
+imbalance, and 20% high gives 29.58 dB of CMRR and 2.504 degrees. Both are
 listed in signoff/pending. A coil of 9.6 or 9.9 nH works at about 70% of its
 self-resonance, so its susceptance moves by about 0.6 mS for 20% on its
 winding capacitance, which detunes the tail by more than the margin that

@@ -360,8 +360,10 @@ with the next change.
        L_tail 9.6 nH, L_drn 9.9 nH and L_in 6.8 nH.
      - Every row at every corner with the new coils (CMRR 31.22 dB worst,
        ss_hot sample 8; phase imbalance 2.05 degrees, ff_hot sample 9),
-       tests/test_coil.py, and the crossings of CR-3. The review's own run
-       with the kit's spiral cell was not repeated here.
+       tests/test_coil.py, and the crossings of CR-3. A run with the kit's
+       own ind_05_220 in place of L_tail and L_drn, outside the project,
+       gave CMRR within 0.1 dB of the rule's 9.9 nH coil at every corner
+       (design notes, section 1.1).
    * - RV3-10
      - The gate replica's pfet XMPR sat 134 mV into triode at ss_cold, so vg
        followed vdd there.
@@ -412,7 +414,7 @@ with the next change.
        CMRR.
      - ``make crossings``, recorded in doc/records/crossings.csv. At tt all
        three meet every limit. At ss_hot 20% low gives 2.55 degrees and 20%
-       high gives 29.58 dB and 2.50 degrees, both listed in
+       high gives 29.58 dB and 2.504 degrees, both listed in
        signoff/pending.
    * - CR-4
      - The noise row left no room for the low-gain mode's bypass switch.

@@ -76,9 +76,9 @@ The specification takes the ripple rows on the schematic. Here they are signed o
 
 The coils that can be drawn cost rejection against the landed design, whose coils were larger than the kit's largest spiral: the worst CMRR over mismatch fell from 34.57 to 31.22 dB, and the stretch row of 40 dB at tt, met before at 40.12 dB, is now missed. The bias that keeps its source out of triode at 1.62 V holds the tail lower, which takes part of that (doc/design_notes.rst, sections 2.12 and 6.5). The noise figure gained, from 7.38 to 6.90 dB at ss_hot.
 
-The range crossings (`make crossings`, nominal) are recorded in doc/records/crossings.csv. Every crossing meets every limit except two at ss_hot with every coil's winding capacitance moved by 20%: 20% low gives 2.55 degrees of phase imbalance, and 20% high gives a CMRR of 29.58 dB and 2.50 degrees. Both stand in signoff/pending with the stretch row and the supply ripple's worst point, which still lies just below the band.
+The range crossings (`make crossings`, nominal) are recorded in doc/records/crossings.csv. Every crossing meets every limit except two at ss_hot with every coil's winding capacitance moved by 20%: 20% low gives 2.55 degrees of phase imbalance, and 20% high gives a CMRR of 29.58 dB and 2.504 degrees. Both stand in signoff/pending with the stretch row and the supply ripple's worst point, which still lies just below the band.
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its least, typical and greatest value over the corners, the wideband and two-tone records, the area and the sign-off's open items. It is written by `make datasheet`. The records under doc/records/ are made outside continuous integration with the extracted core. `make wideband` sweeps every corner from 0.5 to 6.3 GHz, and `make twotone` gives the input third-order intercept at tt, ss_cold and ff_hot, with tones at 2.43 and 2.45 GHz (IIP3_PLACEHOLDER).
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its least, typical and greatest value over the corners, the wideband and two-tone records, the area and the sign-off's open items. It is written by `make datasheet`. The records under doc/records/ are made outside continuous integration with the extracted core. `make wideband` sweeps every corner from 0.5 to 6.3 GHz, and `make twotone` gives the input third-order intercept at tt, ss_cold and ff_hot, with tones at 2.43 and 2.45 GHz: -3.97 dBm at tt, -5.57 dBm at ss_cold and -3.59 dBm at ff_hot (doc/records/iip3.csv).
 
 ### 2.1 The two-port model
 

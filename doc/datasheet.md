@@ -13,10 +13,10 @@ Balance comes from even-mode transmission cancellation. Each differential pair's
 Its features are:
 
 - Single-ended 50 ohm input, balanced AC-coupled outputs, 2.40 to 2.48 GHz
-- Gain of 13.07 dB or more at every corner
-- CMRR at 2.44 GHz of 34.57 dB or more over mismatch samples at every corner
-- Noise figure of 7.384 dB or less at 2.44 GHz
-- Supply current of 8.993 mA at the typical corner
+- Gain of 14.03 dB or more at every corner
+- CMRR at 2.44 GHz of 31.22 dB or more over mismatch samples at every corner
+- Noise figure of 6.896 dB or less at 2.44 GHz
+- Supply current of 8.984 mA at the typical corner
 - Enable pin and a 20 uA reference, with no trim and no logic
 
 ## 2 Interface
@@ -84,34 +84,37 @@ The corners of process, supply and temperature at which the rows of section 3 ar
 
 The table below holds one row for each limit of the specification, from the last sign-off runs.
 
-| Row                    | Parameter                                                                                             | Conditions                 | Least             | Typical   | Greatest            | Worst sample             | Limit        | Unit | Status        | Source                                                  |
-|------------------------|-------------------------------------------------------------------------------------------------------|----------------------------|-------------------|-----------|---------------------|--------------------------|--------------|------|---------------|---------------------------------------------------------|
-| `gain`                 | Differential output over input-port voltage at 2.44 GHz                                               | 5 corners                  | 13.07 (ss_hot)    | 15.29     | 16.98 (ff_cold)     |                          | at least 6   | dB   | met           | extracted core, `signoff run signoff/wesplit.toml`      |
-| `phase_imbalance`      | Phase imbalance, largest magnitude over 2.40 to 2.48 GHz, worst of 20 mismatch samples at each corner | 5 corners, 20 samples each |                   |           |                     | 1.740 (ff_hot sample 14) | at most 2.5  | deg  | met           | extracted core, `signoff run signoff/wesplit.toml`      |
-| `cmrr`                 | Common-mode rejection at 2.44 GHz, worst of 20 mismatch samples at each corner                        | 5 corners, 20 samples each |                   |           |                     | 34.57 (ss_cold sample 4) | at least 30  | dB   | met           | extracted core, `signoff run signoff/wesplit.toml`      |
-| `cmrr_typical`         | Common-mode rejection at 2.44 GHz, typical (stretch)                                                  | tt                         |                   | 40.12     |                     |                          | at least 40  | dB   | met (stretch) | extracted core, `signoff run signoff/wesplit.toml`      |
-| `ripple_100m`          | Differential output over a 10 mV supply ripple at 100 MHz, worst of 20 samples                        | tt, 20 samples             |                   |           |                     | -41.12 (tt sample 14)    | at most -30  | dB   | met           | extracted core, `signoff run signoff/wesplit.toml`      |
-| `ripple_2g44`          | Differential output over a 10 mV supply ripple at 2.44 GHz, worst of 20 samples                       | tt, 20 samples             |                   |           |                     | -38.31 (tt sample 3)     | at most -30  | dB   | met           | extracted core, `signoff run signoff/wesplit.toml`      |
-| `s11`                  | Input S11, worst over 2.40 to 2.48 GHz                                                                | 5 corners                  | -22.89 (tt)       | -22.89    | -14.31 (ff_cold)    |                          | at most -8   | dB   | met           | extracted core, `signoff run signoff/wesplit.toml`      |
-| `noise_figure`         | Noise figure at 2.44 GHz, from .noise                                                                 | 5 corners                  | 4.485 (ff_cold)   | 5.935     | 7.384 (ss_hot)      |                          | at most 8    | dB   | met           | extracted core, `signoff run signoff/wesplit.toml`      |
-| `supply_current`       | Supply current, enabled, from a transient                                                             | tt                         |                   | 8.993     |                     |                          | at most 11   | mA   | met           | extracted core, `signoff run signoff/wesplit.toml`      |
-| `input_p1db`           | Input 1 dB compression point (stretch)                                                                | tt                         |                   | -13.01    |                     |                          | at least -15 | dBm  | met (stretch) | extracted core, `signoff run signoff/wesplit.toml`      |
-| `function_typical`     | Whole circuit from enable: common-mode rejection of a 2.44 GHz tone, typical                          | tt                         |                   | 40.10     |                     |                          | at least 30  | dB   | met           | extracted core, `signoff run signoff/wesplit.toml`      |
-| `function`             | Whole circuit from enable: common-mode rejection of a 2.44 GHz tone                                   | 5 corners                  | 36.60 (ss_cold)   | 40.10     | 40.38 (ff_cold)     |                          | at least 30  | dB   | met           | extracted core, `signoff run signoff/wesplit.toml`      |
-| `stability_odd_k`      | Odd-mode two-port Rollett factor, least over 0.1 to 10 GHz                                            | 5 corners                  | 55.41 (ff_cold)   | 61.58     | 70.10 (ss_hot)      |                          | at least 1   |      | met           | model, `signoff run signoff/wesplit.toml`               |
-| `stability_odd_delta`  | Odd-mode two-port \|delta\|, largest over 0.1 to 10 GHz                                               | 5 corners                  | 0.9141 (ss_cold)  | 0.9170    | 0.9210 (ff_hot)     |                          | at most 1    |      | met           | model, `signoff run signoff/wesplit.toml`               |
-| `stability_even_k`     | Even-mode two-port Rollett factor, least over 0.1 to 10 GHz                                           | 5 corners                  | 126.2 (ss_hot)    | 128.4     | 137.3 (ff_cold)     |                          | at least 1   |      | met           | model, `signoff run signoff/wesplit.toml`               |
-| `stability_even_delta` | Even-mode two-port \|delta\|, largest over 0.1 to 10 GHz                                              | 5 corners                  | 0.9155 (ss_cold)  | 0.9193    | 0.9248 (ff_hot)     |                          | at most 1    |      | met           | model, `signoff run signoff/wesplit.toml`               |
-| `step_decay`           | Step response, late over early peak-to-peak of the differential output                                | 5 corners                  | 0.01162 (ff_cold) | 0.01296   | 0.01466 (ss_cold)   |                          | at most 0.1  |      | met           | extracted core, `signoff run signoff/wesplit.toml`      |
-| `model_agreement`      | Model CMRR at 2.44 GHz less transistor CMRR, magnitude                                                | 5 corners                  | 4.283e-06 (tt)    | 4.283e-06 | 3.237e-05 (ff_cold) |                          | at most 3    | dB   | met           | model, `signoff run signoff/wesplit.toml`               |
-| `model_cmrr`           | Common-mode rejection at 2.44 GHz predicted by the model                                              | 5 corners                  | 36.59 (ss_cold)   | 40.12     | 40.42 (ff_cold)     |                          | at least 30  | dB   | met           | model, `signoff run signoff/wesplit.toml`               |
-| `core_cmrr`            | Common-mode rejection at 2.44 GHz with the extracted core                                             | 5 corners                  | 36.59 (ss_cold)   | 40.12     | 40.42 (ff_cold)     |                          | at least 30  | dB   | met           | extracted core, `signoff run signoff/wesplit_core.toml` |
+| Row                    | Parameter                                                                                                                  | Conditions                 | Least               | Typical   | Greatest           | Worst sample              | Limit        | Unit | Status           | Source                                                  |
+|------------------------|----------------------------------------------------------------------------------------------------------------------------|----------------------------|---------------------|-----------|--------------------|---------------------------|--------------|------|------------------|---------------------------------------------------------|
+| `gain`                 | Differential output over input-port voltage at 2.44 GHz                                                                    | 5 corners                  | 14.03 (ss_hot)      | 16.82     | 19.29 (ff_cold)    |                           | at least 6   | dB   | met              | extracted core, `signoff run signoff/wesplit.toml`      |
+| `phase_imbalance`      | Phase imbalance, largest magnitude over 2.40 to 2.48 GHz, worst of 20 mismatch samples at each corner                      | 5 corners, 20 samples each |                     |           |                    | 2.050 (ff_hot sample 9)   | at most 2.5  | deg  | met              | extracted core, `signoff run signoff/wesplit.toml`      |
+| `cmrr`                 | Common-mode rejection at 2.44 GHz, worst of 20 mismatch samples at each corner                                             | 5 corners, 20 samples each |                     |           |                    | 31.22 (ss_hot sample 8)   | at least 30  | dB   | met              | extracted core, `signoff run signoff/wesplit.toml`      |
+| `cmrr_typical`         | Common-mode rejection at 2.44 GHz, typical (stretch)                                                                       | tt                         |                     | 34.31     |                    |                           | at least 40  | dB   | missed (stretch) | extracted core, `signoff run signoff/wesplit.toml`      |
+| `ripple_100m`          | Differential output over a 10 mV supply ripple at 100 MHz, worst of 20 samples                                             | tt, 20 samples             |                     |           |                    | -41.07 (tt sample 8)      | at most -30  | dB   | met              | extracted core, `signoff run signoff/wesplit.toml`      |
+| `ripple_2g44`          | Differential output over a 10 mV supply ripple at 2.44 GHz, worst of 20 samples                                            | tt, 20 samples             |                     |           |                    | -40.07 (tt sample 20)     | at most -30  | dB   | met              | extracted core, `signoff run signoff/wesplit.toml`      |
+| `s11`                  | Input S11, worst over 2.40 to 2.48 GHz                                                                                     | 5 corners                  | -15.72 (tt)         | -15.72    | -12.88 (ss_hot)    |                           | at most -8   | dB   | met              | extracted core, `signoff run signoff/wesplit.toml`      |
+| `noise_figure`         | Noise figure at 2.44 GHz, from .noise                                                                                      | 5 corners                  | 3.920 (ff_cold)     | 5.400     | 6.896 (ss_hot)     |                           | at most 8    | dB   | met              | extracted core, `signoff run signoff/wesplit.toml`      |
+| `supply_current`       | Supply current, enabled, from a transient                                                                                  | tt                         |                     | 8.984     |                    |                           | at most 11   | mA   | met              | extracted core, `signoff run signoff/wesplit.toml`      |
+| `input_p1db`           | Input 1 dB compression point (stretch)                                                                                     | tt                         |                     | -13.65    |                    |                           | at least -15 | dBm  | met (stretch)    | extracted core, `signoff run signoff/wesplit.toml`      |
+| `function_typical`     | Whole circuit from enable: common-mode rejection of a 2.44 GHz tone, typical                                               | tt                         |                     | 34.26     |                    |                           | at least 30  | dB   | met              | extracted core, `signoff run signoff/wesplit.toml`      |
+| `function`             | Whole circuit from enable: common-mode rejection of a 2.44 GHz tone                                                        | 5 corners                  | 31.96 (ss_hot)      | 34.26     | 35.80 (ff_cold)    |                           | at least 30  | dB   | met              | extracted core, `signoff run signoff/wesplit.toml`      |
+| `stability_odd_k`      | Odd-mode two-port Rollett factor, least over 0.1 to 10 GHz                                                                 | 5 corners                  | 68.09 (ff_cold)     | 84.78     | 109.1 (ss_hot)     |                           | at least 1   |      | met              | model, `signoff run signoff/wesplit.toml`               |
+| `stability_odd_delta`  | Odd-mode two-port \|delta\|, largest over 0.1 to 10 GHz                                                                    | 5 corners                  | 0.9195 (ss_cold)    | 0.9222    | 0.9254 (ff_hot)    |                           | at most 1    |      | met              | model, `signoff run signoff/wesplit.toml`               |
+| `stability_even_k`     | Even-mode two-port Rollett factor, least over 0.1 to 10 GHz                                                                | 5 corners                  | 79.37 (ff_cold)     | 114.8     | 188.1 (ss_hot)     |                           | at least 1   |      | met              | model, `signoff run signoff/wesplit.toml`               |
+| `stability_even_delta` | Even-mode two-port \|delta\|, largest over 0.1 to 10 GHz                                                                   | 5 corners                  | 0.9211 (ss_cold)    | 0.9246    | 0.9293 (ff_hot)    |                           | at most 1    |      | met              | model, `signoff run signoff/wesplit.toml`               |
+| `step_decay`           | Step response, late over early peak-to-peak of the differential output                                                     | 5 corners                  | 0.005920 (ff_cold)  | 0.006658  | 0.007669 (ss_hot)  |                           | at most 0.1  |      | met              | extracted core, `signoff run signoff/wesplit.toml`      |
+| `model_agreement`      | Model CMRR at 2.44 GHz less transistor CMRR, magnitude                                                                     | 5 corners                  | 1.014e-07 (ff_cold) | 2.177e-05 | 1.641e-04 (ss_hot) |                           | at most 3    | dB   | met              | model, `signoff run signoff/wesplit.toml`               |
+| `model_cmrr`           | Common-mode rejection at 2.44 GHz predicted by the model                                                                   | 5 corners                  | 31.98 (ss_hot)      | 34.31     | 35.83 (ff_cold)    |                           | at least 30  | dB   | met              | model, `signoff run signoff/wesplit.toml`               |
+| `ripple_100m_corners`  | Ripple at 100 MHz, worst of 20 samples at each corner, the project's own row beside the specification's ripple_100m at tt  | 5 corners, 20 samples each |                     |           |                    | -39.55 (ss_hot sample 8)  | at most -30  | dB   | met              | extracted core, `signoff run signoff/wesplit.toml`      |
+| `ripple_2g44_corners`  | Ripple at 2.44 GHz, worst of 20 samples at each corner, the project's own row beside the specification's ripple_2g44 at tt | 5 corners, 20 samples each |                     |           |                    | -38.85 (ff_hot sample 20) | at most -30  | dB   | met              | extracted core, `signoff run signoff/wesplit.toml`      |
+| `ripple_peak_corners`  | Worst ripple over 0.1 to 3 GHz, worst of 20 samples at each corner, the project's own row                                  | 5 corners, 20 samples each |                     |           |                    | -37.30 (ff_hot sample 20) | at most -30  | dB   | met              | extracted core, `signoff run signoff/wesplit.toml`      |
+| `core_cmrr`            | Common-mode rejection at 2.44 GHz with the extracted core                                                                  | 5 corners                  | 31.98 (ss_hot)      | 34.31     | 35.83 (ff_cold)    |                           | at least 30  | dB   | met              | extracted core, `signoff run signoff/wesplit_core.toml` |
 
 The least and greatest values are nominal (no mismatch) over the corners at which the row is held, with the corner in parentheses, and the typical value is the nominal one at tt. A row held over mismatch samples has no nominal run, so only the worst of its fixed-seed samples is given, worst in the row's own direction. A row held at one corner gives its value as typical only.
 
 Every bench row of signoff/wesplit.toml is simulated with the extracted netlist of wesplit_core, which has a layout key in that configuration, and with the schematics of wesplit_input, wesplit_bias and wesplit_coil. The run's own table labels these rows "on the schematic" because those blocks have no layout. The rows whose figure comes from the two-port model (figures model.\*) are marked model. A stretch row is printed and gates nothing.
 
-The range crossings in crossings.csv (`make crossings`) record no miss and no failure at any of their 22 crossings.
+The range crossings in crossings.csv (`make crossings`) record a miss or a failure at ss_hot_c_wind_low, ss_hot_c_wind_high.
 
 ## 4 Typical curves
 
@@ -131,9 +134,9 @@ The input third-order intercept at each corner is given below, from iip3.csv.
 
 | corner  | iip3_dbm | oip3_dbm | fit_pin_dbm                 | fundamental_slope | im3_slope | status |
 |---------|----------|----------|-----------------------------|-------------------|-----------|--------|
-| tt      | -3.322   | 9.059    | -50 -45 -40 -35 -30 -25 -20 | 0.9851            | 3.005     | ok     |
-| ss_cold | -4.657   | 8.823    | -50 -45 -40 -35 -30 -25 -20 | 0.9791            | 3.018     | ok     |
-| ff_hot  | -2.865   | 7.902    | -50 -45 -40 -35 -30 -25 -20 | 0.9867            | 2.997     | ok     |
+| tt      | -3.970   | 8.821    | -50 -45 -40 -35 -30 -25 -20 | 0.9828            | 3.004     | ok     |
+| ss_cold | -5.565   | 8.178    | -50 -45 -40 -35 -30 -25 -20 | 0.9746            | 3.011     | ok     |
+| ff_hot  | -3.595   | 7.601    | -50 -45 -40 -35 -30 -25 -20 | 0.9842            | 2.994     | ok     |
 
 ### 4.3 Model against the transistors
 
@@ -169,7 +172,7 @@ Each record states its command, view and date in its own header, which is quoted
 wideband.csv:
     # generated by benches/wideband.py (make wideband)
     # view: extracted core (wesplit_core from its layout), and the rest as signoff sim printed it (Schematic of wesplit_bias, wesplit_input, wesplit_coil); nominal, no mismatch (--samples 0)
-    # run started: 2026-12-23 02:46 UTC
+    # run started: 2026-12-23 07:05 UTC
     # tt: signoff sim signoff/wesplit.toml wideband --corner tt --samples 0 -j 1 --out build/wideband/tt
     # tt: signoff sim signoff/wesplit.toml ac sp noise --corner tt --samples 0 -j 1 --out build/wideband/reference/tt
     # ss_cold: signoff sim signoff/wesplit.toml wideband --corner ss_cold --samples 0 -j 1 --out build/wideband/ss_cold
@@ -180,16 +183,16 @@ wideband.csv:
     # ff_cold: signoff sim signoff/wesplit.toml ac sp noise --corner ff_cold --samples 0 -j 1 --out build/wideband/reference/ff_cold
     # ff_hot: signoff sim signoff/wesplit.toml wideband --corner ff_hot --samples 0 -j 1 --out build/wideband/ff_hot
     # ff_hot: signoff sim signoff/wesplit.toml ac sp noise --corner ff_hot --samples 0 -j 1 --out build/wideband/reference/ff_hot
-    # tt, this record against the ac, sp and noise benches: gain_db at 2.44 GHz 15.2886 against gain_db 15.2890, cmrr_db at 2.44 GHz 40.1233 against cmrr_db 40.1230, s11_db at 2.44 GHz -28.9037 against s11_2g44_db -28.9040, nf_db at 2.44 GHz 5.9353 against nf_db 5.9353, phase_imbalance_deg in-band worst 0.4821 against phase_imbalance_deg 0.4821, s11_db in-band worst -22.8903 against s11_db -22.8900
-    # ss_cold, this record against the ac, sp and noise benches: gain_db at 2.44 GHz 16.7405 against gain_db 16.7400, cmrr_db at 2.44 GHz 36.5871 against cmrr_db 36.5870, s11_db at 2.44 GHz -18.2621 against s11_2g44_db -18.2620, nf_db at 2.44 GHz 4.7414 against nf_db 4.7414, phase_imbalance_deg in-band worst 0.9593 against phase_imbalance_deg 0.9593, s11_db in-band worst -15.4003 against s11_db -15.4000
-    # ss_hot, this record against the ac, sp and noise benches: gain_db at 2.44 GHz 13.0722 against gain_db 13.0720, cmrr_db at 2.44 GHz 37.4116 against cmrr_db 37.4120, s11_db at 2.44 GHz -18.4923 against s11_2g44_db -18.4920, nf_db at 2.44 GHz 7.3842 against nf_db 7.3842, phase_imbalance_deg in-band worst 0.4784 against phase_imbalance_deg 0.4784, s11_db in-band worst -16.3324 against s11_db -16.3320
-    # ff_cold, this record against the ac, sp and noise benches: gain_db at 2.44 GHz 16.9816 against gain_db 16.9820, cmrr_db at 2.44 GHz 40.4208 against cmrr_db 40.4210, s11_db at 2.44 GHz -16.7762 against s11_2g44_db -16.7760, nf_db at 2.44 GHz 4.4850 against nf_db 4.4850, phase_imbalance_deg in-band worst 0.8356 against phase_imbalance_deg 0.8356, s11_db in-band worst -14.3139 against s11_db -14.3140
-    # ff_hot, this record against the ac, sp and noise benches: gain_db at 2.44 GHz 13.0907 against gain_db 13.0910, cmrr_db at 2.44 GHz 38.6591 against cmrr_db 38.6590, s11_db at 2.44 GHz -19.4766 against s11_2g44_db -19.4770, nf_db at 2.44 GHz 7.0732 against nf_db 7.0732, phase_imbalance_deg in-band worst 1.5908 against phase_imbalance_deg 1.5908, s11_db in-band worst -17.1557 against s11_db -17.1560
+    # tt, this record against the ac, sp and noise benches: gain_db at 2.44 GHz 16.8246 against gain_db 16.8250, cmrr_db at 2.44 GHz 34.3076 against cmrr_db 34.3080, s11_db at 2.44 GHz -17.7656 against s11_2g44_db -17.7660, nf_db at 2.44 GHz 5.4002 against nf_db 5.4002, phase_imbalance_deg in-band worst 0.5899 against phase_imbalance_deg 0.5899, s11_db in-band worst -15.7161 against s11_db -15.7160
+    # ss_cold, this record against the ac, sp and noise benches: gain_db at 2.44 GHz 18.5237 against gain_db 18.5240, cmrr_db at 2.44 GHz 33.0870 against cmrr_db 33.0870, s11_db at 2.44 GHz -15.5764 against s11_2g44_db -15.5760, nf_db at 2.44 GHz 4.2956 against nf_db 4.2956, phase_imbalance_deg in-band worst 1.3510 against phase_imbalance_deg 1.3510, s11_db in-band worst -14.3196 against s11_db -14.3200
+    # ss_hot, this record against the ac, sp and noise benches: gain_db at 2.44 GHz 14.0302 against gain_db 14.0300, cmrr_db at 2.44 GHz 31.9779 against cmrr_db 31.9780, s11_db at 2.44 GHz -14.9895 against s11_2g44_db -14.9890, nf_db at 2.44 GHz 6.8964 against nf_db 6.8964, phase_imbalance_deg in-band worst 1.1495 against phase_imbalance_deg 1.1495, s11_db in-band worst -12.8848 against s11_db -12.8850
+    # ff_cold, this record against the ac, sp and noise benches: gain_db at 2.44 GHz 19.2855 against gain_db 19.2850, cmrr_db at 2.44 GHz 35.8280 against cmrr_db 35.8280, s11_db at 2.44 GHz -14.8061 against s11_2g44_db -14.8060, nf_db at 2.44 GHz 3.9196 against nf_db 3.9196, phase_imbalance_deg in-band worst 1.1448 against phase_imbalance_deg 1.1448, s11_db in-band worst -13.3813 against s11_db -13.3810
+    # ff_hot, this record against the ac, sp and noise benches: gain_db at 2.44 GHz 14.2907 against gain_db 14.2910, cmrr_db at 2.44 GHz 34.3694 against cmrr_db 34.3690, s11_db at 2.44 GHz -15.6951 against s11_2g44_db -15.6950, nf_db at 2.44 GHz 6.4795 against nf_db 6.4795, phase_imbalance_deg in-band worst 1.8715 against phase_imbalance_deg 1.8715, s11_db in-band worst -13.4260 against s11_db -13.4260
 twotone.csv:
     # generated by benches/twotone.py
     # command: make twotone
     # view: extracted core (wesplit_core from its layout; schematic of wesplit_bias, wesplit_input, wesplit_coil), nominal (--samples 0), transient
-    # run: 2026-12-23 02:46 UTC
+    # run: 2026-12-23 06:59 UTC
     # tones: 2.43 and 2.45 GHz, each of available power pin_dbm from a 50 ohm source; products at 2.41 and 2.47 GHz
     # window: the last 100 ns of a 220 ns transient from the operating point, whole periods of both tones and both products; the 100 ns before it must give the same tones within 0.05 dB
     # time step: at most 2 ps, reltol 1e-05
@@ -201,7 +204,7 @@ iip3.csv:
     # generated by benches/twotone.py
     # command: make twotone
     # view: extracted core (wesplit_core from its layout; schematic of wesplit_bias, wesplit_input, wesplit_coil), nominal (--samples 0), transient
-    # run: 2026-12-23 02:46 UTC
+    # run: 2026-12-23 06:59 UTC
     # tones: 2.43 and 2.45 GHz, each of available power pin_dbm from a 50 ohm source; products at 2.41 and 2.47 GHz
     # window: the last 100 ns of a 220 ns transient from the operating point, whole periods of both tones and both products; the 100 ns before it must give the same tones within 0.05 dB
     # time step: at most 2 ps, reltol 1e-05
@@ -215,7 +218,7 @@ model.csv:
     # view: model from block simulations (extracted core) beside the whole transistor circuit's ac and noise in the same run, nominal
     # date: 2026-12-23 01:02 UTC
 crossings.csv:
-    # generated by benches/crossings.py --out build/crossings -j 2 at 2026-12-23 00:21 UTC, nominal (--samples 0); ac sp noise current on: Schematic of wesplit_input, wesplit_bias, wesplit_coil, and the extracted layout of wesplit_core; op (--schematic) on: Schematic of wesplit_input, wesplit_core, wesplit_bias, wesplit_coil
+    # generated by benches/crossings.py --out build/crossings -j 3 at 2026-12-23 06:59 UTC, nominal (--samples 0); ac sp noise current on: Schematic of wesplit_bias, wesplit_input, wesplit_coil, and the extracted layout of wesplit_core; op (--schematic) on: Schematic of wesplit_bias, wesplit_input, wesplit_coil, wesplit_core
 ```
 
 ## 5 Area
@@ -234,36 +237,36 @@ The coils are estimated in the table below.
 
 | Coil   | L (nH) | Q  | Least: width, turns, outer | Least area (um2) | Greatest: width, turns, outer | Greatest area (um2) |
 |--------|--------|----|----------------------------|------------------|-------------------------------|---------------------|
-| XLIN   | 10.0   | 10 | 9 um, 6 turns, 249 um      | 89134            | 22 um, 5 turns, 407 um        | 208711              |
-| XLTAIL | 24.5   | 10 | 6 um, 9 turns, 271 um      | 103202           | 15 um, 7 turns, 451 um        | 250892              |
-| XLDRN  | 28.5   | 10 | 6 um, 10 turns, 279 um     | 107960           | 14 um, 8 turns, 443 um        | 243031              |
+| XLIN   | 6.80   | 10 | 10 um, 5 turns, 234 um     | 80783            | 27 um, 4 turns, 411 um        | 212578              |
+| XLTAIL | 9.60   | 10 | 9 um, 6 turns, 244 um      | 86183            | 23 um, 4 turns, 456 um        | 255787              |
+| XLDRN  | 9.90   | 10 | 9 um, 6 turns, 247 um      | 88394            | 22 um, 5 turns, 405 um        | 206987              |
 
 The MIM capacitors (cap_mim_m3_1, about 2 fF/um2) outside the core are listed below. Their least area places the units at the kit's 0.84 um MIM spacing, and their greatest area adds 25% for plate wiring.
 
 | Block         | Instance | Unit (um) | Units | Plate area (um2) | About (pF) |
 |---------------|----------|-----------|-------|------------------|------------|
-| wesplit_amp   | XCF      | 30 x 30   | 32    | 28800            | 57.60      |
+| wesplit_amp   | XCF      | 30 x 30   | 48    | 43200            | 86.40      |
 | wesplit_amp   | XCD      | 30 x 30   | 11    | 9900             | 19.80      |
 | wesplit_input | XCIN     | 30 x 30   | 2     | 1800             | 3.600      |
-| wesplit_input | XCSH     | 9 x 9     | 1     | 81.00            | 0.1620     |
+| wesplit_input | XCSH     | 10 x 10   | 1     | 100.0            | 0.2000     |
 | wesplit_input | XCGN     | 30 x 30   | 2     | 1800             | 3.600      |
 | wesplit_input | XCVG     | 30 x 30   | 3     | 2700             | 5.400      |
 | wesplit_bias  | XCT      | 30 x 30   | 6     | 5400             | 10.80      |
 | wesplit_bias  | XCF      | 30 x 30   | 3     | 2700             | 5.400      |
 
-The transistors and resistors outside the core (the bias block, the gate terminations and the supply filters' resistors) have 377.6 um2 of drawn gate and body area, taken 4 to 8 times over for their diffusions, contacts, wells and wiring.
+The transistors and resistors outside the core (the bias block, the gate terminations and the supply filters' resistors) have 1374 um2 of drawn gate and body area, taken 4 to 8 times over for their diffusions, contacts, wells and wiring.
 
 The parts add up as in the table below. Wiring between the blocks and pads is not included.
 
 | Part                                       | Least (um2) | Greatest (um2) |
 |--------------------------------------------|-------------|----------------|
 | Drawn core                                 | 8229        | 8229           |
-| Coils with clearance                       | 300296      | 702634         |
-| MIM capacitors outside the core            | 56212       | 70265          |
-| Transistors and resistors outside the core | 1511        | 3021           |
-| Whole IP                                   | 366248      | 784149         |
+| Coils with clearance                       | 255360      | 675351         |
+| MIM capacitors outside the core            | 71450       | 89313          |
+| Transistors and resistors outside the core | 5494        | 10988          |
+| Whole IP                                   | 340534      | 783882         |
 
-The whole IP is therefore estimated at 0.37 to 0.78 mm2, of which the coils take most.
+The whole IP is therefore estimated at 0.34 to 0.78 mm2, of which the coils take most.
 
 ## 6 What is not in the IP
 
@@ -278,4 +281,10 @@ The verdicts of the last runs are given below. Only SIGNOFF PASS is signed off, 
 | `signoff/wesplit.toml`      | `signoff run signoff/wesplit.toml`      | SIGNOFF PASS |
 | `signoff/wesplit_core.toml` | `signoff run signoff/wesplit_core.toml` | SIGNOFF PASS |
 
-There is no open item, since signoff/pending is absent or empty.
+The open items are the rows of signoff/pending, printed as they stand.
+
+```
+stretch_cmrr_typical            stretch row cmrr_typical missed: 34.31 dB at tt against 40 dB (extracted core, signoff run signoff/wesplit.toml); the drawable coils' loss through C_blk (0.52 mS) and Mt's gds at the tail that the gate bias's headroom allows (0.59 mS) bound stage 1 at 33.2 dB; five recorded attempts in doc/design_notes.rst section 5.4
+crossings_c_wind_ss_hot         crossings ss_hot_c_wind_low and ss_hot_c_wind_high (make crossings, nominal, extracted core) miss: phase imbalance 2.551 deg and 2.504 deg against at most 2.5, CMRR 29.58 dB against at least 30; every coil's winding capacitance moved 20% detunes the tail by more than ss_hot's margin; every other crossing meets every limit
+ripple_peak_below_band          the worst supply ripple over 0.1 to 3 GHz still lies below the band, 1.6 to 3.0 dB above the 2.44 GHz figure (nominal: -38.0 dB at 2.18 GHz against -40.3 dB at tt, -37.5 dB at 2.24 GHz against -39.0 dB at ff_hot); held at -37.3 dB or better over 20 samples at every corner by row ripple_peak_corners; a 172 ohm dnode filter resistor and 40 pF on its capacitor each moved it 0.5 dB or less
+```
