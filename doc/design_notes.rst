@@ -251,7 +251,7 @@ was made 0.22 pF and returned to vdd_drn, the filtered end of L_drn, and the
 dnode filter's resistor went from 21.5 to 86 ohm. Ripple then came mainly
 through vdd_load and the pair's Cgd to g_p (-30.4 dB at ss_hot, nominal),
 so the load filter went from 21.5 ohm and 58 pF to 28.7 ohm and 87 pF. A
-hump near 2.2 GHz remains, 1.6 to 3.0 dB above the 2.44 GHz figure
+hump near 2.2 GHz remains, 1.5 to 2.9 dB above the 2.44 GHz figure
 (section 5.3). A 172 ohm resistor in the dnode filter and, separately, 40 pF
 on its capacitor moved the hump by 0.5 dB or less, because it is excited from
 the drains through the followers' Cgd rather than from the supply end.
@@ -638,9 +638,9 @@ extracted core (section 6.4) meets it at 40.1 dB, with 0.1 dB to spare.
 The ripple bench sweeps 0.1 to 3 GHz in 10 MHz steps and prints the worst
 point (ripple_peak_db) and its frequency beside the two sampled figures. The
 table below gives them at each corner (``signoff sim signoff/wesplit.toml
-ripple --corner C``, first of the 20 samples of the sign-off run).
+ripple --corner C --samples 0``).
 
-.. list-table:: Supply ripple to the differential output (dB), extracted core
+.. list-table:: Supply ripple to the differential output (dB), extracted core, nominal
    :header-rows: 1
 
    * - Corner
@@ -649,32 +649,32 @@ ripple --corner C``, first of the 20 samples of the sign-off run).
      - Worst, 0.1 to 3 GHz
      - At (GHz)
    * - tt
-     - -42.1
-     - -40.3
-     - -38.0
+     - -42.4
+     - -40.4
+     - -38.1
      - 2.18
    * - ss_cold
-     - -41.1
+     - -41.6
      - -41.8
-     - -38.8
-     - 2.11
+     - -38.9
+     - 2.12
    * - ss_hot
-     - -40.9
+     - -41.1
      - -40.1
-     - -37.8
+     - -37.9
      - 2.24
    * - ff_cold
-     - -42.0
+     - -42.7
      - -40.3
-     - -38.0
+     - -38.1
      - 2.12
    * - ff_hot
-     - -42.7
-     - -39.0
-     - -37.5
+     - -43.0
+     - -39.1
+     - -37.6
      - 2.24
 
-The worst point lies below the band at every corner, 1.6 to 3.0 dB above
+The worst point lies below the band at every corner, 1.5 to 2.9 dB above
 the 2.44 GHz figure, where the landed design peaked at -24.4 dB (ss_cold,
 1.98 GHz). The project's row ripple_peak_corners holds the worst point to
 -30 dB over 20 samples at every corner (-37.3 dB worst, ff_hot). The hump
@@ -1115,3 +1115,13 @@ benches' 81-point band sweep.
 ``signoff sim --at NAME=...`` refuses a parameter that a deck uses only
 inside a larger expression, saying that the deck never uses it. The two-tone
 deck copies pin_dbm into tone_dbm, which changes nothing in the circuit.
+
+``signoff sim --at NAME=...`` reaches the decks of a bench, but not the
+decks that the model's command writes for itself: ``model --at
+l_tail=0.96n`` printed the same figures as the design. A trial of the
+model's fault is therefore made on a copy with the patch applied.
+
+wesplit_coil solves its series resistance from the coil's value, so a coil
+that is already capacitive at 2.44 GHz (a 28.5 nH value with a spiral's
+capacitance) has no solution and ngspice stops on a parameter of -nan. The
+run fails, which is the wanted outcome for a coil that cannot be drawn.

@@ -383,7 +383,7 @@ with the next change.
        stiffer. The ripple bench sweeps 0.1 to 3 GHz and prints the worst
        point and its frequency.
      - Row ripple_peak_corners, 20 samples at every corner (-37.3 dB worst,
-       ff_hot). The worst point still lies below the band, 1.6 to 3.0 dB
+       ff_hot). The worst point still lies below the band, 1.5 to 2.9 dB
        above the 2.44 GHz figure, which is listed in signoff/pending.
    * - CR-1
      - With the first coil rule the best nominal CMRR at ss_hot was 30.7 dB,

@@ -74,7 +74,7 @@ The project holds three rows of its own beside the specification's, in signoff/w
 
 The specification takes the ripple rows on the schematic. Here they are signed off on the extracted core, like every other row. The model's ripple figures are nominal, without the loads' mismatch that sets the rows. The drawn core alone is also held to the specification's main figure by signoff/wesplit_core.toml (row core_cmrr, least 31.98 dB at ss_hot), which adds DRC, LVS and extraction. The schematic view (`--schematic`, no wiring) is not signed off: nominal, it gives a CMRR of 31.5 to 33.5 dB and 2.92 degrees of phase imbalance at ff_hot (`signoff sim signoff/wesplit.toml ac --corner C --samples 0 --schematic`), because the coils are tuned for the drawn core.
 
-The coils that can be drawn cost rejection against the landed design, whose coils were larger than the kit's largest spiral: the worst CMRR over mismatch fell from 34.57 to 31.22 dB, and the stretch row of 40 dB at tt, met before at 40.12 dB, is now missed. The bias that keeps its source out of triode at 1.62 V holds the tail lower, which takes part of that (doc/design_notes.rst, sections 2.12 and 6.5). The noise figure gained, from 7.38 to 6.90 dB at ss_hot.
+The coils that can be drawn cost rejection against the landed design, whose coils were larger than the kit's largest spiral: the worst CMRR over mismatch fell from 34.57 to 31.22 dB (`signoff run signoff/wesplit.toml` on each design), and the stretch row of 40 dB at tt, met before at 40.12 dB, is now missed. The bias that keeps its source out of triode at 1.62 V holds the tail lower, which takes part of that (doc/design_notes.rst, sections 2.12 and 6.5). The noise figure gained, from 7.38 to 6.90 dB at ss_hot (the same two runs).
 
 The range crossings (`make crossings`, nominal) are recorded in doc/records/crossings.csv. Every crossing meets every limit except two at ss_hot with every coil's winding capacitance moved by 20%: 20% low gives 2.55 degrees of phase imbalance, and 20% high gives a CMRR of 29.58 dB and 2.504 degrees. Both stand in signoff/pending with the stretch row and the supply ripple's worst point, which still lies just below the band.
 
@@ -82,7 +82,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its le
 
 ### 2.1 The two-port model
 
-wesplit/model.py is the model bench. It simulates the input network with L_in, wesplit_amp (the extracted core with its gate resistors, coils and supply filters, probed at d_p and d_n), the bias and the mixer copy apart, each held at the bias that the whole circuit gives it at that corner. scikit-rf joins their admittance matrices, and the joined three-port from rf_in to out_p and out_n is turned into its differential and common modes. The odd-mode two-port (rf_in against the differential mode) and the even-mode two-port (rf_in against the common mode) give the stability rows. The model predicts gain, CMRR, stage 1's share of it (stage1_cmrr_db), imbalance, S11, supply rejection and the noise figure, the last from each block's noise correlation at its ports. The same run simulates the whole circuit, and row model_agreement holds the two CMRRs within 3 dB. They agree within 2e-4 dB, because both are the same linear circuit at the same operating point. `make model` prints every figure beside the transistors' at tt and writes doc/records/model.csv. Stage 1 alone gives 29.4 dB at ss_hot and 32.2 dB at tt, and stage 2 adds 1.6 to 2.8 dB. doc/design_notes.rst lists the model's figures at every corner.
+wesplit/model.py is the model bench. It simulates the input network with L_in, wesplit_amp (the extracted core with its gate resistors, coils and supply filters, probed at d_p and d_n), the bias and the mixer copy apart, each held at the bias that the whole circuit gives it at that corner. scikit-rf joins their admittance matrices, and the joined three-port from rf_in to out_p and out_n is turned into its differential and common modes. The odd-mode two-port (rf_in against the differential mode) and the even-mode two-port (rf_in against the common mode) give the stability rows. The model predicts gain, CMRR, stage 1's share of it (stage1_cmrr_db), imbalance, S11, supply rejection and the noise figure, the last from each block's noise correlation at its ports. The same run simulates the whole circuit, and row model_agreement holds the two CMRRs within 3 dB. They agree within 2e-4 dB in the model bench of `signoff run signoff/wesplit.toml`, because both are the same linear circuit at the same operating point. `make model` prints every figure beside the transistors' at tt and writes doc/records/model.csv. In the same run, stage 1 alone gives 29.4 dB at ss_hot and 32.2 dB at tt, and stage 2 adds 1.6 to 2.8 dB. doc/design_notes.rst lists the model's figures at every corner.
 
 ## 3 Use
 

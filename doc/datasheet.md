@@ -286,5 +286,5 @@ The open items are the rows of signoff/pending, printed as they stand.
 ```
 stretch_cmrr_typical            stretch row cmrr_typical missed: 34.31 dB at tt against 40 dB (extracted core, signoff run signoff/wesplit.toml); the drawable coils' loss through C_blk (0.52 mS) and Mt's gds at the tail that the gate bias's headroom allows (0.59 mS) bound stage 1 at 33.2 dB; five recorded attempts in doc/design_notes.rst section 5.4
 crossings_c_wind_ss_hot         crossings ss_hot_c_wind_low and ss_hot_c_wind_high (make crossings, nominal, extracted core) miss: phase imbalance 2.551 deg and 2.504 deg against at most 2.5, CMRR 29.58 dB against at least 30; every coil's winding capacitance moved 20% detunes the tail by more than ss_hot's margin; every other crossing meets every limit
-ripple_peak_below_band          the worst supply ripple over 0.1 to 3 GHz still lies below the band, 1.6 to 3.0 dB above the 2.44 GHz figure (nominal: -38.0 dB at 2.18 GHz against -40.3 dB at tt, -37.5 dB at 2.24 GHz against -39.0 dB at ff_hot); held at -37.3 dB or better over 20 samples at every corner by row ripple_peak_corners; a 172 ohm dnode filter resistor and 40 pF on its capacitor each moved it 0.5 dB or less
+ripple_peak_below_band          the worst supply ripple over 0.1 to 3 GHz still lies below the band, 1.5 to 2.9 dB above the 2.44 GHz figure (nominal, signoff sim signoff/wesplit.toml ripple --samples 0: -38.1 dB at 2.18 GHz against -40.4 dB at tt, -37.6 dB at 2.24 GHz against -39.1 dB at ff_hot); held at -37.3 dB or better over 20 samples at every corner by row ripple_peak_corners; a 172 ohm dnode filter resistor and 40 pF on its capacitor each moved it 0.5 dB or less
 ```
