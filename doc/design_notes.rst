@@ -43,8 +43,10 @@ on the extracted core (section 6.5).
      - C_blk 3.6 pF, L_tail 9.6 nH, C_tune 29.6 fF
      - C_drn 0.22 pF to vdd_drn, L_drn 9.9 nH
 
-The tail holds about 320 fF, of which C_tune is 29.6 fF, against the 2Cgd
-of about 120 fF that it must keep, so the first element is inductive. With
+The tail holds about 320 fF of junction capacitance (more than the 290 fF
+of the landed design, because the tail now sits lower), against the 2Cgd of
+about 120 fF that it must keep, so the first element is inductive. The
+bench counts C_tune with the element, beside C_blk and L_tail. With
 C_blk the tail tank resonates below the band and leaves a net capacitance at
 2.44 GHz, as the element rule asks. L_tail and C_tune were then set on the
 extracted core over the five corners, because one value must serve them all
