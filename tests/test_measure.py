@@ -247,6 +247,8 @@ def test_ac_common_mode_parts(tmp_path, capsys, residual, in_phase, quadrature):
     values = figures(capsys, "ac", tmp_path)
     assert values["cm_in_phase_db"] == pytest.approx(in_phase, abs=1e-3)
     assert values["cm_quadrature_db"] == pytest.approx(quadrature, abs=1e-3)
+    assert values["cm_in_phase_band_db"] == pytest.approx(in_phase, abs=1e-3)
+    assert values["cm_quadrature_band_db"] == pytest.approx(quadrature, abs=1e-3)
     assert values["cmrr_db"] == pytest.approx(-20 * np.log10(abs(residual)), abs=1e-3)
 
 
@@ -830,7 +832,8 @@ def test_command_reads_signoff_dir(tmp_path):
     assert result.returncode == 0, result.stderr
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert list(lines) == ["gain_db", "cmrr_db", "phase_imbalance_deg", "amp_imbalance_db",
-                           "cm_in_phase_db", "cm_quadrature_db"]
+                           "cm_in_phase_db", "cm_quadrature_db",
+                           "cm_in_phase_band_db", "cm_quadrature_band_db"]
     assert float(lines["phase_imbalance_deg"]) == pytest.approx(5.0, abs=1e-6)
 
 

@@ -259,7 +259,8 @@ def cmrr_db(v_p, v_n):
 
 # The residual common mode over the differential output, split into its part
 # in phase with the differential output (conductance at the common nodes) and
-# its part in quadrature (their tuning), each in dB below the output.
+# its part in quadrature (their tuning), each in dB below the output. The
+# band figures are the worst of each over 2.40 to 2.48 GHz.
 def common_mode_parts_db(v_p, v_n):
     with np.errstate(divide="ignore", invalid="ignore"):
         residual = (v_p + v_n) / (v_p - v_n)
@@ -451,14 +452,17 @@ def measure_ac(directory):
         band = band_mask(frequency)
         check_band_edges(frequency, band)
         in_phase, quadrature = common_mode_parts_db(v_p[center], v_n[center])
+        in_phase_band, quadrature_band = common_mode_parts_db(v_p[band], v_n[band])
 
         return finite({
-            "gain_db":             differential_gain_db(v_p[center], v_n[center], v_in[center]),
-            "cmrr_db":             cmrr_db(v_p[center], v_n[center]),
-            "phase_imbalance_deg": worst_magnitude(phase_imbalance_deg(v_p[band], v_n[band])),
-            "amp_imbalance_db":    worst_magnitude(amp_imbalance_db(v_p[band], v_n[band])),
-            "cm_in_phase_db":      in_phase,
-            "cm_quadrature_db":    quadrature,
+            "gain_db":               differential_gain_db(v_p[center], v_n[center], v_in[center]),
+            "cmrr_db":               cmrr_db(v_p[center], v_n[center]),
+            "phase_imbalance_deg":   worst_magnitude(phase_imbalance_deg(v_p[band], v_n[band])),
+            "amp_imbalance_db":      worst_magnitude(amp_imbalance_db(v_p[band], v_n[band])),
+            "cm_in_phase_db":        in_phase,
+            "cm_quadrature_db":      quadrature,
+            "cm_in_phase_band_db":   worst_highest(in_phase_band),
+            "cm_quadrature_band_db": worst_highest(quadrature_band),
         })
 
 
