@@ -46,13 +46,14 @@ XQT qt qtg 0 0 sky130_fd_pr__nfet_01v8 w=300 l=1 nf=60
 + ad=43.5 as=43.5 pd=334.8 ps=334.8
 VQT qt 0 dc {vtail_dc} ac 1
 VQTG qtg 0 dc {vbt_dc}
-* copy of C_tune, and of C_blk with the tail coil
+* copy of C_tune, and of C_blk with the tail's two spirals
 XET e1 0 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85
 XEC e1 e2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=2 m=2
-XEL e2 0 0 wesplit_coil l={l_tail} q={q_coil} cw={c_wind}
+XEL1 e2 e3 0 wesplit_coil l={l_tail} q={q_coil} cw={c_wind}
+XEL2 e3 0 0 wesplit_coil l={l_tail} q={q_coil} cw={c_wind}
 VE e1 0 dc 0 ac 1
 * copy of C_drn and the drain coil, both returned to vdd_drn
-XDC d1 0 sky130_fd_pr__cap_mim_m3_1 w=8 l=13.6
+XDC d1 0 sky130_fd_pr__cap_mim_m3_1 w=8 l=22
 XDL d1 0 0 wesplit_coil l={l_drn} q={q_coil} cw={c_wind}
 VD d1 0 dc 0 ac 1
 

@@ -19,7 +19,9 @@ PAIR_W          = 192.0     # M1, M2
 PAIR_L          = 0.15
 PAIR_NF         = 48
 LOAD_W          = 5.73      # RL1, RL2, each segment
-LOAD_L          = 5.77
+LOAD_L          = {"A": 5.32,   # RL1 at d_n
+                   "B": 5.77,   # RL2 at d_p
+                   "X": 5.77}   # dummies
 LOAD_SEGMENTS   = 4
 TAIL_W          = 300.0     # Mt
 TAIL_L          = 1.0
@@ -33,7 +35,7 @@ SINK_W          = 150.0     # Ms1, Ms2
 SINK_L          = 1.0
 SINK_NF         = 30
 TRIM_W          = 8.0       # C_drn across, bottom plate on vdd_drn
-TRIM_L          = 13.6      # C_drn along the axis
+TRIM_L          = 22.0      # C_drn along the axis
 TUNE_SIDE       = 3.85      # C_tune, tail to vss
 COUPLING_SIDE   = 22.3      # Cc1, Cc2
 
@@ -259,10 +261,10 @@ def ring(x1, y1, x2, y2):
         grid_cuts("mcon", sx1, sy1 + inner, sx2, sy2 - inner, CONTACT, 0.36)
 
 
-def res_strip(xc, yc):
+def res_strip(xc, yc, length):
     """One res_high_po strip: body marker l long, a contact row in each head."""
     half = LOAD_W / 2
-    body = LOAD_L / 2
+    body = length / 2
     rect("poly", xc - half, yc - body - RES_HEAD, xc + half, yc + body + RES_HEAD)
     rect("prec", xc - half, yc - body, xc + half, yc + body)
     heads = []
@@ -459,7 +461,7 @@ load_units = ["X"] * LOAD_DUMMIES + list("ABBA" * (LOAD_SEGMENTS // 2)) + ["X"] 
 load_pitch = LOAD_W + RES_GAP
 load_half = (len(load_units) * LOAD_W + (len(load_units) - 1) * RES_GAP) / 2
 load_y = ring_high + TAP_W + 7.8 + LOAD_LIFT
-body = LOAD_L / 2
+body = max(LOAD_L.values()) / 2
 extent = body + RES_HEAD
 rect("rpm", -load_half - 0.2, load_y - extent - 0.2, load_half + 0.2, load_y + extent + 0.2)
 rect("psdm", -load_half - 0.11, load_y - extent - 0.11, load_half + 0.11, load_y + extent + 0.11)
@@ -470,7 +472,7 @@ load_lanes = {"A": (load_y - extent - 1.3, load_y - extent - 0.3),
 load_ring_x = load_half + RES_RING_GAP
 for k, unit in enumerate(load_units):
     xc = -load_half + LOAD_W / 2 + k * load_pitch
-    top_head, bottom_head = res_strip(xc, load_y)
+    top_head, bottom_head = res_strip(xc, load_y, LOAD_L[unit])
     if unit == "X":
         outward = load_ring_x + 0.2 if xc > 0 else -load_ring_x - 0.2
         for y in (top_head, bottom_head):

@@ -9,7 +9,7 @@
 * winding capacitance for the crossings.
 
 .param l_in   = 6.8n
-.param l_tail = 9.6n
+.param l_tail = 6.1n
 .param l_drn  = 9.9n
 .param q_coil = 10
 .param c_wind = 1
@@ -58,8 +58,13 @@ RGN g_n gate_n {r_gate}
 * ------------------------------------------------------------------------------
 * Coils
 * ------------------------------------------------------------------------------
-* resonates the tail below the band, leaving 2Cgd at 2.44 GHz
-XLTAIL tail_x vss vss wesplit_coil l={l_tail} q={q_coil} cw={c_wind}
+* The tail's element is two spirals of l_tail in series, which resonate the
+* tail below the band and leave 2Cgd at 2.44 GHz. Each runs further below its
+* self-resonance than one spiral of twice the value, so the element moves
+* about a third as much with the spirals' winding capacitance and has less
+* slope over the band.
+XLTAIL1 tail_x tail_mid vss wesplit_coil l={l_tail} q={q_coil} cw={c_wind}
+XLTAIL2 tail_mid vss vss wesplit_coil l={l_tail} q={q_coil} cw={c_wind}
 * feeds the followers and tunes dnode
 XLDRN vdd_drn dnode vss wesplit_coil l={l_drn} q={q_coil} cw={c_wind}
 

@@ -33,11 +33,12 @@ XMS2 src_n vb_fol vss vss sky130_fd_pr__nfet_01v8 w=150 l=1 nf=30
 * ==============================================================================
 * Drain node trim
 * ==============================================================================
-* 0.22 pF across the 9.9 nH coil. It returns to the coil's own supply end,
+* 0.35 pF across the 9.9 nH coil, the value that leaves the least in-phase
+* residual at the outputs over the corners once the loads are unequal. It returns to the coil's own supply end,
 * vdd_drn, which the supply filter keeps quiet. Returned to the bare vdd it
 * drives the dnode tank with the ripple, which then peaked at -20 to -26 dB
 * near 2.2 GHz.
-XCDRN dnode vdd_drn sky130_fd_pr__cap_mim_m3_1 w=8 l=13.6
+XCDRN dnode vdd_drn sky130_fd_pr__cap_mim_m3_1 w=8 l=22
 
 * ==============================================================================
 * Output coupling
