@@ -204,3 +204,11 @@ def test_rule_tells_a_wrong_coil(inductance):
     for wrong in (doubled_winding, doubled_series, swapped):
         q, effective = quality(wrong), wrong.imag / OMEGA
         assert abs(q / right[0] - 1) > 1e-3 or abs(effective / right[1] - 1) > 1e-3
+
+
+# The crossings' kit Q of 7.5 lies below the floor's Q of every coil, so it
+# reaches all three, not L_in alone
+@pytest.mark.parametrize("name", COIL_NAMES)
+def test_kit_q_crossing_reaches_every_coil(tmp_path, name):
+    q, _ = simulate(tmp_path, design_coils()[name], 7.5)
+    assert q == pytest.approx(7.5, rel=1e-4)

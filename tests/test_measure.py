@@ -445,6 +445,7 @@ def write_function(directory, periods):
 
 def test_function_tone_figures(tmp_path, capsys):
     write_function(tmp_path, 50)
+    write_settle(tmp_path)
     values = figures(capsys, "function", tmp_path)
     assert values["tran_vout_mv"] == pytest.approx(300.0, abs=0.3)
     assert values["tran_gain_db"] == pytest.approx(20 * np.log10(3), abs=0.01)
@@ -464,6 +465,156 @@ def test_function_sparse_record(tmp_path, capsys):
         "v(rf_in)": np.cos(2 * np.pi * CENTER * time),
     })
     assert "time points" in failure(capsys, "function", tmp_path)
+
+# ==============================================================================
+# function: settling and disable
+# ==============================================================================
+# en rises at T_ON and falls at T_OFF. The tail rises to 0.5 V and the
+# differential output decays from a 2 mV kick, each with its own time
+# constant, so each reaches its 1% band ln(100) time constants after T_ON.
+# After T_OFF both outputs are kicked up from their resting level and decay.
+
+T_ON = 20.05e-9
+T_OFF = 1.5201e-6
+SETTLE_STOP = 2e-6
+LN_100 = np.log(100)
+
+
+def settle_time_axis():
+    fine = np.arange(0, SETTLE_STOP, 0.5e-9)
+    edges = np.array([20e-9, 20.1e-9, 1.52e-6, 1.5201e-6])
+    return np.unique(np.concatenate((fine, edges, [SETTLE_STOP])))
+
+
+def write_settle(directory, tau_tail=100e-9, tau_diff=60e-9, vdd=1.62, rest=1.68,
+                 kick_p=0.31, kick_n=0.30, t_on=T_ON, t_off=T_OFF, time=None, en=None):
+    time = settle_time_axis() if time is None else time
+    if en is None:
+        en = np.where((time >= t_on) & (time < t_off), vdd, 0.0)
+    after_on = np.clip(time - t_on, 0, None)
+    after_off = np.clip(time - t_off, 0, None)
+    disabled = time >= t_off
+
+    tail = np.where(time >= t_on, 0.5 * (1 - np.exp(-after_on / tau_tail)), 0.0)
+    tail = np.where(disabled, tail[np.searchsorted(time, t_off) - 1], tail)
+    diff = np.where(time >= t_on, 2e-3 * np.exp(-after_on / tau_diff), 0.0)
+    decay = np.exp(-after_off / 20e-9) * disabled
+    out_p = rest + diff / 2 + kick_p * decay
+    out_n = rest - diff / 2 + kick_n * decay
+    mixer_tail = 0.6 + 0.8 * (kick_p * decay)
+
+    return write_table(directory / "settle.txt", "time", time, {
+        "v(en)":      en,
+        "v(vdd)":     np.full_like(time, vdd),
+        "v(vmix)":    np.full_like(time, 1.8),
+        "v(out_p)":   out_p,
+        "v(out_n)":   out_n,
+        "tail":       tail,
+        "mixer_tail": mixer_tail,
+    })
+
+
+@pytest.mark.parametrize("tau_tail, tau_diff", [(100e-9, 60e-9), (60e-9, 100e-9)])
+def test_settling_of_tail_and_output(tmp_path, capsys, tau_tail, tau_diff):
+    write_function(tmp_path, 50)
+    write_settle(tmp_path, tau_tail=tau_tail, tau_diff=tau_diff)
+    values = figures(capsys, "function", tmp_path)
+    assert values["settle_tail_ns"] == pytest.approx(1e9 * tau_tail * LN_100, abs=0.5)
+    assert values["settle_diff_ns"] == pytest.approx(1e9 * tau_diff * LN_100, abs=0.5)
+    assert values["settle_ns"] == pytest.approx(100 * LN_100, abs=0.5)
+
+
+def test_settling_counts_from_en_rising(tmp_path, capsys):
+    # The same waveforms with en rising 200 ns later settle 200 ns later in
+    # absolute time and at the same interval after the edge.
+    write_function(tmp_path, 50)
+    write_settle(tmp_path, t_on=220.05e-9)
+    values = figures(capsys, "function", tmp_path)
+    assert values["settle_tail_ns"] == pytest.approx(100 * LN_100, abs=0.5)
+
+
+def test_settling_time_of_a_step_is_interpolated():
+    time = np.linspace(0, 1e-6, 11)
+    signal = np.where(time < 0.45e-6, 0.0, 1.0)
+    signal[4] = 0.5
+    # 0.5 at 400 ns lies 0.49 outside the band of 0.01 about 1, and 1.0 at
+    # 500 ns inside it, so the signal enters the band just before 500 ns
+    settled = measure.settling_time(time, signal, 0.0, 1e-6, 1.0, 0.01)
+    assert settled == pytest.approx(0.4e-6 + 0.1e-6 * 0.49 / 0.5, rel=1e-9)
+
+
+def test_settling_time_of_a_settled_signal_is_zero():
+    time = np.linspace(0, 1e-6, 101)
+    assert measure.settling_time(time, np.full_like(time, 0.5), 0.0, 1e-6, 0.5, 0.005) == 0.0
+
+
+def test_output_still_moving_at_the_end_fails(tmp_path, capsys):
+    write_function(tmp_path, 50)
+    write_settle(tmp_path, tau_tail=3e-6)
+    assert "settle.txt: still" in failure(capsys, "function", tmp_path)
+
+
+def test_enable_edges_found_on_the_supply():
+    time = np.linspace(0, 2e-6, 2001)
+    en = np.where((time > 0.3e-6) & (time < 1.2e-6), 1.98, 0.0)
+    t_on, t_off = measure.enable_edges(time, en, 1.98)
+    assert t_on == pytest.approx(0.3e-6, abs=1e-9)
+    assert t_off == pytest.approx(1.2e-6, abs=1e-9)
+
+
+@pytest.mark.parametrize("en, message", [
+    (lambda time: np.zeros_like(time), "never rises"),
+    (lambda time: np.where(time > T_ON, 1.62, 0.0), "never falls"),
+    (lambda time: np.where(time > T_OFF, 0.0, 1.62), "never rises"),
+])
+def test_enable_edges_missing(tmp_path, capsys, en, message):
+    write_function(tmp_path, 50)
+    time = settle_time_axis()
+    write_settle(tmp_path, time=time, en=en(time))
+    assert message in failure(capsys, "function", tmp_path)
+
+
+@pytest.mark.parametrize("kick_p, kick_n", [(0.31, 0.25), (0.25, 0.31)])
+def test_disable_peaks(tmp_path, capsys, kick_p, kick_n):
+    write_function(tmp_path, 50)
+    write_settle(tmp_path, kick_p=kick_p, kick_n=kick_n)
+    values = figures(capsys, "function", tmp_path)
+    peak = 1.68 + max(kick_p, kick_n)
+    assert values["rest_over_vdd_mv"] == pytest.approx(60.0, abs=0.1)
+    assert values["disable_over_vdd_mv"] == pytest.approx(1e3 * (peak - 1.62), abs=0.1)
+    assert values["disable_under_vss_mv"] == pytest.approx(-1e3 * 1.68, abs=0.1)
+    assert values["disable_mixer_vgd_v"] == pytest.approx(peak - 1.8, abs=1e-4)
+
+
+def test_disable_mixer_gate_source(tmp_path, capsys):
+    # The mixer's tail follows out_p's kick by 0.8, so the gate-source peak
+    # is the resting 1.08 V plus a fifth of the larger kick, at en's fall.
+    write_function(tmp_path, 50)
+    write_settle(tmp_path, kick_p=0.3, kick_n=0.0)
+    values = figures(capsys, "function", tmp_path)
+    assert values["disable_mixer_vgs_v"] == pytest.approx(1.08 + 0.2 * 0.3, abs=1e-4)
+
+
+def test_disable_below_ground(tmp_path, capsys):
+    write_function(tmp_path, 50)
+    write_settle(tmp_path, rest=0.1, kick_p=0.05, kick_n=-0.3)
+    values = figures(capsys, "function", tmp_path)
+    assert values["disable_under_vss_mv"] == pytest.approx(200.0, abs=0.1)
+    assert values["rest_over_vdd_mv"] == pytest.approx(-1520.0, abs=0.1)
+
+
+def test_settle_record_missing_fails(tmp_path, capsys):
+    write_function(tmp_path, 50)
+    assert "settle.txt: file not found" in failure(capsys, "function", tmp_path)
+
+
+def test_settle_record_garbled_fails(tmp_path, capsys):
+    write_function(tmp_path, 50)
+    path = write_settle(tmp_path)
+    lines = path.read_text().splitlines()
+    lines[300] = lines[300].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert "settle.txt: line 301" in failure(capsys, "function", tmp_path)
 
 # ==============================================================================
 # step

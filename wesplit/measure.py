@@ -31,6 +31,9 @@ POINTS_PER_PERIOD  = 64
 MIN_RECORD_POINTS  = 8
 MIN_WINDOW_SAMPLES = 10
 RING_FLOOR         = 0.01
+SETTLE_BAND        = 0.01
+FINAL_WINDOW_S     = 100e-9
+FINAL_GUARD_S      = 5e-9
 TOUCHSTONE_FIELDS  = 9
 
 # An exact zero common mode would give an infinite CMRR. It is printed as
@@ -435,6 +438,94 @@ def worst_ratio(ratios):
     return max(ratios.values())
 
 # ==============================================================================
+# Settling and disable
+# ==============================================================================
+
+
+def crossings(time, signal, level):
+    above = signal > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    times = time[index] + fraction * (time[index + 1] - time[index])
+    return times, above[index + 1]
+
+
+# en's first rise through half the supply, and its first fall after that
+def enable_edges(time, en, vdd):
+    times, rising = crossings(time, en, 0.5 * vdd)
+    rises = times[rising]
+    if len(rises) == 0:
+        raise DataError("en never rises through half the supply")
+    falls = times[~rising & (times > rises[0])]
+    if len(falls) == 0:
+        raise DataError("en never falls through half the supply after it rises")
+    return float(rises[0]), float(falls[0])
+
+
+# The final levels are the averages over the 100 ns that end 5 ns before en
+# falls, clear of the disable edge
+def final_window(t_on, t_off):
+    stop = t_off - FINAL_GUARD_S
+    start = stop - FINAL_WINDOW_S
+    if start <= t_on:
+        raise DataError(f"en is high for {1e9 * (t_off - t_on):.4g} ns, expected more than "
+                        f"{1e9 * (FINAL_WINDOW_S + FINAL_GUARD_S):.4g} ns")
+    return start, stop
+
+
+# Time after start at which signal last enters band about final and stays
+# there up to stop, interpolated between the samples on either side
+def settling_time(time, signal, start, stop, final, band):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < MIN_WINDOW_SAMPLES:
+        raise DataError(f"{np.count_nonzero(inside)} samples in {start:.4g}..{stop:.4g} s, "
+                        f"expected at least {MIN_WINDOW_SAMPLES}")
+    times = time[inside]
+    excess = np.abs(signal[inside] - final) - band
+
+    outside = np.nonzero(excess > 0)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(times) - 1:
+        raise DataError(f"still {abs(signal[inside][-1] - final):.4g} V from its final "
+                        f"level at {stop:.4g} s, outside the band of {band:.4g} V")
+    fraction = excess[last] / (excess[last] - excess[last + 1])
+    return float(times[last] + fraction * (times[last + 1] - times[last]) - start)
+
+
+# The tail's band is 1% of its final level. The outputs are AC-coupled, so
+# the differential output settles back to zero, and its band is 1% of its
+# largest departure after en rises instead.
+def settling_figures(time, tail, diff, t_on, window):
+    tail_final = window_average(time, tail, *window)
+    diff_final = window_average(time, diff, *window)
+    stop = window[1]
+
+    enabled = (time >= t_on) & (time <= stop)
+    departure = float(np.max(np.abs(diff[enabled] - diff_final)))
+    settle_tail = settling_time(time, tail, t_on, stop, tail_final, SETTLE_BAND * abs(tail_final))
+    settle_diff = settling_time(time, diff, t_on, stop, diff_final, SETTLE_BAND * departure)
+    return settle_tail, settle_diff
+
+
+# Peaks of the outputs after en falls, against the balun's supply and ground
+# and across the mixer pair's gate
+def disable_figures(time, t_off, outputs, vdd, vmix, mixer_tail):
+    after = time >= t_off
+    if np.count_nonzero(after) < MIN_WINDOW_SAMPLES:
+        raise DataError(f"{np.count_nonzero(after)} samples after en falls at {t_off:.4g} s, "
+                        f"expected at least {MIN_WINDOW_SAMPLES}")
+    high = np.max(outputs, axis=0)[after]
+    low = np.min(outputs, axis=0)[after]
+    return {
+        "over_vdd":   float(np.max(high - vdd[after])),
+        "under_vss":  float(np.max(-low)),
+        "mixer_vgs":  float(np.max(high - mixer_tail[after])),
+        "mixer_vgd":  float(np.max(high - vmix[after])),
+    }
+
+# ==============================================================================
 # Kinds
 # ==============================================================================
 
@@ -518,12 +609,39 @@ def measure_function(directory, frequency, periods):
     path = os.path.join(directory, "function.txt")
     with blame(path):
         v_p, v_n, v_in = read_tones(path, ("v(out_p)", "v(out_n)", "v(rf_in)"), frequency, periods)
-
-        return finite({
+        figures = finite({
             "tran_gain_db": differential_gain_db(v_p, v_n, v_in),
             "tran_cmrr_db": cmrr_db(v_p, v_n),
             "tran_vout_mv": 1e3 * abs(v_p - v_n),
         })
+
+    path = os.path.join(directory, "settle.txt")
+    with blame(path):
+        table = read_table(path, "time")
+        time = table.scale
+        vdd = table.real("v(vdd)")
+        out_p = table.real("v(out_p)")
+        out_n = table.real("v(out_n)")
+
+        t_on, t_off = enable_edges(time, table.real("v(en)"), vdd[0])
+        window = final_window(t_on, t_off)
+        settle_tail, settle_diff = settling_figures(time, table.real("tail"), out_p - out_n, t_on, window)
+        rest = max(window_average(time, out_p - vdd, *window),
+                   window_average(time, out_n - vdd, *window))
+        disable = disable_figures(time, t_off, np.vstack((out_p, out_n)), vdd,
+                                  table.real("v(vmix)"), table.real("mixer_tail"))
+
+        figures.update(finite({
+            "settle_tail_ns":       1e9 * settle_tail,
+            "settle_diff_ns":       1e9 * settle_diff,
+            "settle_ns":            1e9 * max(settle_tail, settle_diff),
+            "rest_over_vdd_mv":     1e3 * rest,
+            "disable_over_vdd_mv":  1e3 * disable["over_vdd"],
+            "disable_under_vss_mv": 1e3 * disable["under_vss"],
+            "disable_mixer_vgs_v":  disable["mixer_vgs"],
+            "disable_mixer_vgd_v":  disable["mixer_vgd"],
+        }))
+        return figures
 
 
 def measure_step(directory, t_step, window):
