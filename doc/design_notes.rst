@@ -301,6 +301,139 @@ loss through C_blk is 0.52 mS against 0.24 to 0.29 mS with the old coils,
 and Mt's gds is 0.85 mS at ss_hot. The row itself is met over 20 samples at
 every corner (31.2 dB worst).
 
+2.14 The coils' Q as the top level stated it (RV4-5)
+----------------------------------------------------
+
+The top level's header said that every coil had a terminal Q of q_coil. Only
+L_in has it. The coil rule never sets a series resistance below the kit
+spiral's own, scaled by value, and at a q_coil of 10 that floor holds L_tail
+to a Q of 8.2 and L_drn to 7.6 (section 1.1). The crossing that sets q_coil to
+7.5 was therefore read as moving L_in alone. It moves all three, because 7.5
+lies below the floor's Q of each. By the rule of section 1.1, L_in's series
+resistance rises from 4.65 to 7.32 ohm, L_tail's from 3.99 to 4.96 ohm and
+L_drn's from 4.11 to 4.23 ohm, and every coil then simulates at a Q of 7.5
+(test_kit_q_crossing_reaches_every_coil, ``.venv/bin/python -m pytest
+tests/test_coil.py``). The header now gives each coil's Q and the crossing's
+reach.
+
+2.15 Settling from enable (RV4-5)
+---------------------------------
+
+Every transient that starts from enable assumes that the balun has settled
+1 us after en rises, and no bench measured it. The function bench now runs
+its first microsecond again without the tone, at a 1 ns step, to 2 us with en
+falling at 1.52 us. It prints the time after en's rise at which the tail
+voltage and the differential output enter and stay within 1% of their levels
+over the 100 ns before en falls. The outputs are AC-coupled, so the
+differential output returns to zero, and its band is 1% of its largest
+departure after en rises instead. The tone run is unchanged, and at ss_cold
+it gives the same tran_cmrr_db as before to every printed digit (33.05027 dB).
+The figures are given in the table below (``signoff sim
+signoff/wesplit.toml function --corner C``, extracted core).
+
+.. list-table:: Settling from en rising to within 1% (function bench)
+   :header-rows: 1
+
+   * - Corner
+     - Tail (settle_tail_ns)
+     - Differential output (settle_diff_ns)
+   * - tt
+     - 833.0 ns
+     - 787.9 ns
+   * - ss_cold
+     - 937.6 ns
+     - 875.6 ns
+   * - ss_hot
+     - 722.2 ns
+     - 728.0 ns
+   * - ff_cold
+     - 928.6 ns
+     - 817.9 ns
+   * - ff_hot
+     - 717.4 ns
+     - 695.0 ns
+
+The quiet run repeated once at a 0.2 ns step, from a copy of the deck, moved
+the settling at ss_cold by less than 0.1 ns and the peak on disable by 0.07
+mV. The tail sets settle_ns at every corner but ss_hot. The worst is 937.6
+ns at ss_cold, 62 ns inside the microsecond, with ff_cold 71 ns inside. That
+is too little margin to hold the assumption with a row at 1 us, so the
+figure is printed and gates nothing. A count of the control logic must be
+sized from these figures, not from the microsecond, until the bias settles
+faster.
+
+2.16 Outputs above the supply on disable (RV4-5)
+------------------------------------------------
+
+When en falls, the pair and the follower sinks turn off together, the drains
+rise to vdd_load, and the follower sources, no longer held down by their
+sinks, rise toward their drains. The coupling capacitors carry that step
+onto out_p and out_n, which then decay to the mixer's gate bias through its
+5 kohm resistors. The quiet run of the function bench prints the outputs'
+highest point after en falls against vdd, their lowest below vss (negative
+while above it), their resting level against vdd before en falls, and the
+largest gate-source and gate-drain voltage of the mixer copy's pair. The
+figures are given in the table below (``signoff sim signoff/wesplit.toml
+function --corner C``, extracted core).
+
+.. list-table:: Outputs on disable (function bench)
+   :header-rows: 1
+
+   * - Corner
+     - At rest over vdd
+     - Peak over vdd
+     - Lowest under vss
+     - Mixer gate-source
+     - Mixer gate-drain
+   * - tt
+     - -236 mV
+     - 80 mV
+     - -1563 mV
+     - 1.059 V
+     - 0.080 V
+   * - ss_cold
+     - 59 mV
+     - 370 mV
+     - -1679 mV
+     - 1.127 V
+     - 0.190 V
+   * - ss_hot
+     - -90 mV
+     - 170 mV
+     - -1530 mV
+     - 1.083 V
+     - -0.010 V
+   * - ff_cold
+     - -389 mV
+     - -26 mV
+     - -1591 mV
+     - 1.028 V
+     - 0.154 V
+   * - ff_hot
+     - -537 mV
+     - -229 mV
+     - -1443 mV
+     - 0.988 V
+     - -0.049 V
+
+The outputs are not held within the balun's supply, and no change to the
+bias's disable sequence could hold them at ss_cold. Their DC level is the
+mixer's gate bias, set by the mixer's own replica from the mixer's supply,
+and at ss_cold it rests 59 mV above the balun's 1.62 V while the balun is
+enabled. The kick is harmless to the mixer's gates for the reasons below.
+
+- No junction joins out_p or out_n. Each is a plate of a MIM coupling
+  capacitor, one end of a res_high_po bias resistor and the gates of the
+  mixer's pair, so the excursion forward-biases nothing and drives no
+  current into either supply.
+- Both outputs are kicked together, so the mixer's pair takes the kick as
+  common mode and its shared sink lets its tail follow. The gate-source
+  voltage peaks at 1.127 V and the gate-drain voltage at 0.190 V (ss_cold),
+  both well inside the 1.8 V that the pair's oxide is rated for. The gates'
+  1.99 V against the substrate falls mostly across the depletion layer under
+  the inverted channel, not across the oxide.
+- On disable the outputs stay at least 1.44 V above vss at every corner.
+
 3 Saturation margins
 ====================
 
