@@ -17,9 +17,11 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 VDD     ?= 1.8
 TEMP    ?= 27
 JOBS    ?=
+SAMPLES ?=
 
 SIM_OUT       ?= build/sim
 CROSSINGS_OUT ?= build/crossings
+MISMATCH_OUT  ?= build/mismatch
 MODEL_OUT     ?= build/model
 
 # Each target keeps its runs in its own folder under build/sim, because
@@ -101,13 +103,19 @@ corners: $(CORE_GDS) | $(VPYTHON)
 	done; \
 	exit $$status
 
+# With SAMPLES given, the worst CMRR and phase imbalance over that many
+# samples are recorded in doc/records/mismatch.csv instead.
 mismatch: $(CORE_GDS) | $(VPYTHON)
+ifeq ($(strip $(SAMPLES)),)
 	@status=0; \
 	$(SIM) ripple --corner tt --samples 20 --out $(SIM_OUT)/mismatch | $(SHOW) ripple || status=1; \
 	for corner in $(CORNERS); do \
 	    $(SIM) ac --corner $$corner --samples 20 --out $(SIM_OUT)/mismatch | $(SHOW) ac || status=1; \
 	done; \
 	exit $$status
+else
+	$(VPYTHON) benches/mismatch.py --samples $(SAMPLES) --out $(MISMATCH_OUT) -j $(or $(JOBS),2)
+endif
 
 tuning: $(CORE_GDS) | $(VPYTHON)
 	$(SIM) tuning --corner tt --schematic --out $(SIM_OUT)/tuning

@@ -1,10 +1,10 @@
 # ------------------------------------------------------------------------------
 # make_cases.py
-# Writes the committed cases of the measurement and model tests
+# Writes the committed cases of the measurement, model and mismatch tests
 # ------------------------------------------------------------------------------
 # Run from the project root: python tests/cases/make_cases.py. It writes the
-# ac and ripple cases and the files in tests/cases/model/. tests/cases/datasheet/ is
-# written by hand.
+# ac and ripple cases, the files in tests/cases/model/ and tests/cases/mismatch/.
+# tests/cases/datasheet/ is written by hand.
 
 from pathlib import Path
 
@@ -127,3 +127,49 @@ touchstone("symmetric.s4p", each(symmetric))
 # skewed balun as a unilateral three-port (rf_in, out_p, out_n): out_n is
 # 1 dB larger than out_p and 5 degrees off anti-phase, CMRR 22.8 dB
 touchstone("skewed.s3p", each(lambda f: [[0, 0, 0], [1, 0, 0], [-SKEW, 0, 0]]))
+
+# ==============================================================================
+# Mismatch record
+# ==============================================================================
+# What signoff sim leaves for the ac bench at ss_cold with c_wind=1.1 over
+# four samples: its printed lines in stdout.txt, and each sample's figures in
+# spec/ac/ss_cold_c_wind_1.1_sample_N/post.log. Sample 2 has the least CMRR
+# (29.8 dB) and sample 3 the largest phase imbalance (2.61 deg), both past
+# their limits.
+
+MISMATCH_SAMPLES = {
+    "gain_db":             [18.33, 18.29, 18.31, 18.28],
+    "cmrr_db":             [31.9, 29.8, 32.4, 31.1],
+    "phase_imbalance_deg": [2.1, 2.3, 2.61, 1.9],
+    "amp_imbalance_db":    [0.38, 0.41, 0.39, 0.40],
+}
+MISMATCH_NOMINAL = {"gain_db": 18.279, "cmrr_db": 31.958, "phase_imbalance_deg": 1.884,
+                    "amp_imbalance_db": 0.38873}
+
+
+def mismatch_case():
+    folder = HERE / "mismatch"
+    where = "ss_cold c_wind=1.1"
+    nominal = ", ".join(f"{name}={value:.5g}" for name, value in MISMATCH_NOMINAL.items())
+    spread = ", ".join(f"{name}={min(values):.5g}..{max(values):.5g}(sigma {np.std(values):.3g})"
+                       for name, values in MISMATCH_SAMPLES.items())
+    lines = [
+        f"ac {where}: {nominal}",
+        f"ac {where} mismatch: {spread}",
+        "row phase_imbalance, missed on the schematic: 2.61 deg (at most 2.5) at ss_cold "
+        "c_wind=1.1 sample 3; 4 values from 1.9 to 2.61, 1 outside",
+        "row cmrr, missed on the schematic: 29.8 dB (at least 30) at ss_cold c_wind=1.1 "
+        "sample 2; 4 values from 29.8 to 32.4, 1 outside",
+        "Not a sign-off. Schematic of wesplit_bias, wesplit_input, wesplit_coil; "
+        "runs in build/mismatch/ss_cold_c_wind_1.1/spec",
+    ]
+    folder.mkdir(exist_ok=True)
+    (folder / "stdout.txt").write_text("\n".join(lines) + "\n")
+    for index in range(4):
+        sample = folder / "spec" / "ac" / f"ss_cold_c_wind_1.1_sample_{index + 1}"
+        sample.mkdir(parents=True, exist_ok=True)
+        post = [f"{name} = {values[index]!r}" for name, values in MISMATCH_SAMPLES.items()]
+        (sample / "post.log").write_text("\n".join(post) + "\n")
+
+
+mismatch_case()

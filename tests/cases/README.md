@@ -1,7 +1,8 @@
 # Measurement and model test cases
 
-The ac cases and the files in model/ are written by make_cases.py, which is
-run from the project root (`python tests/cases/make_cases.py`). The small
+The ac cases, the files in model/ and the mismatch case are written by
+make_cases.py, which is run from the project root
+(`python tests/cases/make_cases.py`). The small
 project in datasheet/ is written by hand for tests/test_datasheet.py, and
 its own README describes it.
 
@@ -16,3 +17,9 @@ form: a matched 6.02 dB attenuator, a lossless matched line, a unilateral
 amplifier, a symmetric four-port built from the attenuator as its even-mode
 half and the amplifier as its odd-mode half, and a skewed balun (1 dB and 5
 degrees) as a three-port. tests/test_model.py reads them.
+
+mismatch/ holds what signoff sim leaves for the ac bench at ss_cold with
+c_wind=1.1 over four samples: its printed lines in stdout.txt and each
+sample's post.log under spec/ac/. Sample 2 has the least CMRR, 29.8 dB, and
+sample 3 the largest phase imbalance, 2.61 degrees. tests/test_mismatch.py
+reads it.
