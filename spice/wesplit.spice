@@ -1,15 +1,15 @@
 * ------------------------------------------------------------------------------
 * wesplit.spice
-* Active balun top level with its three coils
+* Active balun top level with its coils
 * ------------------------------------------------------------------------------
 * Coils lie outside the drawn core. Each is at most 9.9 nH, the kit's largest
 * spiral, and carries a spiral's parasitics (wesplit_coil). q_coil sets the
 * terminal Q at 2.44 GHz, except where the kit spiral's own series
 * resistance, scaled by value, is the larger. At a q_coil of 10 that floor
-* holds L_tail (9.6 nH) to a Q of 8.2 and L_drn (9.9 nH) to 7.6, so only L_in
-* is at 10. A q_coil of 7.5 brings all three to 7.5. Their values are global
-* so that the tuning bench can copy them and the crossings can move them.
-* c_wind scales every coil's winding capacitance for the crossings.
+* holds L_drn (9.9 nH) to a Q of 7.6, while L_in and the two tail spirals
+* are at 10. A q_coil of 7.5 brings every coil to 7.5. Their values are
+* global so that the tuning bench can copy them and the crossings can move
+* them. c_wind scales every coil's winding capacitance for the crossings.
 
 .param l_in   = 6.8n
 .param l_tail = 6.1n
