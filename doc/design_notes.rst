@@ -34,14 +34,14 @@ on the extracted core (section 6.5).
      - -2.97 mS
      - -1.40 mS
    * - Element as built
-     - 0.52 mS - j3.51 mS
-     - 0.45 mS - j0.004 mS
+     - 0.83 mS - j4.22 mS
+     - 0.45 mS + j2.10 mS
    * - Presented Zcp, 1/(Y_node + Y_elem)
-     - 374 - j397 ohm
-     - 1330 - j1079 ohm
+     - 549 - j221 ohm
+     - 72 - j392 ohm
    * - Parts
-     - C_blk 3.6 pF, L_tail 9.6 nH, C_tune 29.6 fF
-     - C_drn 0.22 pF to vdd_drn, L_drn 9.9 nH
+     - C_blk 3.6 pF, two spirals of 6.1 nH in series, C_tune 29.6 fF
+     - C_drn 0.35 pF to vdd_drn, L_drn 9.9 nH
 
 The tail holds about 320 fF of junction capacitance (more than the 290 fF
 of the landed design, because the tail now sits lower), against the 2Cgd of
@@ -56,13 +56,70 @@ of section 5.
 
 The follower node is different. The coil's own loss of 0.45 mS is of the
 same order as the element that the node needs, so the null is shallow and is
-not where the lossless rule puts it. On the extracted core the least output
-common mode comes with dnode slightly capacitive, its tank resonating near
-2.2 GHz, and the presented Zcp is far from the needed one. Tuned inductive,
-as the rule asks, the least CMRR over the corners was at most 31 dB (C_drn
-of 140 to 200 fF) against 33.9 dB capacitive, both before the gate bias was
-changed (section 2.12). C_drn returns to vdd_drn, the filtered end of
-L_drn, so that the tank and its supply filter form one path (section 2.11).
+not where the lossless rule puts it. The second element is therefore tuned
+for the least common mode at the loaded outputs over the corners, not to
+the pair's Zcp. That tuning leaves dnode capacitive at 2.44 GHz, its tank
+resonating below the band, and its presented Zcp far from the needed one at
+every corner (table below). Tuned inductive, as the rule asks, the least
+CMRR over the corners was at most 31 dB (C_drn of 140 to 200 fF) against
+33.9 dB capacitive, both before the gate bias was changed (section 2.12).
+C_drn returns to vdd_drn, the filtered end of L_drn, so that the tank and
+its supply filter form one path (section 2.11). With the loads made unequal
+(section 6.7) C_drn grew to 0.35 pF, which moves the follower pair's
+rotation of the quadrature residual and takes 2 to 4 dB off the in-phase
+residual at the passive crossings.
+
+The table below gives the needed and presented Zcp of both nodes at every
+corner (``signoff sim signoff/wesplit.toml tuning --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic``), with the bound
+2gm/G_tail of stage 1 alone.
+
+.. list-table:: Needed and presented Zcp at 2.44 GHz over the corners (schematic, tuning bench)
+   :header-rows: 1
+
+   * - Corner
+     - Tail, needed (ohm)
+     - Tail, presented (ohm)
+     - dnode, needed (ohm)
+     - dnode, presented (ohm)
+     - 2gm/G_tail (dB)
+   * - tt
+     - -96 - j516
+     - 549 - j221
+     - 34 + j968
+     - 72 - j392
+     - 31.7
+   * - ss_cold
+     - -111 - j542
+     - 362 - j303
+     - 38 + j927
+     - 42 - j300
+     - 31.9
+   * - ss_hot
+     - -130 - j552
+     - 361 - j246
+     - 49 + j962
+     - 124 - j509
+     - 29.1
+   * - ff_cold
+     - -66 - j489
+     - 718 - j19
+     - 19 + j953
+     - 45 - j313
+     - 35.0
+   * - ff_hot
+     - -80 - j486
+     - 652 + j44
+     - 24 + j961
+     - 145 - j547
+     - 31.7
+
+The bound of stage 1 alone no longer sets the rejection. The unequal loads
+cancel the in-phase part of the residual that it describes, and stage 1's
+own figure from the model bench (stage1_cmrr_db, extracted core, ``signoff
+sim signoff/wesplit.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``)
+is 51.9 dB at tt, 37.7 dB at ss_cold, 38.7 dB at ss_hot, 40.1 dB at ff_cold
+and 38.0 dB at ff_hot, against 32.2 and 29.4 dB at tt and ss_hot before.
 
 1.1 Coils that can be drawn
 ---------------------------
@@ -1055,6 +1112,149 @@ The noise figure at ss_hot is now 6.90 dB, 1.10 dB inside the 8 dB limit,
 against 7.38 dB and 0.62 dB before the coils were changed (``signoff run
 signoff/wesplit.toml``). That margin is what the bypass switch of the
 low-gain mode will take from (CR-4).
+
+6.7 Compensation at the loads and the tail's two spirals (RV4-1, RV4-2)
+---------------------------------------------------------------------
+
+With the drawable coils the residual was in phase with the differential
+output at every corner but ff_hot, and CMRR held its limit by 1.2 dB over
+20 samples and by 0.04 dB over 100. Its cause is the tail's conductance
+(section 5), which no tuning recovers. M1 is driven and carries
+(gm + G_tail)/gm times M2's signal current, so d_n swings more than d_p. RL1
+at d_n is therefore made lower than RL2, with the same 5.73 um segments in
+the same interleaved row and a shorter body (5.32 against 5.77 um, a ratio
+of 0.934), so that the ratio holds over the resistor corners and its
+mismatch is that of two equal strips. The follower pair rotates part of the
+quadrature residual into the in-phase one, so the ratio was chosen on the
+residual at the loaded outputs, for the least worst in-phase part over 2.40
+to 2.48 GHz, at the five corners and the four passive crossings.
+
+The quadrature part then sets both the CMRR and the phase row. It falls by
+about 0.0035 over each 40 MHz half of the band at every corner, moves by
+about 0.004 for 10% on the coils' winding capacitance, and runs from -0.012
+(ss_cold) to +0.012 (ff_hot) at 2.44 GHz, because the tail node holds about
+1.2 mS more susceptance with ss transistors than with ff. The tuning was
+centred on the worst of the band edges at the five corners with every
+coil's winding capacitance 10% low, nominal and high. The three attempts
+are given in the table below. Each point was drawn, extracted and run with
+``signoff sim benches/crossings.toml ac --corner C --samples 0 --at
+c_wind=0.9,1,1.1 --at l_tail=...``, with RL1's body and C_drn set in
+layout/wesplit_core.py at each point. The in-phase figure is the worst over
+the band at the five corners and the four passive crossings, and the
+quadrature figure the worst over the band at the five corners with c_wind
+0.9 to 1.1.
+
+.. list-table:: Attempts at the quadrature budget of -35 dB at the band edges (extracted core, nominal)
+   :header-rows: 1
+
+   * - Attempt
+     - Tail element
+     - RL1 body, C_drn
+     - In phase (dB)
+     - Quadrature (dB)
+   * - 1
+     - one spiral of 9.0 to 9.3 nH, C_tune 29.6 fF
+     - 5.36 um, 0.22 pF
+     - -39.1 to -38.7
+     - -34.2 to -32.8
+   * - 2
+     - one spiral of 7 nH, C_tune 0.22 to 0.26 pF
+     - 5.36 um, 0.22 pF
+     - -39.8 to -41.2 (five corners)
+     - -30.1 to -31.4
+   * - 3
+     - two spirals of 6.1 nH in series, C_tune 29.6 fF
+     - 5.32 um, 0.35 pF
+     - -40.2
+     - -35.3
+
+The smaller coil of attempt 2 runs further below its self-resonance, but
+the MIM that it needs at the tail adds the cap corners' 11.5% to the spread
+and steepens the slope over the band, so both edges moved out. Two spirals
+of 6.1 nH in series give about the effective inductance of one of 9.15 nH
+(14.9 against 15.5 nH at 2.44 GHz), but each runs further below its
+self-resonance (ω²LC_wind of 0.18 against 0.41), so the element moves about
+a third as much with its winding capacitance, and its slope over the band
+falls by about a quarter. The two
+spirals raise the element's loss from 0.52 to 0.83 mS (the middle node's
+substrate branch among it), which the loads' ratio takes up. C_drn of
+0.35 pF and RL1's body of 5.32 um were then set together for the least
+in-phase part. The in-phase residual of -40.2 dB is set by the passive
+crossings (-9.7e-3 at ss_hot with passives high, +8.9e-3 at ff_cold with
+passives low), and at the five corners it is -42.1 dB or less. The plan's
+budget of -42 dB at the crossings is therefore missed by 1.8 dB, and stands
+in signoff/pending.
+
+The table below gives the residual at each corner before and after, nominal
+(``signoff sim signoff/wesplit.toml ac --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``). Before is the design with
+equal loads and one 9.6 nH tail coil, after is this one. The in-phase and
+quadrature parts are cm_in_phase_db and cm_quadrature_db at 2.44 GHz, and
+the band figures are the worst of each over 2.40 to 2.48 GHz.
+
+.. list-table:: Residual common mode by corner, extracted core, nominal
+   :header-rows: 1
+
+   * - Corner
+     - CMRR before (dB)
+     - In phase before (dB)
+     - Quadrature before (dB)
+     - CMRR after (dB)
+     - In phase after (dB)
+     - Quadrature after (dB)
+     - Band in phase, quadrature after (dB)
+   * - tt
+     - 34.31
+     - -34.3
+     - -57.7
+     - 51.60
+     - -51.6
+     - -71.8
+     - -51.1, -50.3
+   * - ss_cold
+     - 33.09
+     - -33.7
+     - -41.6
+     - 37.87
+     - -75.2
+     - -37.9
+     - -68.8, -36.1
+   * - ss_hot
+     - 31.98
+     - -32.2
+     - -45.6
+     - 39.84
+     - -47.2
+     - -40.7
+     - -46.7, -38.2
+   * - ff_cold
+     - 35.83
+     - -36.8
+     - -42.9
+     - 39.95
+     - -42.2
+     - -43.9
+     - -42.1, -41.2
+   * - ff_hot
+     - 34.37
+     - -36.6
+     - -38.3
+     - 37.47
+     - -48.4
+     - -37.8
+     - -48.2, -36.2
+
+Over 20 samples at every corner (``signoff sim signoff/wesplit.toml ac
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at c_wind=0.9,1,1.1``) the
+worst CMRR is 36.65 dB (ss_cold sample 5) against 31.22 dB before, and the
+worst phase imbalance 1.95 degrees (ss_cold sample 5) against 2.05. With
+the coils' winding capacitance 10% low and high the worst is 35.83 dB and
+2.12 degrees, both at ss_cold with c_wind 1.1, inside the phase budget of
+2.2 degrees. The mean less three sigma of CMRR over 20 samples is 35.63 dB
+or more at every corner, least at tt, where the null is deep and the
+samples spread widest. The stretch rejection at tt is 51.60 dB nominal.
+The drawing keeps its area of 8229 um2, and DRC and LVS pass (``signoff
+run signoff/wesplit_core.toml --only drc,lvs``).
 
 7 Crossings
 ===========

@@ -6,7 +6,7 @@ Balance comes from even-mode transmission cancellation. Each differential pair's
 
 ## 1 Design
 
-The input network steps 50 ohm up to a 711 ohm gate termination through a series coil. A common-source pair, driven on one gate, sets the gain and converts the signal, and its tail is tuned by a coil in series with a MIM DC block and a small MIM trim. A source-follower pair with a shared drain node drives the mixer through coupling capacitors, and the coil that feeds that node, with C_drn, tunes it as the second element. Every coil is at most 9.9 nH, the largest spiral of the kit, and carries a spiral's parasitics. A mirror from a 20 uA reference biases everything, and the enable pin switches it.
+The input network steps 50 ohm up to a 711 ohm gate termination through a series coil. A common-source pair, driven on one gate, sets the gain and converts the signal. Its tail is tuned by two spirals in series with a MIM DC block and a small MIM trim, and its loads are unequal, RL1 at d_n 6.6% below RL2, because the driven device carries more signal current than the other when the tail has conductance. A source-follower pair with a shared drain node drives the mixer through coupling capacitors, and the coil that feeds that node, with C_drn, tunes it as the second element. Every coil is at most 9.9 nH, the largest spiral of the kit, and carries a spiral's parasitics. A mirror from a 20 uA reference biases everything, and the enable pin switches it.
 
 ```
                      L_in (coil)
@@ -23,7 +23,7 @@ The input network steps 50 ohm up to a 711 ohm gate termination through a series
               +--------------+    vb_fol, vg    L_tail to vss    L_drn and RC filter to vdd
 ```
 
-The blocks are hand-written SPICE subcircuits in spice/. The drawn core, wesplit_core, holds both stages (wesplit_stage1 and wesplit_stage2), the common-node capacitors and their sinks. The top level wesplit.spice holds the core, the input network, the bias, the three coils (lumped, at most 9.9 nH, each with the winding and substrate parasitics of the kit's spirals and a terminal Q of 10 at 2.44 GHz, or less where the kit's own series resistance sets it; spice/wesplit_coil.spice gives the rule), the two supply filters and the computed gate resistance of the pair. It groups them into three subcircuits, the input network with L_in (wesplit_match), the core with its gate resistors, L_tail, L_drn and the supply filters (wesplit_amp), and the bias, which are the blocks that the two-port model simulates apart. The specification asks for no logic. The enable pin drives transistor switches inside wesplit_bias, so the project has no RTL, no reset test and no OpenROAD flow.
+The blocks are hand-written SPICE subcircuits in spice/. The drawn core, wesplit_core, holds both stages (wesplit_stage1 and wesplit_stage2), the common-node capacitors and their sinks. The top level wesplit.spice holds the core, the input network, the bias, the coils (L_in, L_drn and the two spirals of the tail's element, lumped, each at most 9.9 nH, each with the winding and substrate parasitics of the kit's spirals and a terminal Q of 10 at 2.44 GHz, or less where the kit's own series resistance sets it; spice/wesplit_coil.spice gives the rule), the two supply filters and the computed gate resistance of the pair. It groups them into three subcircuits, the input network with L_in (wesplit_match), the core with its gate resistors, the tail's spirals, L_drn and the supply filters (wesplit_amp), and the bias, which are the blocks that the two-port model simulates apart. The specification asks for no logic. The enable pin drives transistor switches inside wesplit_bias, so the project has no RTL, no reset test and no OpenROAD flow.
 
 The core is drawn by layout/wesplit_core.py, a klayout.db script, and is 109.4 by 75.2 um (8229 um2, wesplit_core.area_um2 from `signoff run signoff/wesplit_core.toml`). The pair is a common-centroid row of 4 um fingers contacted at both ends, the loads are interleaved with dummies, and the followers, sinks and coupling capacitors are mirrored about the pair's axis, on which Mt, C_blk, the tail trim C_tune and C_drn sit. Every row of the specification is simulated with the core's extracted netlist. doc/layout.png (made by layout/plot.py) shows the drawing, and doc/design_notes.rst records the design, its failures and the retuning on the extracted core.
 
@@ -99,9 +99,10 @@ The other targets are listed in the table below.
 |----------------------------------|------------------------------------------------------------------------------|
 | `make corners VDD=1.62 TEMP=-40` | the ac, sp, noise and current benches at that supply and temperature over the five process corners |
 | `make mismatch`                  | the ripple bench over 20 samples at tt, and the ac bench over 20 samples at every corner |
+| `make mismatch SAMPLES=100`      | the worst CMRR and phase imbalance of 100 samples at the five corners, at ss_cold with c_wind 1.1 and at ff_hot with c_wind 0.9, written to doc/records/mismatch.csv |
 | `make tuning`                    | the common-node admittances against -Z21odd/2 (schematic)                     |
 | `make layout extract`            | draws the core, extracts it, runs DRC and LVS, and prints the ac figures at tt for the extracted core beside the schematic's |
-| `make crossings`                 | the benches at the crossings of the specification's ranges, with every coil 5% low and high, every coil's winding capacitance 20% low and high, and every coil's Q at 7.5, at tt and ss_hot, written to doc/records/crossings.csv |
+| `make crossings`                 | the benches at the crossings of the specification's ranges, with every coil 5% low and high, every coil's winding capacitance 20% low and high, and every coil's Q at 7.5, each at the five corners and the four passive crossings, with every bias device's margin from triode, written to doc/records/crossings.csv |
 | `make model`                     | the model bench at tt, printed beside the whole circuit's figures and written to doc/records/model.csv |
 | `make wideband`                  | gain, CMRR, imbalance, S11 and noise figure from 0.5 to 6.3 GHz at the five corners, written to doc/records/wideband.csv and .png |
 | `make twotone`                   | IIP3 at tt, ss_cold and ff_hot from a two-tone transient, written to doc/records/twotone.csv, iip3.csv and twotone.png |
@@ -115,4 +116,4 @@ The first command on a fresh machine makes a Python virtual environment in .venv
 
 The project needs the `signoff` command, which judges every row of the specification on the project's benches at the five corners of process, supply and temperature, with fixed-seed mismatch where matching matters. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason and best figure. Both configurations end in SIGNOFF PASS: every binding row of the specification and every row of the project's own is met at every corner, and every part that the specification asks for is built. signoff/pending, which continuous integration prints, lists what is still short of its aim: the stretch rejection at tt, the two crossings at ss_hot with the coils' winding capacitance moved by 20%, and the supply ripple's worst point below the band.
 
-The locked limits are signoff/wesplit.limits.toml and signoff/wesplit_core.limits.toml. signoff/wesplit.toml names the blocks and benches, and gives the core its layout, so that its rows run on the extracted core. signoff/wesplit_core.toml holds the drawn core alone, for DRC, LVS and its own row. The benches are plain ngspice decks in benches/, and wesplit/measure.py turns the files that they write into figures. The model bench is a command, wesplit/model.py, that runs its own decks through the sign-off's header and netlist. Three planted faults, patches in tests/faults/ that the sign-off applies to a copy, check that a slip is caught: R_term's length typed 1.15 um for 11.5 um (caught by row s11), L_tail typed 0.96 nH for 9.6 nH (caught by row model_cmrr), and the coupling capacitors' via3 left out of the drawing (caught by LVS). A fault inside the drawn core's SPICE would move no figure, because every run simulates its extracted netlist, so the circuit faults lie outside it.
+The locked limits are signoff/wesplit.limits.toml and signoff/wesplit_core.limits.toml. signoff/wesplit.toml names the blocks and benches, and gives the core its layout, so that its rows run on the extracted core. signoff/wesplit_core.toml holds the drawn core alone, for DRC, LVS and its own row. The benches are plain ngspice decks in benches/, and wesplit/measure.py turns the files that they write into figures. The model bench is a command, wesplit/model.py, that runs its own decks through the sign-off's header and netlist. Three planted faults, patches in tests/faults/ that the sign-off applies to a copy, check that a slip is caught: R_term's length typed 1.15 um for 11.5 um (caught by row s11), each tail spiral typed 0.61 nH for 6.1 nH (caught by row model_cmrr), and the coupling capacitors' via3 left out of the drawing (caught by LVS). A fault inside the drawn core's SPICE would move no figure, because every run simulates its extracted netlist, so the circuit faults lie outside it.
