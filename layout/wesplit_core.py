@@ -35,7 +35,7 @@ SINK_W          = 150.0     # Ms1, Ms2
 SINK_L          = 1.0
 SINK_NF         = 30
 TRIM_W          = 8.0       # C_drn across, bottom plate on vdd_drn
-TRIM_L          = 22.0      # C_drn along the axis
+TRIM_L          = 22.0    # C_drn along the axis
 TUNE_SIDE       = 3.85      # C_tune, tail to vss
 COUPLING_SIDE   = 22.3      # Cc1, Cc2
 
@@ -457,7 +457,11 @@ rect("met4", -follower_x - follower_span / 2 - 0.4, dnode_y[0],
 # Loads RL1 (A) and RL2 (B), interleaved with dummies
 # ==============================================================================
 
-load_units = ["X"] * LOAD_DUMMIES + list("ABBA" * (LOAD_SEGMENTS // 2)) + ["X"] * LOAD_DUMMIES
+# The right half mirrors the left with RL1 and RL2 swapped, which keeps both
+# centroids on the axis and puts one strip of each under C_drn's plate.
+left_loads = "ABBA" * (LOAD_SEGMENTS // 4)
+right_loads = left_loads[::-1].translate(str.maketrans("AB", "BA"))
+load_units = ["X"] * LOAD_DUMMIES + list(left_loads + right_loads) + ["X"] * LOAD_DUMMIES
 load_pitch = LOAD_W + RES_GAP
 load_half = (len(load_units) * LOAD_W + (len(load_units) - 1) * RES_GAP) / 2
 load_y = ring_high + TAP_W + 7.8 + LOAD_LIFT
@@ -501,8 +505,9 @@ for part, net in ((RIGHT, "A"), (LEFT, "B")):
 # Drain node trim C_drn, on the axis over the pair
 # ==============================================================================
 
-# The plate runs up over the load lanes rather than down over Mt's tail
-# lanes, and crosses the d_p and d_n lanes alike.
+# The plate runs up over the load lanes and the two central load strips,
+# one of RL1 and one of RL2, rather than down over Mt's tail lanes, and
+# crosses the d_p and d_n lanes alike.
 trim_y = -1.5
 mim(-TRIM_W / 2, trim_y, TRIM_W, TRIM_L)
 rect("met3", -TRIM_W / 2 - MIM_SURROUND, trim_y - MIM_SURROUND,
