@@ -34,13 +34,13 @@ on the extracted core (section 6.5).
      - -2.97 mS
      - -1.40 mS
    * - Element as built
-     - 0.83 mS - j4.22 mS
+     - 0.85 mS - j4.34 mS
      - 0.45 mS + j2.10 mS
    * - Presented Zcp, 1/(Y_node + Y_elem)
-     - 549 - j221 ohm
+     - 572 - j184 ohm
      - 72 - j392 ohm
    * - Parts
-     - C_blk 3.6 pF, two spirals of 6.1 nH in series, C_tune 29.6 fF
+     - C_blk 3.6 pF, two spirals of 6.0 nH in series, C_tune 29.6 fF
      - C_drn 0.35 pF to vdd_drn, L_drn 9.9 nH
 
 The tail holds about 320 fF of junction capacitance (more than the 290 fF
@@ -85,41 +85,41 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic``), with the bound
      - 2gm/G_tail (dB)
    * - tt
      - -96 - j516
-     - 549 - j221
+     - 572 - j184
      - 34 + j968
      - 72 - j392
-     - 31.7
+     - 31.6
    * - ss_cold
      - -111 - j542
-     - 362 - j303
+     - 388 - j293
      - 38 + j927
      - 42 - j300
-     - 31.9
+     - 31.8
    * - ss_hot
      - -130 - j552
-     - 361 - j246
+     - 382 - j233
      - 49 + j962
      - 124 - j509
-     - 29.1
+     - 29.0
    * - ff_cold
      - -66 - j489
-     - 718 - j19
+     - 708 + j42
      - 19 + j953
      - 45 - j313
-     - 35.0
+     - 34.9
    * - ff_hot
      - -80 - j486
-     - 652 + j44
+     - 635 + j94
      - 24 + j961
      - 145 - j547
-     - 31.7
+     - 31.6
 
 The bound of stage 1 alone no longer sets the rejection. The unequal loads
 cancel the in-phase part of the residual that it describes, and stage 1's
 own figure from the model bench (stage1_cmrr_db, extracted core, ``signoff
 sim signoff/wesplit.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``)
-is 51.9 dB at tt, 37.7 dB at ss_cold, 38.7 dB at ss_hot, 40.1 dB at ff_cold
-and 38.0 dB at ff_hot, against 32.2 and 29.4 dB at tt and ss_hot before.
+is 53.7 dB at tt, 38.2 dB at ss_cold, 39.4 dB at ss_hot, 40.1 dB at ff_cold
+and 37.3 dB at ff_hot, against 32.2 and 29.4 dB at tt and ss_hot before.
 
 1.1 Coils that can be drawn
 ---------------------------
@@ -1163,27 +1163,38 @@ quadrature figure the worst over the band at the five corners with c_wind
      - -39.8 to -41.2 (five corners)
      - -30.1 to -31.4
    * - 3
-     - two spirals of 6.1 nH in series, C_tune 29.6 fF
+     - two spirals of 6.0 to 6.1 nH in series, C_tune 29.6 fF
      - 5.32 um, 0.35 pF
-     - -40.2
-     - -35.3
+     - -40.2 to -39.9
+     - -35.3 to -35.0
 
 The smaller coil of attempt 2 runs further below its self-resonance, but
 the MIM that it needs at the tail adds the cap corners' 11.5% to the spread
 and steepens the slope over the band, so both edges moved out. Two spirals
-of 6.1 nH in series give about the effective inductance of one of 9.15 nH
-(14.9 against 15.5 nH at 2.44 GHz), but each runs further below its
-self-resonance (ω²LC_wind of 0.18 against 0.41), so the element moves about
+of 6.0 nH in series give about the effective inductance of one of 9.15 nH
+(14.5 against 15.5 nH at 2.44 GHz, counting the winding capacitance alone), but each runs further below its
+self-resonance (ω²LC_wind of 0.17 against 0.41), so the element moves about
 a third as much with its winding capacitance, and its slope over the band
 falls by about a quarter. The two
-spirals raise the element's loss from 0.52 to 0.83 mS (the middle node's
+spirals raise the element's loss from 0.52 to 0.85 mS (the middle node's
 substrate branch among it), which the loads' ratio takes up. C_drn of
 0.35 pF and RL1's body of 5.32 um were then set together for the least
-in-phase part. The in-phase residual of -40.2 dB is set by the passive
-crossings (-9.7e-3 at ss_hot with passives high, +8.9e-3 at ff_cold with
-passives low), and at the five corners it is -42.1 dB or less. The plan's
-budget of -42 dB at the crossings is therefore missed by 1.8 dB, and stands
-in signoff/pending.
+in-phase part. C_drn's plate first covered the two central strips of the
+loads, which were both RL1's, so the loads were redrawn as two mirrored
+halves with RL1 and RL2 swapped (ABBA and BAAB), which keeps both centroids
+on the axis and puts one strip of each under the plate. That moved the
+quadrature part by about 0.001, and the tail spirals were set back from
+6.1 to 6.0 nH, which balances the worst phase over 20 samples between
+ss_cold with c_wind 1.1 and ff_hot with c_wind 0.9.
+
+The in-phase residual is then -39.9 dB at worst, set by the passive
+crossings (-10.1e-3 at ss_hot with passives high, +8.6e-3 at ff_cold with
+passives low), and at the five corners it is -42.5 dB or less. The plan's
+budget of -42 dB at the crossings is missed by 2.1 dB. The quadrature part
+is -34.95 dB at worst, at 2.40 GHz at ff_hot with c_wind 0.9, 0.05 dB
+over the plan's aim of -35 dB. Both stand in signoff/pending with these
+figures (``signoff sim benches/crossings.toml ac --corner`` with the nine
+corners, ``--samples 0 --at c_wind=0.9,1,1.1``).
 
 The table below gives the residual at each corner before and after, nominal
 (``signoff sim signoff/wesplit.toml ac --corner
@@ -1207,52 +1218,52 @@ the band figures are the worst of each over 2.40 to 2.48 GHz.
      - 34.31
      - -34.3
      - -57.7
-     - 51.60
-     - -51.6
-     - -71.8
-     - -51.1, -50.3
+     - 51.91
+     - -52.8
+     - -59.4
+     - -52.2, -48.1
    * - ss_cold
      - 33.09
      - -33.7
      - -41.6
-     - 37.87
-     - -75.2
-     - -37.9
-     - -68.8, -36.1
+     - 38.29
+     - -65.6
+     - -38.3
+     - -63.0, -36.5
    * - ss_hot
      - 31.98
      - -32.2
      - -45.6
-     - 39.84
-     - -47.2
-     - -40.7
-     - -46.7, -38.2
+     - 40.51
+     - -46.7
+     - -41.7
+     - -46.3, -38.9
    * - ff_cold
      - 35.83
      - -36.8
      - -42.9
-     - 39.95
-     - -42.2
-     - -43.9
-     - -42.1, -41.2
+     - 39.88
+     - -42.6
+     - -43.2
+     - -42.5, -40.7
    * - ff_hot
      - 34.37
      - -36.6
      - -38.3
-     - 37.47
-     - -48.4
-     - -37.8
-     - -48.2, -36.2
+     - 36.93
+     - -49.1
+     - -37.2
+     - -48.8, -35.7
 
 Over 20 samples at every corner (``signoff sim signoff/wesplit.toml ac
 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at c_wind=0.9,1,1.1``) the
-worst CMRR is 36.65 dB (ss_cold sample 5) against 31.22 dB before, and the
-worst phase imbalance 1.95 degrees (ss_cold sample 5) against 2.05. With
-the coils' winding capacitance 10% low and high the worst is 35.83 dB and
-2.12 degrees, both at ss_cold with c_wind 1.1, inside the phase budget of
-2.2 degrees. The mean less three sigma of CMRR over 20 samples is 35.63 dB
-or more at every corner, least at tt, where the null is deep and the
-samples spread widest. The stretch rejection at tt is 51.60 dB nominal.
+worst CMRR is 36.36 dB (ff_hot sample 9) against 31.22 dB before, and the
+worst phase imbalance 1.98 degrees (ff_hot sample 16) against 2.05. With
+the coils' winding capacitance 10% low and high the worst is 35.54 dB and
+2.14 degrees, both at ff_hot with c_wind 0.9, inside the phase budget of
+2.2 degrees. The mean less three sigma of CMRR over 20 samples is 35.95 dB
+or more at every corner (least at ss_cold). The stretch rejection at tt is
+51.91 dB nominal.
 The drawing keeps its area of 8229 um2, and DRC and LVS pass (``signoff
 run signoff/wesplit_core.toml --only drc,lvs``).
 
