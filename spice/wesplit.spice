@@ -76,10 +76,15 @@ XLDRN vdd_drn dnode vss wesplit_coil l={l_drn} q={q_coil} cw={c_wind}
 * ------------------------------------------------------------------------------
 * Ripple on the drains reaches the driven gate through Cgd, and g_n is
 * bypassed, so drain ripple becomes a differential input with little loss.
-* 29 ohm and 87 pF put the load filter's corner near 65 MHz, for a 170 mV
-* drop that leaves the follower sinks 120 mV above saturation at ss_cold.
-XRF vdd vdd_load vss sky130_fd_pr__res_high_po w=5.73 l=0.48 mult=3 m=3
-XCF vdd_load vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=48 m=48
+* 17 ohm and 145 pF hold the load filter's corner near 65 MHz with a drop of
+* 100 mV at tt. The drop is kept low for ss devices at 85 C with passives
+* high, where the drains sit as low as at ss_cold but the follower sinks
+* need their hot saturation voltage: five strips leave Ms1 110 mV from
+* triode there, where three strips of 29 ohm left 37 mV. The larger
+* capacitor also holds vdd_load stiffer near 2.2 GHz, where the drains'
+* ripple drove the dnode resonance.
+XRF vdd vdd_load vss sky130_fd_pr__res_high_po w=5.73 l=0.48 mult=5 m=5
+XCF vdd_load vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=80 m=80
 
 * Ripple on dnode reaches both drains through the followers' Cgd and then
 * the driven gate. The dnode tank resonates just below the band, and C_drn

@@ -24,7 +24,8 @@ XMF2 dnode d_n src_n vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8
 * Sinks
 * ==============================================================================
 * 1.5 mA each. Half the tail sink's width at a quarter of its current keeps
-* the saturation voltage low, with 190 mV of margin at ss_hot.
+* the saturation voltage low, with 212 mV of margin at ss_hot and 110 mV
+* with ss devices at 85 C and the passives high (op bench, schematic).
 XMS1 src_p vb_fol vss vss sky130_fd_pr__nfet_01v8 w=150 l=1 nf=30
 + ad=21.75 as=21.75 pd=167.4 ps=167.4
 XMS2 src_n vb_fol vss vss sky130_fd_pr__nfet_01v8 w=150 l=1 nf=30
