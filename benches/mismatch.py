@@ -43,7 +43,7 @@ COLUMNS = ["case", "corner", "settings", "samples",
            *[f"{figure}_{part}" for figure, _, _ in FIGURES for part in PARTS],
            "misses", "failures"]
 
-SAMPLE_FOLDER = re.compile(r"_sample_(\d+)$")
+SAMPLE_FOLDER = re.compile(r"^(.+)_sample_(\d+)$")
 POST_LINE     = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 # ==============================================================================
@@ -98,7 +98,14 @@ def read_post(path):
 # The nominal line and the range line come from signoff sim's output, and
 # each sample's figures from its post.log under spec/BENCH/. The range line
 # must agree with the samples read, so that no sample is left out unseen.
-def read_case(stdout, returncode, message, folder, corner, samples):
+# Rows of signoff/wesplit.toml that carry their own settings (the coils'
+# tolerance) add samples at those settings to the same run, each with its
+# own range line ("ac tt c_wind=0.9 mismatch") and folders
+# ("tt_c_wind_0.9_sample_N"), so only the case's own are read.
+def read_case(stdout, returncode, message, folder, corner, samples, settings=None):
+    settings = settings or {}
+    where  = [f"{key}={value}" for key, value in settings.items()]
+    prefix = corner + "".join(f"_{key}_{value}" for key, value in settings.items())
     failures, nominal, spread, view, missed_row = [], {}, {}, None, False
     for line in stdout.splitlines():
         if line.startswith("Not a sign-off."):
@@ -115,16 +122,18 @@ def read_case(stdout, returncode, message, folder, corner, samples):
         if parsed is None:
             failures.append(f"{BENCH}: {body}")
         elif words[-1] == "mismatch":
-            spread.update(parsed)
-        else:
+            if words[2:-1] == where:
+                spread.update(parsed)
+        elif words[2:] == where:
             nominal.update(parsed)
     if returncode is None:
         failures.append(message)
 
     found = {}
     for post in sorted((folder / "spec" / BENCH).glob("*_sample_*/post.log")):
-        number = int(SAMPLE_FOLDER.search(post.parent.name).group(1))
-        found[number] = read_post(post)
+        match = SAMPLE_FOLDER.match(post.parent.name)
+        if match.group(1) == prefix:
+            found[int(match.group(2))] = read_post(post)
     absent = sorted(set(range(1, samples + 1)) - set(found))
     if absent:
         failures.append(f"no post.log for sample {', '.join(map(str, absent))}")
@@ -161,7 +170,7 @@ def read_case(stdout, returncode, message, folder, corner, samples):
 
 def simulate(corner, settings, samples, out, jobs):
     stdout, returncode, message = run_sim(corner, settings, samples, out, jobs)
-    return read_case(stdout, returncode, message, out, corner, samples)
+    return read_case(stdout, returncode, message, out, corner, samples, settings)
 
 # ==============================================================================
 # Judging and output

@@ -12,6 +12,7 @@ import pytest
 
 REPO = Path(__file__).resolve().parents[1]
 CASE = REPO / "tests" / "cases" / "mismatch"
+ROWS_CASE = REPO / "tests" / "cases" / "mismatch_rows"
 
 spec = importlib.util.spec_from_file_location("mismatch", REPO / "benches" / "mismatch.py")
 mismatch = importlib.util.module_from_spec(spec)
@@ -33,7 +34,8 @@ def case(tmp_path):
 
 def read(folder, stdout=None, returncode=1, samples=4):
     text = (folder / "stdout.txt").read_text() if stdout is None else stdout
-    return mismatch.read_case(text, returncode, "a row missed", folder, "ss_cold", samples)
+    return mismatch.read_case(text, returncode, "a row missed", folder, "ss_cold", samples,
+                              SETTINGS)
 
 
 def row_of(folder, **options):
@@ -105,6 +107,19 @@ def test_unexplained_exit_fails(case):
     row = row_of(case, stdout=text)
     assert "signoff sim exited 1: a row missed" in row["failures"]
     assert "signoff sim exited 2" in row_of(case, returncode=2)["failures"]
+
+
+def test_base_case_reads_only_its_own_samples(tmp_path):
+    # The rows' own coil settings add their samples and range lines to a
+    # base run; the base case keeps to its own.
+    folder = tmp_path / "run"
+    shutil.copytree(ROWS_CASE, folder)
+    text = (folder / "stdout.txt").read_text()
+    nominal, worst, failures, _ = mismatch.read_case(text, 0, "", folder, "tt", 2)
+    assert failures == []
+    assert nominal["cmrr_db"] == 50.897
+    assert worst["cmrr_db"][:2] == (44.8, 2)
+    assert worst["phase_imbalance_deg"][:2] == (0.38, 1)
 
 
 def test_limits_come_from_the_locked_rows():
