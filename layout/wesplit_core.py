@@ -19,7 +19,7 @@ PAIR_W          = 192.0     # M1, M2
 PAIR_L          = 0.15
 PAIR_NF         = 48
 LOAD_W          = 5.73      # RL1, RL2, each segment
-LOAD_L          = {"A": 5.32,   # RL1 at d_n
+LOAD_L          = {"A": 5.35,   # RL1 at d_n
                    "B": 5.77,   # RL2 at d_p
                    "X": 5.77}   # dummies
 LOAD_SEGMENTS   = 4

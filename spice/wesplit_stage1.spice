@@ -24,10 +24,12 @@ XM2 d_p g_n tail vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=48
 * ==============================================================================
 * Four 5.73 um segments a side, so that the head's mismatch is not the whole
 * common-mode spread. M1 is driven and carries (gm + G_tail)/gm times M2's
-* signal current, so RL1 at d_n is 6.6% lower than RL2 (bodies of 5.32
+* signal current, so RL1 at d_n is 6.2% lower than RL2 (bodies of 5.35
 * and 5.77 um). The ratio is set for the least in-phase residual at the
-* outputs over the band, the five corners and the passive crossings.
-XRL1 vdd_load d_n vss sky130_fd_pr__res_high_po w=5.73 l=5.32 mult=4 m=4
+* outputs over the band, the five corners and the passive crossings, where
+* it leaves -43.1 dB at worst (ff with passives low against ss at 85 C with
+* passives high).
+XRL1 vdd_load d_n vss sky130_fd_pr__res_high_po w=5.73 l=5.35 mult=4 m=4
 XRL2 vdd_load d_p vss sky130_fd_pr__res_high_po w=5.73 l=5.77 mult=4 m=4
 
 * ==============================================================================
