@@ -12,7 +12,7 @@
 * them. c_wind scales every coil's winding capacitance for the crossings.
 
 .param l_in   = 6.8n
-.param l_tail = 6.0n
+.param l_tail = 6.05n
 .param l_drn  = 9.9n
 .param q_coil = 10
 .param c_wind = 1
