@@ -22,25 +22,25 @@ on the extracted core (section 6.5).
      - Tail (stage 1)
      - dnode (stage 2)
    * - Needed Zcp, -Z21odd/2
-     - -95 - j516 ohm
-     - 34 + j968 ohm
+     - -96 - j522 ohm
+     - 33 + j974 ohm
    * - Susceptance that the node needs, Im(1/Zcp)
-     - +1.88 mS
+     - +1.85 mS
      - -1.03 mS
    * - Node's own admittance
-     - 0.74 mS + j4.85 mS
+     - 0.73 mS + j4.83 mS
      - +j0.37 mS
    * - Element needed, Im(1/Zcp - Y_node)
-     - -2.97 mS
+     - -2.98 mS
      - -1.40 mS
    * - Element as built
-     - 0.85 mS - j4.34 mS
+     - 0.84 mS - j4.28 mS
      - 0.45 mS + j2.10 mS
    * - Presented Zcp, 1/(Y_node + Y_elem)
-     - 572 - j184 ohm
+     - 567 - j201 ohm
      - 72 - j392 ohm
    * - Parts
-     - C_blk 3.6 pF, two spirals of 6.0 nH in series, C_tune 29.6 fF
+     - C_blk 3.6 pF, two spirals of 6.05 nH in series, C_tune 29.6 fF
      - C_drn 0.35 pF to vdd_drn, L_drn 9.9 nH
 
 The tail holds about 320 fF of junction capacitance (more than the 290 fF
@@ -50,7 +50,7 @@ bench counts C_tune with the element, beside C_blk and L_tail. With
 C_blk the tail tank resonates below the band and leaves a net capacitance at
 2.44 GHz, as the element rule asks. L_tail and C_tune were then set on the
 extracted core over the five corners, because one value must serve them all
-(section 6.5). The element's conductance of 0.52 mS is the coil's loss seen
+(section 6.5). The element's conductance of 0.84 mS is the two spirals' loss seen
 through C_blk, and it is the largest single term after Mt's gds in the bound
 of section 5.
 
@@ -84,42 +84,42 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic``), with the bound
      - dnode, presented (ohm)
      - 2gm/G_tail (dB)
    * - tt
-     - -96 - j516
-     - 572 - j184
-     - 34 + j968
+     - -96 - j522
+     - 567 - j201
+     - 33 + j974
      - 72 - j392
-     - 31.6
-   * - ss_cold
-     - -111 - j542
-     - 388 - j293
-     - 38 + j927
-     - 42 - j300
      - 31.8
+   * - ss_cold
+     - -111 - j550
+     - 379 - j299
+     - 37 + j937
+     - 42 - j300
+     - 31.9
    * - ss_hot
-     - -130 - j552
-     - 382 - j233
-     - 49 + j962
+     - -130 - j559
+     - 375 - j241
+     - 48 + j967
      - 124 - j509
-     - 29.0
+     - 29.2
    * - ff_cold
-     - -66 - j489
-     - 708 + j42
-     - 19 + j953
+     - -66 - j501
+     - 717 + j17
+     - 19 + j959
      - 45 - j313
-     - 34.9
+     - 35.2
    * - ff_hot
-     - -80 - j486
-     - 635 + j94
-     - 24 + j961
+     - -80 - j494
+     - 647 + j75
+     - 23 + j963
      - 145 - j547
-     - 31.6
+     - 31.8
 
 The bound of stage 1 alone no longer sets the rejection. The unequal loads
 cancel the in-phase part of the residual that it describes, and stage 1's
-own figure from the model bench (stage1_cmrr_db, extracted core, ``signoff
-sim signoff/wesplit.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``)
-is 53.7 dB at tt, 38.2 dB at ss_cold, 39.4 dB at ss_hot, 40.1 dB at ff_cold
-and 37.3 dB at ff_hot, against 32.2 and 29.4 dB at tt and ss_hot before.
+own figure from the model bench (stage1_cmrr_db, extracted core, nominal)
+is 63.1 dB at tt, 38.2 dB at ss_cold, 38.4 dB at ss_hot, 41.8 dB at ff_cold
+and 38.2 dB at ff_hot, against 32.2 and 29.4 dB at tt and ss_hot before
+(model bench of ``signoff run signoff/wesplit.toml``).
 
 1.1 Coils that can be drawn
 ---------------------------
@@ -310,8 +310,8 @@ was made 0.22 pF and returned to vdd_drn, the filtered end of L_drn, and the
 dnode filter's resistor went from 21.5 to 86 ohm. Ripple then came mainly
 through vdd_load and the pair's Cgd to g_p (-30.4 dB at ss_hot, nominal),
 so the load filter went from 21.5 ohm and 58 pF to 28.7 ohm and 87 pF. A
-hump near 2.2 GHz remains, 1.5 to 2.9 dB above the 2.44 GHz figure
-(section 5.3). A 172 ohm resistor in the dnode filter and, separately, 40 pF
+hump near 2.2 GHz remained, 1.5 to 2.9 dB above the 2.44 GHz figure, until
+the load filter was stiffened (section 2.17). A 172 ohm resistor in the dnode filter and, separately, 40 pF
 on its capacitor moved the hump by 0.5 dB or less, because it is excited from
 the drains through the followers' Cgd rather than from the supply end.
 
@@ -395,25 +395,25 @@ signoff/wesplit.toml function --corner C``, extracted core).
      - Tail (settle_tail_ns)
      - Differential output (settle_diff_ns)
    * - tt
-     - 833.0 ns
-     - 787.9 ns
+     - 832.3 ns
+     - 684.8 ns
    * - ss_cold
-     - 937.6 ns
-     - 875.6 ns
+     - 936.8 ns
+     - 768.1 ns
    * - ss_hot
-     - 722.2 ns
-     - 728.0 ns
+     - 721.7 ns
+     - 615.3 ns
    * - ff_cold
-     - 928.6 ns
-     - 817.9 ns
+     - 928.1 ns
+     - 742.9 ns
    * - ff_hot
-     - 717.4 ns
-     - 695.0 ns
+     - 717.0 ns
+     - 603.3 ns
 
 The quiet run repeated once at a 0.2 ns step, from a copy of the deck, moved
 the settling at ss_cold by less than 0.1 ns and the peak on disable by 0.07
-mV. The tail sets settle_ns at every corner but ss_hot. The worst is 937.6
-ns at ss_cold, 62 ns inside the microsecond, with ff_cold 71 ns inside. That
+mV. The tail sets settle_ns at every corner. The worst is 936.8 ns at
+ss_cold, 63 ns inside the microsecond, with ff_cold 72 ns inside. That
 is too little margin to hold the assumption with a row at 1 us, so the
 figure is printed and gates nothing. A count of the control logic must be
 sized from these figures, not from the microsecond, until the bias settles
@@ -430,8 +430,8 @@ onto out_p and out_n, which then decay to the mixer's gate bias through its
 highest point after en falls against vdd, their lowest below vss (negative
 while above it), their resting level against vdd before en falls, and the
 largest gate-source and gate-drain voltage of the mixer copy's pair. The
-figures are given in the table below (``signoff sim signoff/wesplit.toml
-function --corner C``, extracted core).
+figures are given in the table below (function bench of ``signoff run
+signoff/wesplit.toml``, extracted core).
 
 .. list-table:: Outputs on disable (function bench)
    :header-rows: 1
@@ -444,34 +444,34 @@ function --corner C``, extracted core).
      - Mixer gate-drain
    * - tt
      - -236 mV
-     - 80 mV
+     - 51 mV
      - -1563 mV
-     - 1.059 V
-     - 0.080 V
+     - 1.057 V
+     - 0.051 V
    * - ss_cold
      - 59 mV
-     - 370 mV
+     - 339 mV
      - -1679 mV
-     - 1.127 V
-     - 0.190 V
+     - 1.125 V
+     - 0.159 V
    * - ss_hot
      - -90 mV
-     - 170 mV
+     - 147 mV
      - -1530 mV
-     - 1.083 V
-     - -0.010 V
+     - 1.081 V
+     - -0.033 V
    * - ff_cold
      - -389 mV
-     - -26 mV
+     - -59 mV
      - -1591 mV
-     - 1.028 V
-     - 0.154 V
+     - 1.027 V
+     - 0.121 V
    * - ff_hot
      - -537 mV
-     - -229 mV
+     - -255 mV
      - -1443 mV
-     - 0.988 V
-     - -0.049 V
+     - 0.986 V
+     - -0.075 V
 
 The outputs are not held within the balun's supply, and no change to the
 bias's disable sequence could hold them at ss_cold. Their DC level is the
@@ -485,11 +485,45 @@ enabled. The kick is harmless to the mixer's gates for the reasons below.
   current into either supply.
 - Both outputs are kicked together, so the mixer's pair takes the kick as
   common mode and its shared sink lets its tail follow. The gate-source
-  voltage peaks at 1.127 V and the gate-drain voltage at 0.190 V (ss_cold),
+  voltage peaks at 1.125 V and the gate-drain voltage at 0.159 V (ss_cold),
   both well inside the 1.8 V that the pair's oxide is rated for. The gates'
-  1.99 V against the substrate falls mostly across the depletion layer under
+  1.96 V against the substrate falls mostly across the depletion layer under
   the inverted channel, not across the oxide.
 - On disable the outputs stay at least 1.44 V above vss at every corner.
+
+2.17 Bias devices near triode with ss devices at 85 C and passives high (CM-2)
+------------------------------------------------------------------------------
+
+The passive crossings were run at two ends only, and at ss devices at 85 C
+with resistors and capacitors high (ss_hot_rc_high) the follower sink Ms1
+was 37 mV from triode and the gate bias's replica pfet Mpr 30 mV (op bench,
+schematic). Both come from the resistors' high corner. The load filter's
+29 ohm dropped 170 mV more or less with the resistors, and the loads' own
+drop rose with them, so the drains, and the followers' sources under them,
+sat as low as at ss_cold while the sinks needed their hot saturation
+voltage. The load filter became five strips of 17 ohm with 145 pF, which
+keeps its corner near 65 MHz with a drop of 100 mV at tt, and Ms1 now
+keeps 110 mV at ss_hot_rc_high (the least over the crossings, with L_drn 5%
+high). The filter's larger capacitor also holds vdd_load stiffer near
+2.2 GHz, where the drains' ripple drove the dnode resonance (RV4-4): the
+worst ripple over 0.1 to 3 GHz now lies at 2.48 to 2.67 GHz or at 0.1 GHz,
+within 0.6 dB of the 2.44 GHz figure at every corner (section 5.3).
+
+Mpr is not recovered. vg is one nfet diode on a res_high_po resistor, and
+the resistor's high corner lifts vg from 1.42 to 1.50 V at ss and 85 C,
+which leaves Mpr 120 mV under a 1.62 V supply. At 1.62 V the window for vg
+is narrow at ss_hot itself: Mt needs vg of about 1.36 V or more for its
+100 mV (166 mV at vg of 1.42 V), and Mpr needs about 1.43 V or less. The
+resistor's 80 mV at its high corner is wider than the 70 mV of window, and a
+lower vg at every corner would take Mt below 100 mV at ss_hot and raise its gds,
+which sets the tail's conductance (section 5). A diode of more drop and a
+smaller resistor would cut the resistor's share but lose the temperature
+balance that holds vg within 1.41 to 1.44 V (section 2.12). At
+ss_hot_rc_high Mpr still carries 79.6 uA against 82.5 uA at ss_hot (op
+bench, schematic), and every row's figure is met there (CMRR 37.24 dB nominal, make crossings); the
+shortfall is listed in signoff/pending. A gate bias referred to a bandgap
+with a resistor of the same type in its reference would remove it; that
+is the fix that remains.
 
 3 Saturation margins
 ====================
@@ -511,29 +545,29 @@ margins in mV, with Mt's gds, the tail and vg.
      - ff_cold
      - ff_hot
    * - M1, M2
-     - 662
-     - 532
-     - 551
-     - 782
-     - 828
+     - 737
+     - 613
+     - 616
+     - 867
+     - 896
    * - Mt
-     - 249
-     - 244
-     - 164
-     - 350
-     - 256
+     - 253
+     - 247
+     - 167
+     - 355
+     - 261
    * - Mf1, Mf2
-     - 776
-     - 890
-     - 754
-     - 781
-     - 651
+     - 693
+     - 800
+     - 682
+     - 690
+     - 578
    * - Ms1, Ms2
-     - 341
-     - 125
-     - 155
-     - 558
-     - 594
+     - 409
+     - 196
+     - 213
+     - 634
+     - 654
    * - Mixer copy sink
      - 236
      - 342
@@ -607,17 +641,17 @@ margins in mV, with Mt's gds, the tail and vg.
      - 790
      - 702
    * - Mt gds (mS)
-     - 0.59
-     - 0.62
-     - 0.85
-     - 0.47
-     - 0.57
+     - 0.58
+     - 0.61
+     - 0.84
+     - 0.46
+     - 0.56
    * - Tail (V)
-     - 0.564
-     - 0.494
-     - 0.535
-     - 0.600
-     - 0.625
+     - 0.569
+     - 0.498
+     - 0.537
+     - 0.605
+     - 0.629
    * - vg (V)
      - 1.432
      - 1.430
@@ -627,9 +661,10 @@ margins in mV, with Mt's gds, the tail and vg.
 
 Every device is in saturation at every corner. The least margins are the
 gate bias source XMPR at ss_hot (110 mV) and ss_cold (126 mV), and the
-mixer copy's sink at ss_hot (114 mV). The follower sinks keep 125 mV at
-ss_cold, 44 mV less than before, because the stiffer load filter of
-section 2.11 drops about 43 mV more.
+mixer copy's sink at ss_hot (114 mV). The follower sinks keep 196 mV at
+ss_cold with the load filter of section 2.17, which drops 70 mV less than
+that of section 2.11. The margins at the crossings, the four passive ones
+among them, are in section 7.
 
 4 Mismatch sensitivity
 ======================
@@ -841,36 +876,39 @@ ripple --corner C --samples 0``).
      - Worst, 0.1 to 3 GHz
      - At (GHz)
    * - tt
-     - -42.4
-     - -40.4
-     - -38.1
-     - 2.18
-   * - ss_cold
      - -41.6
-     - -41.8
-     - -38.9
-     - 2.12
+     - -40.6
+     - -40.4
+     - 2.58
+   * - ss_cold
+     - -40.9
+     - -41.9
+     - -40.9
+     - 0.10
    * - ss_hot
-     - -41.1
-     - -40.1
-     - -37.9
-     - 2.24
+     - -40.4
+     - -40.5
+     - -39.9
+     - 2.67
    * - ff_cold
-     - -42.7
+     - -41.5
      - -40.3
-     - -38.1
-     - 2.12
+     - -40.3
+     - 2.48
    * - ff_hot
-     - -43.0
-     - -39.1
-     - -37.6
-     - 2.24
+     - -42.0
+     - -39.5
+     - -38.9
+     - 2.67
 
-The worst point lies below the band at every corner, 1.5 to 2.9 dB above
-the 2.44 GHz figure, where the landed design peaked at -24.4 dB (ss_cold,
-1.98 GHz). The project's row ripple_peak_corners holds the worst point to
--30 dB over 20 samples at every corner (-37.3 dB worst, ff_hot). The hump
-that remains below the band is listed in signoff/pending (section 2.11).
+With the load filter of section 2.17 the hump below the band is gone. The
+worst point lies at the top of the band or just above it (2.48 to
+2.67 GHz), or at 0.1 GHz at ss_cold, within 0.6 dB of the 2.44 GHz figure
+at every corner, where the design with coils that can be drawn first
+peaked 1.5 to 2.9 dB above it near 2.2 GHz and the landed design at
+-24.4 dB (ss_cold, 1.98 GHz). The project's row ripple_peak_corners holds
+the worst point to -30 dB over 20 samples at every corner (-38.57 dB worst, ss_hot sample 8 at 0.1 GHz, ``signoff run
+signoff/wesplit.toml``).
 
 5.4 The stretch rejection with coils that can be drawn
 ------------------------------------------------------
@@ -903,8 +941,10 @@ bench at the five corners on the extracted core, nominal.
      - 32.0 and 30.2 at best
      - worse: the wider drain asks more of the lossy coil
 
-The row is a stretch goal, so it gates nothing, and it is listed in
-signoff/pending with its best figure.
+The row is a stretch goal, so it gates nothing. None of these attempts met
+it, because none acted on the in-phase residual that the tail's
+conductance leaves. The compensation at the loads of section 6.7 does, and
+meets the row at 60.29 dB (``signoff run signoff/wesplit.toml``).
 
 6 The drawn core
 ================
@@ -1122,8 +1162,8 @@ output at every corner but ff_hot, and CMRR held its limit by 1.2 dB over
 (section 5), which no tuning recovers. M1 is driven and carries
 (gm + G_tail)/gm times M2's signal current, so d_n swings more than d_p. RL1
 at d_n is therefore made lower than RL2, with the same 5.73 um segments in
-the same interleaved row and a shorter body (5.32 against 5.77 um, a ratio
-of 0.934), so that the ratio holds over the resistor corners and its
+the same interleaved row and a shorter body (5.35 against 5.77 um, a
+resistance ratio of 0.938 with the heads), so that the ratio holds over the resistor corners and its
 mismatch is that of two equal strips. The follower pair rotates part of the
 quadrature residual into the in-phase one, so the ratio was chosen on the
 residual at the loaded outputs, for the least worst in-phase part over 2.40
@@ -1167,6 +1207,11 @@ quadrature figure the worst over the band at the five corners with c_wind
      - 5.32 um, 0.35 pF
      - -40.2 to -39.9
      - -35.3 to -35.0
+   * - 3, load filter of section 2.17
+     - two spirals of 6.05 nH in series, C_tune 29.6 fF
+     - 5.35 um, 0.35 pF
+     - -43.0
+     - -35.2
 
 The smaller coil of attempt 2 runs further below its self-resonance, but
 the MIM that it needs at the tail adds the cap corners' 11.5% to the spread
@@ -1183,18 +1228,29 @@ in-phase part. C_drn's plate first covered the two central strips of the
 loads, which were both RL1's, so the loads were redrawn as two mirrored
 halves with RL1 and RL2 swapped (ABBA and BAAB), which keeps both centroids
 on the axis and puts one strip of each under the plate. That moved the
-quadrature part by about 0.001, and the tail spirals were set back from
-6.1 to 6.0 nH, which balances the worst phase over 20 samples between
-ss_cold with c_wind 1.1 and ff_hot with c_wind 0.9.
+quadrature part by about 0.001.
 
-The in-phase residual is then -39.9 dB at worst, set by the passive
-crossings (-10.1e-3 at ss_hot with passives high, +8.6e-3 at ff_cold with
-passives low), and at the five corners it is -42.5 dB or less. The plan's
-budget of -42 dB at the crossings is missed by 2.1 dB. The quadrature part
-is -34.95 dB at worst, at 2.40 GHz at ff_hot with c_wind 0.9, 0.05 dB
-over the plan's aim of -35 dB. Both stand in signoff/pending with these
-figures (``signoff sim benches/crossings.toml ac --corner`` with the nine
-corners, ``--samples 0 --at c_wind=0.9,1,1.1``).
+The load filter of section 2.17, made for the follower sinks' margin,
+lifted the drains and moved the in-phase part: with RL1's body at 5.32 um
+the worst became -41.0 dB (ff with passives low). RL1's body was swept
+again, with the tail spirals at 6.0 nH (``signoff sim benches/crossings.toml
+ac`` at the nine corners, nominal, on each redrawn core). The worst in-phase
+part was -39.8, -41.0, -42.4, -43.1, -43.3 and -41.9 dB at 5.30, 5.32,
+5.34, 5.35, 5.36 and 5.38 um, ff with passives low setting it below 5.36 um
+and ss at 85 C with passives high above. 5.35 um was kept, because at
+5.36 um the quadrature part with c_wind 0.9 reached -34.97 dB at ff_hot.
+At 5.35 um the 5% crossing of L_tail low gave 2.52 degrees at ff_hot with
+passives high, so the tail spirals were swept from 6.0 to 6.05 nH: the
+worst phase over the L_tail crossings fell from 2.52 to 2.40 degrees, and
+the worst quadrature part with c_wind 0.9 to 1.1 at the five corners from
+-35.07 to -35.49 dB (ff_hot, c_wind 0.9); over the nine corners it is
+-35.19 dB (ss_hot_rc_high, c_wind 1.1).
+
+The in-phase residual is then -43.0 dB at worst over the band, the nine
+corners and c_wind 0.9 to 1.1 (ff with passives low), inside the plan's
+budget of -42 dB at the crossings, and the quadrature part is -35.2 dB at
+worst, inside the aim of -35 dB (``signoff sim benches/crossings.toml ac
+--corner`` with the nine corners, ``--samples 0 --at c_wind=0.9,1,1.1``).
 
 The table below gives the residual at each corner before and after, nominal
 (``signoff sim signoff/wesplit.toml ac --corner
@@ -1218,52 +1274,57 @@ the band figures are the worst of each over 2.40 to 2.48 GHz.
      - 34.31
      - -34.3
      - -57.7
-     - 51.91
-     - -52.8
-     - -59.4
-     - -52.2, -48.1
+     - 60.29
+     - -61.5
+     - -66.5
+     - -60.2, -49.6
    * - ss_cold
      - 33.09
      - -33.7
      - -41.6
-     - 38.29
-     - -65.6
-     - -38.3
-     - -63.0, -36.5
+     - 38.80
+     - -67.4
+     - -38.8
+     - -64.0, -36.9
    * - ss_hot
      - 31.98
      - -32.2
      - -45.6
-     - 40.51
-     - -46.7
-     - -41.7
-     - -46.3, -38.9
+     - 39.89
+     - -45.2
+     - -41.4
+     - -44.9, -38.7
    * - ff_cold
      - 35.83
      - -36.8
      - -42.9
-     - 39.88
-     - -42.6
-     - -43.2
-     - -42.5, -40.7
+     - 41.42
+     - -44.2
+     - -44.7
+     - -44.2, -41.8
    * - ff_hot
      - 34.37
      - -36.6
      - -38.3
-     - 36.93
-     - -49.1
-     - -37.2
-     - -48.8, -35.7
+     - 37.79
+     - -54.1
+     - -37.9
+     - -53.7, -36.3
 
-Over 20 samples at every corner (``signoff sim signoff/wesplit.toml ac
---corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at c_wind=0.9,1,1.1``) the
-worst CMRR is 36.36 dB (ff_hot sample 9) against 31.22 dB before, and the
-worst phase imbalance 1.98 degrees (ff_hot sample 16) against 2.05. With
-the coils' winding capacitance 10% low and high the worst is 35.54 dB and
-2.14 degrees, both at ff_hot with c_wind 0.9, inside the phase budget of
-2.2 degrees. The mean less three sigma of CMRR over 20 samples is 35.95 dB
-or more at every corner (least at ss_cold). The stretch rejection at tt is
-51.91 dB nominal.
+Over 20 samples at every corner (``signoff run signoff/wesplit.toml``) the
+worst CMRR is 37.31 dB (ff_hot sample 9) against 31.22 dB before, and the
+worst phase imbalance 1.86 degrees (ff_hot sample 11) against 2.05. With
+the coils' winding capacitance 10% low and high (rows cmrr_coil_tolerance
+and phase_coil_tolerance) the worst is 36.37 dB and 2.03 degrees, both at
+ff_hot with c_wind 0.9, inside the phase budget of 2.2 degrees. The mean
+less three sigma of CMRR over 20 samples (row cmrr_3sigma) is 36.74 dB or
+more at every corner (least at ff_hot). The stretch rejection at tt is
+60.29 dB nominal. Over 100 samples (``make mismatch SAMPLES=100``,
+doc/records/mismatch.csv) the worst CMRR is 36.96 dB at the five corners
+(ss_cold sample 75) and 36.09 dB with the coils' capacitance 10% off
+(ff_hot with c_wind 0.9), against 30.04 dB before, and the worst phase
+imbalance 1.88 degrees (ff_hot sample 72) and 2.05 degrees (ss_cold with
+c_wind 1.1).
 The drawing keeps its area of 8229 um2, and DRC and LVS pass (``signoff
 run signoff/wesplit_core.toml --only drc,lvs``).
 
@@ -1271,23 +1332,29 @@ run signoff/wesplit_core.toml --only drc,lvs``).
 ===========
 
 ``make crossings`` runs the ac, sp, noise and current benches (extracted
-core) and the op bench (schematic) at the crossings of the specification's
-ranges, nominal, and writes doc/records/crossings.csv and the table below,
-which name the command, the views and the date. Margins are in mV above
-saturation, and gds is Mt's.
+core) and the op bench (schematic) at every step of the specification's
+ranges, nominal, at the five corners and at the four ends of the passives
+against the transistors (ss and ff devices with resistors and capacitors
+both low at -40 C, both high at 85 C). The steps are the two supply ends at
+each temperature, every coil 5% low and high, every coil's winding
+capacitance 20% low and high, and every coil at the kit spiral's Q of 7.5.
+It writes doc/records/crossings.csv and the table below, which name the
+command, the views, the commit and the date. Margins are in mV above
+saturation, gds is Mt's, and the bias column is the least margin of the 14
+bias devices, each held to 100 mV.
 
 .. include:: records/crossings.rst
 
-Two crossings miss a limit, both at ss_hot with every coil's winding
-capacitance moved by 20% (CR-3): 20% low gives 2.551 degrees of phase
-imbalance, and 20% high gives 29.58 dB of CMRR and 2.504 degrees. Both are
-listed in signoff/pending. A coil of 9.6 or 9.9 nH works at about 70% of its
-self-resonance, so its susceptance moves by about 0.6 mS for 20% on its
-winding capacitance, which detunes the tail by more than the margin that
-ss_hot leaves. The closest approach of each figure is given in the table
-below.
+Every crossing meets every limit of the specification. Ten crossings miss
+a bias margin, all at ss devices at 85 C with the passives high
+(ss_hot_rc_high), and all on the same device: the gate bias's replica pfet
+Mpr is 30 mV from triode there (section 2.17). The miss is listed in
+signoff/pending. Every other bias device keeps 110 mV or more at every
+crossing (the follower sink Ms1 at ss_hot_rc_high with L_drn 5% high), and
+the mixer copy's sink 114 mV (ss_hot). The closest approach of each figure
+is given in the table below.
 
-.. list-table:: Closest approach over the crossings (make crossings)
+.. list-table:: Closest approach over the crossings (make crossings, nominal)
    :header-rows: 1
 
    * - Figure
@@ -1295,34 +1362,34 @@ below.
      - Value
      - Limit
    * - CMRR
-     - ss_hot, winding capacitance 20% high
-     - 29.58 dB, missed
+     - ss_hot_rc_high, L_tail 5% high
+     - 34.68 dB
      - at least 30 dB
    * - Phase imbalance
-     - ss_hot, winding capacitance 20% low
-     - 2.55 deg, missed
+     - ff_hot_rc_high, L_tail 5% low
+     - 2.41 deg
      - at most 2.5 deg
    * - Noise figure
      - ss_hot, every coil at the kit spiral's Q of 7.5
-     - 7.21 dB
+     - 7.24 dB
      - at most 8 dB
    * - S11
      - ss_hot, L_in 5% low
-     - -10.05 dB
+     - -9.90 dB
      - at most -8 dB
    * - Gain
-     - ff at 1.62 V and 85 C
-     - 13.26 dB
+     - ss_hot, every coil at the kit spiral's Q of 7.5
+     - 13.19 dB
      - at least 6 dB
+   * - Mt's gds
+     - ss_cold_rc_low, Q of 7.5
+     - 0.871 mS
+     - 0.9 mS in the plan's budget
 
-Without the two winding-capacitance crossings at ss_hot, the least CMRR is
-30.92 dB (ss_hot, L_tail 5% high) and the largest phase imbalance 2.06
-degrees (ff at 1.62 V and 85 C). At tt every crossing meets every limit,
-and the Q of 7.5 costs 0.3 dB of CMRR at tt and 0.2 dB at ss_hot. Mt's gds
-is highest with ss transistors, passives low and cold (0.885 mS), just
-under the 0.9 mS that the budget allows, and every sink of the balun keeps
-155 mV or more above saturation at every crossing. The mixer copy's sink is
-closest, at 114 mV (ss_hot at either supply).
+The coils' winding capacitance moved 20% at ss_hot, which missed both the
+CMRR and the phase row as landed (29.58 dB and 2.55 degrees), now gives
+35.37 dB and 2.20 degrees or better at every corner (ss_hot_rc_high with
+the winding capacitance 20% high, section 6.7).
 
 8 The two-port model
 ====================
@@ -1347,9 +1414,9 @@ mode.
 Every figure is printed beside the whole circuit's, which the same run
 simulates in the same folder. The table below gives the model at each corner
 from the model bench of ``signoff run signoff/wesplit.toml``, extracted core,
-nominal. The model and the transistors agree within 2e-4 dB in CMRR and
-within 0.001 dB in every other figure, because both are the same linear
-circuit at the same operating point.
+nominal. The model and the transistors agree within 7e-4 dB in CMRR (row
+model_agreement, same run), because both are the same linear circuit at the
+same operating point.
 
 .. list-table:: Model figures at each corner (extracted core, nominal, ``signoff run signoff/wesplit.toml``)
    :header-rows: 1
@@ -1361,53 +1428,53 @@ circuit at the same operating point.
      - ff_cold
      - ff_hot
    * - CMRR (dB)
-     - 34.31
-     - 33.09
-     - 31.98
-     - 35.83
-     - 34.37
+     - 60.29
+     - 38.80
+     - 39.89
+     - 41.42
+     - 37.79
    * - Stage 1 alone (dB)
-     - 32.19
-     - 31.53
-     - 29.42
-     - 34.01
-     - 31.58
+     - 63.07
+     - 38.20
+     - 38.42
+     - 41.78
+     - 38.25
    * - K, odd mode, least
-     - 84.8
-     - 74.9
-     - 109.1
-     - 68.1
-     - 104.1
+     - 89.3
+     - 77.7
+     - 116.2
+     - 69.4
+     - 110.0
    * - \|delta\|, odd mode, largest
      - 0.922
-     - 0.920
+     - 0.919
      - 0.924
      - 0.921
      - 0.925
    * - K, even mode, least
-     - 114.8
-     - 89.7
-     - 188.1
-     - 79.4
-     - 168.8
+     - 137.5
+     - 109.6
+     - 229.7
+     - 100.7
+     - 197.5
    * - \|delta\|, even mode, largest
-     - 0.925
+     - 0.924
      - 0.921
-     - 0.929
+     - 0.928
      - 0.922
      - 0.929
    * - Noise figure (dB)
-     - 5.40
-     - 4.30
-     - 6.90
-     - 3.92
-     - 6.48
+     - 5.39
+     - 4.29
+     - 6.92
+     - 3.87
+     - 6.46
 
 The largest \|delta\| is at 0.1 GHz, where the input's DC block and the
-output coupling capacitors leave both ports nearly reflecting. Stage 1 alone
-gives 29.4 dB at ss_hot, under the 30 dB row, and stage 2 adds 2.6 dB there
-(section 2.13). The whole circuit's row is met at every corner over
-mismatch (31.22 dB worst, ss_hot sample 8).
+output coupling capacitors leave both ports nearly reflecting. With the
+compensation at the loads (section 6.7), stage 1 alone gives 38.2 dB or
+more at every corner, and stage 2 adds -0.5 to +1.5 dB. The whole circuit's
+row is met at every corner over mismatch (37.31 dB worst, ff_hot sample 9).
 
 Splitting the top level into wesplit_match, wesplit_amp and the bias, so that
 the model can simulate each block as the benches see it, left every nominal
@@ -1418,10 +1485,11 @@ The same holds for every device added since, such as C_tune and the gate
 bias's new devices, so the worst sample of a row can move between designs
 whose nominal figures are close.
 
-A slip of L_tail to 0.96 nH for 9.6 nH, planted as a fault, leaves the tail
-strongly inductive at 2.44 GHz and takes the model's CMRR to 2.6 dB at tt
-(the patch applied to a copy, ``signoff sim signoff/wesplit.toml model
---corner tt``). With the old coils, swapping L_tail for L_drn was tried as
+A slip of each tail spiral to 0.605 nH for 6.05 nH, planted as a fault,
+leaves the tail strongly inductive at 2.44 GHz, and row model_cmrr catches
+it (faults check of ``signoff run signoff/wesplit.toml``). The slip of the
+single coil that it replaces, 0.96 nH for 9.6 nH, took the model's CMRR to
+2.6 dB at tt. With the old coils, swapping L_tail for L_drn was tried as
 the fault first and was not caught (CMRR stayed at 35.2 dB or more).
 
 9 Tool traps met

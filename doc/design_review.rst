@@ -13,7 +13,8 @@ covers it in this project. Figures are from ``signoff run
 signoff/wesplit.toml`` with the extracted core, unless another run or view
 is named. Sections 2 to 5 give the figures of the design as it stood when
 each finding was closed, with coils larger than the kit can draw. Section 6
-gives those of the design with coils that can be drawn, which stand now.
+gives those of the design with coils that can be drawn, and section 7 those
+of the design with unequal loads and two tail spirals, which stand now.
 
 2 First review
 ==============
@@ -430,3 +431,126 @@ with the next change.
      - The substrate branch is the nearest kit cell's, so L_in of 6.8 nH
        carries ind_05_125's 357 fF and 3.67 kohm.
      - tests/test_coil.py and row noise_figure.
+
+7 Review of the design with coils that can be drawn, and of the plan for load compensation
+===========================================================================================
+
+The design with coils that can be drawn was run over 100 samples, at
+corners that the crossings skipped and at the passive crossings, and the
+plan for compensation at the loads was tried on the extracted core. The
+findings and the runs that now cover them are listed in the table below.
+Rows named here are in ``signoff run signoff/wesplit.toml``, and the
+crossings and the 100-sample record are made by ``make crossings`` and
+``make mismatch SAMPLES=100``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV4-1
+     - CMRR held its limit by 0.04 dB over 100 samples (30.04 dB at
+       ss_cold), with a residual in phase with the output that no tuning
+       recovers.
+     - serious
+     - RL1 at d_n is 6.2% below RL2 (bodies of 5.35 and 5.77 um in one
+       interleaved row), set on the residual at the loaded outputs. The
+       worst CMRR over 100 samples is 36.96 dB at the five corners and
+       36.09 dB with the coils' capacitance 10% off.
+     - Rows cmrr and phase_imbalance (20 samples, every corner), the
+       stretch row cmrr_typical, row cmrr_3sigma, and
+       doc/records/mismatch.csv (100 samples).
+   * - RV4-2
+     - With the coils' winding capacitance 10% off, the phase imbalance
+       reached 2.66 degrees at ff_hot, a corner that the crossings skipped.
+     - serious
+     - The tail's element is two spirals of 6.05 nH in series, which move a
+       third as much with their capacitance, and the tuning is centred over
+       the five corners and c_wind 0.9 to 1.1. The crossings run every step
+       at every corner.
+     - Rows cmrr_coil_tolerance and phase_coil_tolerance (c_wind 0.9 and
+       1.1, 20 samples, every corner), and doc/records/crossings.csv.
+   * - RV4-3
+     - The plan said that dnode must present the pair's Zcp and that stage
+       1 meets the row alone. Neither holds.
+     - minor
+     - The design notes say that dnode is tuned for the least output
+       common mode and is left capacitive, and give the needed and
+       presented Zcp of both nodes and stage 1's own figure at every
+       corner.
+     - The tuning bench at every corner, and the model bench's
+       stage1_cmrr_db.
+   * - RV4-4
+     - The worst supply ripple over 0.1 to 3 GHz lay near 2.2 GHz, driven
+       through vdd_load, while the pending row named the vdd_drn filter.
+     - minor
+     - The load filter is five strips of 17 ohm with 145 pF in place of
+       29 ohm and 87 pF, which holds vdd_load stiffer near 2.2 GHz. The
+       worst ripple over 0.1 to 3 GHz now lies at 2.48 to 2.67 GHz or at
+       0.1 GHz, within 0.6 dB of the 2.44 GHz figure at every corner
+       (nominal), and the pending row is removed.
+     - Row ripple_peak_corners (20 samples, every corner).
+   * - RV4-5
+     - The top level's header misstated the coils' Q. The settling from
+       enable was not measured, and out_p rose above the supply on
+       disable.
+     - minor
+     - The header gives each coil's terminal Q, and the Q crossing moves
+       every coil. The function bench prints the settling of the tail and
+       of the differential output from en rising (936.8 ns at ss_cold, the
+       slowest corner), and the outputs' peaks on disable. The outputs rest
+       at the mixer's own gate bias, 59 mV above a 1.62 V supply at
+       ss_cold even while enabled, so they are not held within the balun's
+       supply. The kick is common-mode and meets no junction, and the mixer
+       pair's gate-source and gate-drain voltages stay within 1.13 and
+       0.16 V (design notes, section 2.16).
+     - The function bench's settle_ns and disable figures at every
+       corner. No row gates them.
+   * - CM-1
+     - The quadrature budget was stated at the band's centre, and at
+       ss_cold with c_wind 1.1 the band edge reached -34.1 dB.
+     - serious
+     - The quadrature part is taken as the worst over the band
+       (cm_quadrature_band_db), and the tuning is centred on the band
+       edges. It is -35.49 dB at worst at the five corners (ff_hot,
+       c_wind 0.9) and -35.19 dB at the passive crossings, inside the aim
+       of -35 dB. The phase imbalance over 20 samples with c_wind 0.9 and
+       1.1 is 2.03 degrees at worst, and over 100 samples 2.05 degrees.
+     - Rows phase_imbalance, phase_coil_tolerance and
+       cmrr_coil_tolerance, and doc/records/mismatch.csv at ss_cold with
+       c_wind 1.1 and ff_hot with c_wind 0.9.
+   * - CM-2
+     - The follower pair turns quadrature into in-phase residual, worst at
+       ss devices with passives high, a crossing left out, where the
+       follower sinks and the replica pfet were 37 and 30 mV from triode.
+     - serious
+     - The loads' ratio is set on the outputs at the five corners and the
+       four passive crossings, and the crossings gain ss_hot_rc_high and
+       ff_cold_rc_low with every bias device's margin. The in-phase part is
+       -43.0 dB at worst over the nine corners. The load filter's drop
+       went from 170 to 100 mV, which leaves Ms1 110 mV from triode at
+       ss_hot_rc_high. The replica pfet stays 30 mV from triode there:
+       the resistor's high corner lifts vg by 80 mV, more than the window
+       between Mt's and Mpr's margins at 1.62 V (design notes, section
+       2.17). It is listed in signoff/pending.
+     - doc/records/crossings.csv with each bias device's margin at the
+       nine corners.
+   * - CM-3
+     - In the 902 to 928 MHz band the first element shorts the tail.
+     - serious
+     - Stays open for the sub-GHz mode, which opens the tail branch with a
+       switch and corrects the loads for that band. The loads' ratio here
+       is set for 2.44 GHz alone.
+     - Not covered yet. The sub-GHz rows come with that mode.
+   * - CM-4
+     - The compensation drifted across the band, 3.7 dB above its figure
+       at 2.44 GHz at one band edge.
+     - minor
+     - The ratio is chosen for the least worst in-phase part over 2.40 to
+       2.48 GHz.
+     - The ac bench's cm_in_phase_band_db, at every corner.
+

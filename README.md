@@ -6,7 +6,7 @@ Balance comes from even-mode transmission cancellation. Each differential pair's
 
 ## 1 Design
 
-The input network steps 50 ohm up to a 711 ohm gate termination through a series coil. A common-source pair, driven on one gate, sets the gain and converts the signal. Its tail is tuned by two spirals in series with a MIM DC block and a small MIM trim, and its loads are unequal, RL1 at d_n 6.6% below RL2, because the driven device carries more signal current than the other when the tail has conductance. A source-follower pair with a shared drain node drives the mixer through coupling capacitors, and the coil that feeds that node, with C_drn, tunes it as the second element. Every coil is at most 9.9 nH, the largest spiral of the kit, and carries a spiral's parasitics. A mirror from a 20 uA reference biases everything, and the enable pin switches it.
+The input network steps 50 ohm up to a 711 ohm gate termination through a series coil. A common-source pair, driven on one gate, sets the gain and converts the signal. Its tail is tuned by two spirals in series with a MIM DC block and a small MIM trim, and its loads are unequal, RL1 at d_n 6.2% below RL2, because the driven device carries more signal current than the other when the tail has conductance. A source-follower pair with a shared drain node drives the mixer through coupling capacitors, and the coil that feeds that node, with C_drn, tunes it as the second element. Every coil is at most 9.9 nH, the largest spiral of the kit, and carries a spiral's parasitics. A mirror from a 20 uA reference biases everything, and the enable pin switches it.
 
 ```
                      L_in (coil)
@@ -45,44 +45,47 @@ The table below gives the worst corner of each row, from tt, ss_cold, ss_hot, ff
 
 | Row                                               | Extracted core                | Model (nominal)      | Limit            |
 |---------------------------------------------------|-------------------------------|----------------------|------------------|
-| Gain, differential out over port voltage          | 14.03 dB (ss_hot)             | 14.03 dB (ss_hot)    | at least 6 dB    |
-| Phase imbalance, 2.40 to 2.48 GHz, 20 samples     | 2.05 deg (ff_hot)             | 1.87 deg (ff_hot)    | at most 2.5 deg  |
-| CMRR at 2.44 GHz, 20 samples                      | 31.22 dB (ss_hot)             | 31.98 dB (ss_hot)    | at least 30 dB   |
-| CMRR at tt (stretch)                              | 34.31 dB, missed              | 34.31 dB             | at least 40 dB   |
-| Whole circuit from enable, CMRR (transient)       | 31.96 dB (ss_hot)             |                      | at least 30 dB   |
-| Input S11, 2.40 to 2.48 GHz                       | -12.89 dB (ss_hot)            | -12.88 dB (ss_hot)   | at most -8 dB    |
-| Noise figure at 2.44 GHz                          | 6.90 dB (ss_hot)              | 6.90 dB (ss_hot)     | at most 8 dB     |
-| Supply current (tt)                               | 8.98 mA                       |                      | at most 11 mA    |
-| Supply ripple to output, 100 MHz, 20 samples (tt) | -41.07 dB                     | -42.40 dB            | at most -30 dB   |
-| Supply ripple to output, 2.44 GHz, 20 samples (tt) | -40.07 dB                    | -40.36 dB            | at most -30 dB   |
-| Step response, late over early ringing            | 0.0077 (ss_hot)               |                      | at most 0.1      |
-| Input 1 dB compression (tt, stretch)              | -13.65 dBm                    |                      | at least -15 dBm |
-| Odd-mode K, least over 0.1 to 10 GHz              |                               | 68.1 (ff_cold)       | at least 1       |
+| Gain, differential out over port voltage          | 13.88 dB (ss_hot)             | 13.88 dB (ss_hot)    | at least 6 dB    |
+| Phase imbalance, 2.40 to 2.48 GHz, 20 samples     | 1.86 deg (ff_hot)             | 1.76 deg (ff_hot)    | at most 2.5 deg  |
+| CMRR at 2.44 GHz, 20 samples                      | 37.31 dB (ff_hot)             | 37.79 dB (ff_hot)    | at least 30 dB   |
+| CMRR at tt (stretch)                              | 60.29 dB                      | 60.29 dB             | at least 40 dB   |
+| Whole circuit from enable, CMRR (transient)       | 37.79 dB (ff_hot)             |                      | at least 30 dB   |
+| Input S11, 2.40 to 2.48 GHz                       | -12.64 dB (ss_hot)            | -12.64 dB (ss_hot)   | at most -8 dB    |
+| Noise figure at 2.44 GHz                          | 6.92 dB (ss_hot)              | 6.92 dB (ss_hot)     | at most 8 dB     |
+| Supply current (tt)                               | 9.00 mA                       |                      | at most 11 mA    |
+| Supply ripple to output, 100 MHz, 20 samples (tt) | -39.94 dB                     | -41.60 dB            | at most -30 dB   |
+| Supply ripple to output, 2.44 GHz, 20 samples (tt) | -40.32 dB                    | -40.61 dB            | at most -30 dB   |
+| Step response, late over early ringing            | 0.0075 (ss_hot)               |                      | at most 0.1      |
+| Input 1 dB compression (tt, stretch)              | -13.86 dBm                    |                      | at least -15 dBm |
+| Odd-mode K, least over 0.1 to 10 GHz              |                               | 69.4 (ff_cold)       | at least 1       |
 | Odd-mode \|delta\|, largest over 0.1 to 10 GHz    |                               | 0.925 (ff_hot)       | at most 1        |
-| Even-mode K, least over 0.1 to 10 GHz             |                               | 79.4 (ff_cold)       | at least 1       |
+| Even-mode K, least over 0.1 to 10 GHz             |                               | 100.7 (ff_cold)      | at least 1       |
 | Even-mode \|delta\|, largest over 0.1 to 10 GHz   |                               | 0.929 (ff_hot)       | at most 1        |
-| Model CMRR less the transistors', magnitude       |                               | 1.6e-4 dB (ss_hot)   | at most 3 dB     |
+| Model CMRR less the transistors', magnitude       |                               | 6.9e-4 dB (tt)       | at most 3 dB     |
 | Core area                                         | 8229 um2                      |                      |                  |
 
-The project holds three rows of its own beside the specification's, in signoff/wesplit.toml. They are listed in the table below, from the same run.
+The project holds six rows of its own beside the specification's, in signoff/wesplit.toml. They are listed in the table below, from the same run.
 
 | Row                                                          | Extracted core      | Limit          |
 |--------------------------------------------------------------|---------------------|----------------|
-| Supply ripple, 100 MHz, 20 samples at every corner           | -39.55 dB (ss_hot)  | at most -30 dB |
-| Supply ripple, 2.44 GHz, 20 samples at every corner          | -38.85 dB (ff_hot)  | at most -30 dB |
-| Worst supply ripple, 0.1 to 3 GHz, 20 samples at every corner | -37.30 dB (ff_hot) | at most -30 dB |
+| Supply ripple, 100 MHz, 20 samples at every corner           | -38.57 dB (ss_hot)  | at most -30 dB |
+| Supply ripple, 2.44 GHz, 20 samples at every corner          | -39.21 dB (ff_hot)  | at most -30 dB |
+| Worst supply ripple, 0.1 to 3 GHz, 20 samples at every corner | -38.57 dB (ss_hot, 0.1 GHz) | at most -30 dB |
+| CMRR with every coil's winding capacitance 10% low and high, 20 samples at every corner | 36.37 dB (ff_hot, c_wind 0.9) | at least 30 dB |
+| Phase imbalance, 2.40 to 2.48 GHz, coils' capacitance 10% low and high, 20 samples at every corner | 2.03 deg (ff_hot, c_wind 0.9) | at most 2.5 deg |
+| CMRR, mean less three sigma of 20 samples at every corner   | 36.74 dB (ff_hot)   | at least 30 dB |
 
-The specification takes the ripple rows on the schematic. Here they are signed off on the extracted core, like every other row. The model's ripple figures are nominal, without the loads' mismatch that sets the rows. The drawn core alone is also held to the specification's main figure by signoff/wesplit_core.toml (row core_cmrr, least 31.98 dB at ss_hot), which adds DRC, LVS and extraction. The schematic view (`--schematic`, no wiring) is not signed off: nominal, it gives a CMRR of 31.5 to 33.5 dB and 2.92 degrees of phase imbalance at ff_hot (`signoff sim signoff/wesplit.toml ac --corner C --samples 0 --schematic`), because the coils are tuned for the drawn core.
+The specification takes the ripple rows on the schematic. Here they are signed off on the extracted core, like every other row. The model's ripple figures are nominal, without the loads' mismatch that sets the rows. The drawn core alone is also held to the specification's main figure by signoff/wesplit_core.toml (row core_cmrr, least 37.79 dB at ff_hot), which adds DRC, LVS and extraction. The schematic view (`--schematic`, no wiring) is not signed off: nominal, it gives a CMRR of 30.8 to 48.0 dB and 3.57 degrees of phase imbalance at ff_hot (`signoff sim signoff/wesplit.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --schematic`), because the loads' ratio and the coils are set for the drawn core.
 
-The coils that can be drawn cost rejection against the landed design, whose coils were larger than the kit's largest spiral: the worst CMRR over mismatch fell from 34.57 to 31.22 dB (`signoff run signoff/wesplit.toml` on each design), and the stretch row of 40 dB at tt, met before at 40.12 dB, is now missed. The bias that keeps its source out of triode at 1.62 V holds the tail lower, which takes part of that (doc/design_notes.rst, sections 2.12 and 6.5). The noise figure gained, from 7.38 to 6.90 dB at ss_hot (the same two runs).
+The coils that can be drawn cost rejection against the landed design, whose coils were larger than the kit's largest spiral: the worst CMRR over mismatch fell from 34.57 to 31.22 dB. The residual was in phase with the output, set by the tail's conductance. RL1 made 6.2% lower than RL2 cancels it, and the tail's element as two spirals of 6.05 nH holds the quadrature part over the coils' tolerance: the worst CMRR over 20 samples is now 37.31 dB, and over 100 samples 36.96 dB at the five corners and 36.09 dB with the coils' capacitance 10% off (`make mismatch SAMPLES=100`, doc/records/mismatch.csv), against 30.04 dB before (doc/design_notes.rst, section 6.7). The stretch row of 40 dB at tt is met at 60.29 dB.
 
-The range crossings (`make crossings`, nominal) are recorded in doc/records/crossings.csv. Every crossing meets every limit except two at ss_hot with every coil's winding capacitance moved by 20%: 20% low gives 2.55 degrees of phase imbalance, and 20% high gives a CMRR of 29.58 dB and 2.504 degrees. Both stand in signoff/pending with the stretch row and the supply ripple's worst point, which still lies just below the band.
+The range crossings (`make crossings`, nominal) run every step at the five corners and at the four ends of the passives against the transistors, and are recorded in doc/records/crossings.csv with every bias device's margin from triode. Every crossing meets every limit; the least CMRR is 34.68 dB and the largest phase imbalance 2.41 degrees. One bias device falls short of the 100 mV that each is held to: the gate bias's replica pfet is 30 mV from triode with ss devices at 85 C and the passives high, where the resistors' high corner lifts the gate bias. It stands in signoff/pending (doc/design_notes.rst, section 2.17).
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its least, typical and greatest value over the corners, the wideband and two-tone records, the area and the sign-off's open items. It is written by `make datasheet`. The records under doc/records/ are made outside continuous integration with the extracted core. `make wideband` sweeps every corner from 0.5 to 6.3 GHz, and `make twotone` gives the input third-order intercept at tt, ss_cold and ff_hot, with tones at 2.43 and 2.45 GHz: -3.97 dBm at tt, -5.57 dBm at ss_cold and -3.59 dBm at ff_hot (doc/records/iip3.csv).
 
 ### 2.1 The two-port model
 
-wesplit/model.py is the model bench. It simulates the input network with L_in, wesplit_amp (the extracted core with its gate resistors, coils and supply filters, probed at d_p and d_n), the bias and the mixer copy apart, each held at the bias that the whole circuit gives it at that corner. scikit-rf joins their admittance matrices, and the joined three-port from rf_in to out_p and out_n is turned into its differential and common modes. The odd-mode two-port (rf_in against the differential mode) and the even-mode two-port (rf_in against the common mode) give the stability rows. The model predicts gain, CMRR, stage 1's share of it (stage1_cmrr_db), imbalance, S11, supply rejection and the noise figure, the last from each block's noise correlation at its ports. The same run simulates the whole circuit, and row model_agreement holds the two CMRRs within 3 dB. They agree within 2e-4 dB in the model bench of `signoff run signoff/wesplit.toml`, because both are the same linear circuit at the same operating point. `make model` prints every figure beside the transistors' at tt and writes doc/records/model.csv. In the same run, stage 1 alone gives 29.4 dB at ss_hot and 32.2 dB at tt, and stage 2 adds 1.6 to 2.8 dB. doc/design_notes.rst lists the model's figures at every corner.
+wesplit/model.py is the model bench. It simulates the input network with L_in, wesplit_amp (the extracted core with its gate resistors, coils and supply filters, probed at d_p and d_n), the bias and the mixer copy apart, each held at the bias that the whole circuit gives it at that corner. scikit-rf joins their admittance matrices, and the joined three-port from rf_in to out_p and out_n is turned into its differential and common modes. The odd-mode two-port (rf_in against the differential mode) and the even-mode two-port (rf_in against the common mode) give the stability rows. The model predicts gain, CMRR, stage 1's share of it (stage1_cmrr_db), imbalance, S11, supply rejection and the noise figure, the last from each block's noise correlation at its ports. The same run simulates the whole circuit, and row model_agreement holds the two CMRRs within 3 dB. They agree within 7e-4 dB in the model bench of `signoff run signoff/wesplit.toml`, because both are the same linear circuit at the same operating point. `make model` prints every figure beside the transistors' at tt and writes doc/records/model.csv. In the same run, stage 1 alone gives 38.2 dB or more at every corner, and 63.1 dB at tt. doc/design_notes.rst lists the model's figures at every corner.
 
 ## 3 Use
 
@@ -114,6 +117,6 @@ The first command on a fresh machine makes a Python virtual environment in .venv
 
 ## 4 Sign-off
 
-The project needs the `signoff` command, which judges every row of the specification on the project's benches at the five corners of process, supply and temperature, with fixed-seed mismatch where matching matters. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason and best figure. Both configurations end in SIGNOFF PASS: every binding row of the specification and every row of the project's own is met at every corner, and every part that the specification asks for is built. signoff/pending, which continuous integration prints, lists what is still short of its aim: the stretch rejection at tt, the two crossings at ss_hot with the coils' winding capacitance moved by 20%, and the supply ripple's worst point below the band.
+The project needs the `signoff` command, which judges every row of the specification on the project's benches at the five corners of process, supply and temperature, with fixed-seed mismatch where matching matters. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason and best figure. Both configurations end in SIGNOFF PASS: every binding row of the specification and every row of the project's own is met at every corner, and every part that the specification asks for is built. signoff/pending, which continuous integration prints, lists what is still short of its aim: the gate bias's replica pfet, 30 mV from triode at the crossing of ss devices at 85 C with the passives high, against the 100 mV that every bias device is held to.
 
-The locked limits are signoff/wesplit.limits.toml and signoff/wesplit_core.limits.toml. signoff/wesplit.toml names the blocks and benches, and gives the core its layout, so that its rows run on the extracted core. signoff/wesplit_core.toml holds the drawn core alone, for DRC, LVS and its own row. The benches are plain ngspice decks in benches/, and wesplit/measure.py turns the files that they write into figures. The model bench is a command, wesplit/model.py, that runs its own decks through the sign-off's header and netlist. Three planted faults, patches in tests/faults/ that the sign-off applies to a copy, check that a slip is caught: R_term's length typed 1.15 um for 11.5 um (caught by row s11), each tail spiral typed 0.61 nH for 6.1 nH (caught by row model_cmrr), and the coupling capacitors' via3 left out of the drawing (caught by LVS). A fault inside the drawn core's SPICE would move no figure, because every run simulates its extracted netlist, so the circuit faults lie outside it.
+The locked limits are signoff/wesplit.limits.toml and signoff/wesplit_core.limits.toml. signoff/wesplit.toml names the blocks and benches, and gives the core its layout, so that its rows run on the extracted core. signoff/wesplit_core.toml holds the drawn core alone, for DRC, LVS and its own row. The benches are plain ngspice decks in benches/, and wesplit/measure.py turns the files that they write into figures. The model bench is a command, wesplit/model.py, that runs its own decks through the sign-off's header and netlist. Three planted faults, patches in tests/faults/ that the sign-off applies to a copy, check that a slip is caught: R_term's length typed 1.15 um for 11.5 um (caught by row s11), each tail spiral typed 0.605 nH for 6.05 nH (caught by row model_cmrr), and the coupling capacitors' via3 left out of the drawing (caught by LVS). A fault inside the drawn core's SPICE would move no figure, because every run simulates its extracted netlist, so the circuit faults lie outside it.
