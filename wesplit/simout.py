@@ -81,6 +81,25 @@ def read_lines(stdout, benches):
     return lines, problems, view
 
 
+# The parts of a run's output that the record scripts read: the views that
+# it names, whether any row missed its limit, and each bench line as the
+# words of its head ("ac tt c_wind=0.9 mismatch") and its body.
+def scan_run(stdout):
+    view, missed_row, lines = None, False, []
+    for line in stdout.splitlines():
+        if line.startswith("Not a sign-off."):
+            view = line.removeprefix("Not a sign-off.").split("; runs in")[0].strip()
+            continue
+        if line.startswith("row ") and ", missed" in line:
+            missed_row = True
+            continue
+        head, separator, body = line.partition(": ")
+        words = head.split()
+        if separator and len(words) >= 2:
+            lines.append((words, body))
+    return view, missed_row, lines
+
+
 def read_output(stdout, benches):
     lines, problems, view = read_lines(stdout, benches)
     figures = {}
