@@ -239,14 +239,15 @@ def view_of(row, config):
 # Sign-off run
 # ==============================================================================
 
-WHERE = re.compile(r"(\w+)(?: sample (\d+))?")
+# rows that carry their own settings name them after the corner
+WHERE = re.compile(r"(\w+(?: \w+=[^ ]+)*)(?: sample (\d+)|, 3sigma of \d+ samples)?")
 STATUS = re.compile(r"(met|missed|measured|not measured)( on the schematic)?( \(stretch\))?")
 
 
 def split_where(where):
     match = WHERE.fullmatch(where.strip())
     if not match:
-        raise DatasheetError(f"'{where}' is neither a corner nor 'CORNER sample N'")
+        raise DatasheetError(f"'{where}' is neither a corner nor 'CORNER [NAME=VALUE ...] sample N'")
     sample = int(match.group(2)) if match.group(2) else None
     return match.group(1), sample
 

@@ -81,7 +81,7 @@ The coils that can be drawn cost rejection against the landed design, whose coil
 
 The range crossings (`make crossings`, nominal) run every step at the five corners and at the four ends of the passives against the transistors, and are recorded in doc/records/crossings.csv with every bias device's margin from triode. Every crossing meets every limit; the least CMRR is 34.68 dB and the largest phase imbalance 2.41 degrees. One bias device falls short of the 100 mV that each is held to: the gate bias's replica pfet is 30 mV from triode with ss devices at 85 C and the passives high, where the resistors' high corner lifts the gate bias. It stands in signoff/pending (doc/design_notes.rst, section 2.17).
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its least, typical and greatest value over the corners, the wideband and two-tone records, the area and the sign-off's open items. It is written by `make datasheet`. The records under doc/records/ are made outside continuous integration with the extracted core. `make wideband` sweeps every corner from 0.5 to 6.3 GHz, and `make twotone` gives the input third-order intercept at tt, ss_cold and ff_hot, with tones at 2.43 and 2.45 GHz: -3.97 dBm at tt, -5.57 dBm at ss_cold and -3.59 dBm at ff_hot (doc/records/iip3.csv).
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its least, typical and greatest value over the corners, the wideband and two-tone records, the area and the sign-off's open items. It is written by `make datasheet`. The records under doc/records/ are made outside continuous integration with the extracted core. `make wideband` sweeps every corner from 0.5 to 6.3 GHz, and `make twotone` gives the input third-order intercept at tt, ss_cold and ff_hot, with tones at 2.43 and 2.45 GHz: -4.18 dBm at tt, -5.06 dBm at ss_cold and -3.91 dBm at ff_hot (doc/records/iip3.csv).
 
 ### 2.1 The two-port model
 

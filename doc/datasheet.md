@@ -13,10 +13,10 @@ Balance comes from even-mode transmission cancellation. Each differential pair's
 Its features are:
 
 - Single-ended 50 ohm input, balanced AC-coupled outputs, 2.40 to 2.48 GHz
-- Gain of 14.03 dB or more at every corner
-- CMRR at 2.44 GHz of 31.22 dB or more over mismatch samples at every corner
-- Noise figure of 6.896 dB or less at 2.44 GHz
-- Supply current of 8.984 mA at the typical corner
+- Gain of 13.88 dB or more at every corner
+- CMRR at 2.44 GHz of 37.31 dB or more over mismatch samples at every corner
+- Noise figure of 6.923 dB or less at 2.44 GHz
+- Supply current of 9.002 mA at the typical corner
 - Enable pin and a 20 uA reference, with no trim and no logic
 
 ## 2 Interface
@@ -84,37 +84,40 @@ The corners of process, supply and temperature at which the rows of section 3 ar
 
 The table below holds one row for each limit of the specification, from the last sign-off runs.
 
-| Row                    | Parameter                                                                                                                  | Conditions                 | Least               | Typical   | Greatest           | Worst sample              | Limit        | Unit | Status           | Source                                                  |
-|------------------------|----------------------------------------------------------------------------------------------------------------------------|----------------------------|---------------------|-----------|--------------------|---------------------------|--------------|------|------------------|---------------------------------------------------------|
-| `gain`                 | Differential output over input-port voltage at 2.44 GHz                                                                    | 5 corners                  | 14.03 (ss_hot)      | 16.82     | 19.29 (ff_cold)    |                           | at least 6   | dB   | met              | extracted core, `signoff run signoff/wesplit.toml`      |
-| `phase_imbalance`      | Phase imbalance, largest magnitude over 2.40 to 2.48 GHz, worst of 20 mismatch samples at each corner                      | 5 corners, 20 samples each |                     |           |                    | 2.050 (ff_hot sample 9)   | at most 2.5  | deg  | met              | extracted core, `signoff run signoff/wesplit.toml`      |
-| `cmrr`                 | Common-mode rejection at 2.44 GHz, worst of 20 mismatch samples at each corner                                             | 5 corners, 20 samples each |                     |           |                    | 31.22 (ss_hot sample 8)   | at least 30  | dB   | met              | extracted core, `signoff run signoff/wesplit.toml`      |
-| `cmrr_typical`         | Common-mode rejection at 2.44 GHz, typical (stretch)                                                                       | tt                         |                     | 34.31     |                    |                           | at least 40  | dB   | missed (stretch) | extracted core, `signoff run signoff/wesplit.toml`      |
-| `ripple_100m`          | Differential output over a 10 mV supply ripple at 100 MHz, worst of 20 samples                                             | tt, 20 samples             |                     |           |                    | -41.07 (tt sample 8)      | at most -30  | dB   | met              | extracted core, `signoff run signoff/wesplit.toml`      |
-| `ripple_2g44`          | Differential output over a 10 mV supply ripple at 2.44 GHz, worst of 20 samples                                            | tt, 20 samples             |                     |           |                    | -40.07 (tt sample 20)     | at most -30  | dB   | met              | extracted core, `signoff run signoff/wesplit.toml`      |
-| `s11`                  | Input S11, worst over 2.40 to 2.48 GHz                                                                                     | 5 corners                  | -15.72 (tt)         | -15.72    | -12.88 (ss_hot)    |                           | at most -8   | dB   | met              | extracted core, `signoff run signoff/wesplit.toml`      |
-| `noise_figure`         | Noise figure at 2.44 GHz, from .noise                                                                                      | 5 corners                  | 3.920 (ff_cold)     | 5.400     | 6.896 (ss_hot)     |                           | at most 8    | dB   | met              | extracted core, `signoff run signoff/wesplit.toml`      |
-| `supply_current`       | Supply current, enabled, from a transient                                                                                  | tt                         |                     | 8.984     |                    |                           | at most 11   | mA   | met              | extracted core, `signoff run signoff/wesplit.toml`      |
-| `input_p1db`           | Input 1 dB compression point (stretch)                                                                                     | tt                         |                     | -13.65    |                    |                           | at least -15 | dBm  | met (stretch)    | extracted core, `signoff run signoff/wesplit.toml`      |
-| `function_typical`     | Whole circuit from enable: common-mode rejection of a 2.44 GHz tone, typical                                               | tt                         |                     | 34.26     |                    |                           | at least 30  | dB   | met              | extracted core, `signoff run signoff/wesplit.toml`      |
-| `function`             | Whole circuit from enable: common-mode rejection of a 2.44 GHz tone                                                        | 5 corners                  | 31.96 (ss_hot)      | 34.26     | 35.80 (ff_cold)    |                           | at least 30  | dB   | met              | extracted core, `signoff run signoff/wesplit.toml`      |
-| `stability_odd_k`      | Odd-mode two-port Rollett factor, least over 0.1 to 10 GHz                                                                 | 5 corners                  | 68.09 (ff_cold)     | 84.78     | 109.1 (ss_hot)     |                           | at least 1   |      | met              | model, `signoff run signoff/wesplit.toml`               |
-| `stability_odd_delta`  | Odd-mode two-port \|delta\|, largest over 0.1 to 10 GHz                                                                    | 5 corners                  | 0.9195 (ss_cold)    | 0.9222    | 0.9254 (ff_hot)    |                           | at most 1    |      | met              | model, `signoff run signoff/wesplit.toml`               |
-| `stability_even_k`     | Even-mode two-port Rollett factor, least over 0.1 to 10 GHz                                                                | 5 corners                  | 79.37 (ff_cold)     | 114.8     | 188.1 (ss_hot)     |                           | at least 1   |      | met              | model, `signoff run signoff/wesplit.toml`               |
-| `stability_even_delta` | Even-mode two-port \|delta\|, largest over 0.1 to 10 GHz                                                                   | 5 corners                  | 0.9211 (ss_cold)    | 0.9246    | 0.9293 (ff_hot)    |                           | at most 1    |      | met              | model, `signoff run signoff/wesplit.toml`               |
-| `step_decay`           | Step response, late over early peak-to-peak of the differential output                                                     | 5 corners                  | 0.005920 (ff_cold)  | 0.006658  | 0.007669 (ss_hot)  |                           | at most 0.1  |      | met              | extracted core, `signoff run signoff/wesplit.toml`      |
-| `model_agreement`      | Model CMRR at 2.44 GHz less transistor CMRR, magnitude                                                                     | 5 corners                  | 1.014e-07 (ff_cold) | 2.177e-05 | 1.641e-04 (ss_hot) |                           | at most 3    | dB   | met              | model, `signoff run signoff/wesplit.toml`               |
-| `model_cmrr`           | Common-mode rejection at 2.44 GHz predicted by the model                                                                   | 5 corners                  | 31.98 (ss_hot)      | 34.31     | 35.83 (ff_cold)    |                           | at least 30  | dB   | met              | model, `signoff run signoff/wesplit.toml`               |
-| `ripple_100m_corners`  | Ripple at 100 MHz, worst of 20 samples at each corner, the project's own row beside the specification's ripple_100m at tt  | 5 corners, 20 samples each |                     |           |                    | -39.55 (ss_hot sample 8)  | at most -30  | dB   | met              | extracted core, `signoff run signoff/wesplit.toml`      |
-| `ripple_2g44_corners`  | Ripple at 2.44 GHz, worst of 20 samples at each corner, the project's own row beside the specification's ripple_2g44 at tt | 5 corners, 20 samples each |                     |           |                    | -38.85 (ff_hot sample 20) | at most -30  | dB   | met              | extracted core, `signoff run signoff/wesplit.toml`      |
-| `ripple_peak_corners`  | Worst ripple over 0.1 to 3 GHz, worst of 20 samples at each corner, the project's own row                                  | 5 corners, 20 samples each |                     |           |                    | -37.30 (ff_hot sample 20) | at most -30  | dB   | met              | extracted core, `signoff run signoff/wesplit.toml`      |
-| `core_cmrr`            | Common-mode rejection at 2.44 GHz with the extracted core                                                                  | 5 corners                  | 31.98 (ss_hot)      | 34.31     | 35.83 (ff_cold)    |                           | at least 30  | dB   | met              | extracted core, `signoff run signoff/wesplit_core.toml` |
+| Row                    | Parameter                                                                                                                                               | Conditions                 | Least               | Typical   | Greatest          | Worst sample                        | Limit        | Unit | Status        | Source                                                  |
+|------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------|----------------------------|---------------------|-----------|-------------------|-------------------------------------|--------------|------|---------------|---------------------------------------------------------|
+| `gain`                 | Differential output over input-port voltage at 2.44 GHz                                                                                                 | 5 corners                  | 13.88 (ss_hot)      | 16.74     | 19.47 (ff_cold)   |                                     | at least 6   | dB   | met           | extracted core, `signoff run signoff/wesplit.toml`      |
+| `phase_imbalance`      | Phase imbalance, largest magnitude over 2.40 to 2.48 GHz, worst of 20 mismatch samples at each corner                                                   | 5 corners, 20 samples each |                     |           |                   | 1.857 (ff_hot sample 11)            | at most 2.5  | deg  | met           | extracted core, `signoff run signoff/wesplit.toml`      |
+| `cmrr`                 | Common-mode rejection at 2.44 GHz, worst of 20 mismatch samples at each corner                                                                          | 5 corners, 20 samples each |                     |           |                   | 37.31 (ff_hot sample 9)             | at least 30  | dB   | met           | extracted core, `signoff run signoff/wesplit.toml`      |
+| `cmrr_typical`         | Common-mode rejection at 2.44 GHz, typical (stretch)                                                                                                    | tt                         |                     | 60.29     |                   |                                     | at least 40  | dB   | met (stretch) | extracted core, `signoff run signoff/wesplit.toml`      |
+| `ripple_100m`          | Differential output over a 10 mV supply ripple at 100 MHz, worst of 20 samples                                                                          | tt, 20 samples             |                     |           |                   | -39.94 (tt sample 8)                | at most -30  | dB   | met           | extracted core, `signoff run signoff/wesplit.toml`      |
+| `ripple_2g44`          | Differential output over a 10 mV supply ripple at 2.44 GHz, worst of 20 samples                                                                         | tt, 20 samples             |                     |           |                   | -40.32 (tt sample 20)               | at most -30  | dB   | met           | extracted core, `signoff run signoff/wesplit.toml`      |
+| `s11`                  | Input S11, worst over 2.40 to 2.48 GHz                                                                                                                  | 5 corners                  | -15.46 (tt)         | -15.46    | -12.64 (ss_hot)   |                                     | at most -8   | dB   | met           | extracted core, `signoff run signoff/wesplit.toml`      |
+| `noise_figure`         | Noise figure at 2.44 GHz, from .noise                                                                                                                   | 5 corners                  | 3.868 (ff_cold)     | 5.387     | 6.923 (ss_hot)    |                                     | at most 8    | dB   | met           | extracted core, `signoff run signoff/wesplit.toml`      |
+| `supply_current`       | Supply current, enabled, from a transient                                                                                                               | tt                         |                     | 9.002     |                   |                                     | at most 11   | mA   | met           | extracted core, `signoff run signoff/wesplit.toml`      |
+| `input_p1db`           | Input 1 dB compression point (stretch)                                                                                                                  | tt                         |                     | -13.86    |                   |                                     | at least -15 | dBm  | met (stretch) | extracted core, `signoff run signoff/wesplit.toml`      |
+| `function_typical`     | Whole circuit from enable: common-mode rejection of a 2.44 GHz tone, typical                                                                            | tt                         |                     | 61.46     |                   |                                     | at least 30  | dB   | met           | extracted core, `signoff run signoff/wesplit.toml`      |
+| `function`             | Whole circuit from enable: common-mode rejection of a 2.44 GHz tone                                                                                     | 5 corners                  | 37.79 (ff_hot)      | 61.46     | 61.46 (tt)        |                                     | at least 30  | dB   | met           | extracted core, `signoff run signoff/wesplit.toml`      |
+| `stability_odd_k`      | Odd-mode two-port Rollett factor, least over 0.1 to 10 GHz                                                                                              | 5 corners                  | 69.37 (ff_cold)     | 89.32     | 116.2 (ss_hot)    |                                     | at least 1   |      | met           | model, `signoff run signoff/wesplit.toml`               |
+| `stability_odd_delta`  | Odd-mode two-port \|delta\|, largest over 0.1 to 10 GHz                                                                                                 | 5 corners                  | 0.9194 (ss_cold)    | 0.9221    | 0.9254 (ff_hot)   |                                     | at most 1    |      | met           | model, `signoff run signoff/wesplit.toml`               |
+| `stability_even_k`     | Even-mode two-port Rollett factor, least over 0.1 to 10 GHz                                                                                             | 5 corners                  | 100.7 (ff_cold)     | 137.5     | 229.7 (ss_hot)    |                                     | at least 1   |      | met           | model, `signoff run signoff/wesplit.toml`               |
+| `stability_even_delta` | Even-mode two-port \|delta\|, largest over 0.1 to 10 GHz                                                                                                | 5 corners                  | 0.9210 (ss_cold)    | 0.9245    | 0.9293 (ff_hot)   |                                     | at most 1    |      | met           | model, `signoff run signoff/wesplit.toml`               |
+| `step_decay`           | Step response, late over early peak-to-peak of the differential output                                                                                  | 5 corners                  | 0.005719 (ff_cold)  | 0.006464  | 0.007484 (ss_hot) |                                     | at most 0.1  |      | met           | extracted core, `signoff run signoff/wesplit.toml`      |
+| `model_agreement`      | Model CMRR at 2.44 GHz less transistor CMRR, magnitude                                                                                                  | 5 corners                  | 3.246e-05 (ff_cold) | 6.924e-04 | 6.924e-04 (tt)    |                                     | at most 3    | dB   | met           | model, `signoff run signoff/wesplit.toml`               |
+| `model_cmrr`           | Common-mode rejection at 2.44 GHz predicted by the model                                                                                                | 5 corners                  | 37.79 (ff_hot)      | 60.29     | 60.29 (tt)        |                                     | at least 30  | dB   | met           | model, `signoff run signoff/wesplit.toml`               |
+| `ripple_100m_corners`  | Ripple at 100 MHz, worst of 20 samples at each corner, the project's own row beside the specification's ripple_100m at tt                               | 5 corners, 20 samples each |                     |           |                   | -38.57 (ss_hot sample 8)            | at most -30  | dB   | met           | extracted core, `signoff run signoff/wesplit.toml`      |
+| `ripple_2g44_corners`  | Ripple at 2.44 GHz, worst of 20 samples at each corner, the project's own row beside the specification's ripple_2g44 at tt                              | 5 corners, 20 samples each |                     |           |                   | -39.21 (ff_hot sample 20)           | at most -30  | dB   | met           | extracted core, `signoff run signoff/wesplit.toml`      |
+| `ripple_peak_corners`  | Worst ripple over 0.1 to 3 GHz, worst of 20 samples at each corner, the project's own row                                                               | 5 corners, 20 samples each |                     |           |                   | -38.57 (ss_hot sample 8)            | at most -30  | dB   | met           | extracted core, `signoff run signoff/wesplit.toml`      |
+| `cmrr_coil_tolerance`  | Common-mode rejection at 2.44 GHz with every coil's winding capacitance 10% low and high, worst of 20 samples at each corner, the project's own row     | 5 corners, 20 samples each |                     |           |                   | 36.37 (ff_hot c_wind=0.9 sample 9)  | at least 30  | dB   | met           | extracted core, `signoff run signoff/wesplit.toml`      |
+| `phase_coil_tolerance` | Phase imbalance over 2.40 to 2.48 GHz with every coil's winding capacitance 10% low and high, worst of 20 samples at each corner, the project's own row | 5 corners, 20 samples each |                     |           |                   | 2.026 (ff_hot c_wind=0.9 sample 11) | at most 2.5  | deg  | met           | extracted core, `signoff run signoff/wesplit.toml`      |
+| `cmrr_3sigma`          | Common-mode rejection at 2.44 GHz, mean less three sigma over 20 samples at each corner, the project's own row                                          | 5 corners, 20 samples each | 36.74 (ff_hot)      | 42.65     | 71.02 (tt)        |                                     | at least 30  | dB   | met           | extracted core, `signoff run signoff/wesplit.toml`      |
+| `core_cmrr`            | Common-mode rejection at 2.44 GHz with the extracted core                                                                                               | 5 corners                  | 37.79 (ff_hot)      | 60.29     | 60.29 (tt)        |                                     | at least 30  | dB   | met           | extracted core, `signoff run signoff/wesplit_core.toml` |
 
 The least and greatest values are nominal (no mismatch) over the corners at which the row is held, with the corner in parentheses, and the typical value is the nominal one at tt. A row held over mismatch samples has no nominal run, so only the worst of its fixed-seed samples is given, worst in the row's own direction. A row held at one corner gives its value as typical only.
 
 Every bench row of signoff/wesplit.toml is simulated with the extracted netlist of wesplit_core, which has a layout key in that configuration, and with the schematics of wesplit_input, wesplit_bias and wesplit_coil. The run's own table labels these rows "on the schematic" because those blocks have no layout. The rows whose figure comes from the two-port model (figures model.\*) are marked model. A stretch row is printed and gates nothing.
 
-The range crossings in crossings.csv (`make crossings`) record a miss or a failure at ss_hot_c_wind_low, ss_hot_c_wind_high.
+The range crossings in crossings.csv (`make crossings`) record a miss or a failure at ss_hot_rc_high, ss_hot_rc_high_l_in_low, ss_hot_rc_high_l_in_high, ss_hot_rc_high_l_tail_low, ss_hot_rc_high_l_tail_high, ss_hot_rc_high_l_drn_low, ss_hot_rc_high_l_drn_high, ss_hot_rc_high_c_wind_low, ss_hot_rc_high_c_wind_high, ss_hot_rc_high_q_kit.
 
 ## 4 Typical curves
 
@@ -134,29 +137,29 @@ The input third-order intercept at each corner is given below, from iip3.csv.
 
 | corner  | iip3_dbm | oip3_dbm | fit_pin_dbm                 | fundamental_slope | im3_slope | status |
 |---------|----------|----------|-----------------------------|-------------------|-----------|--------|
-| tt      | -3.970   | 8.821    | -50 -45 -40 -35 -30 -25 -20 | 0.9828            | 3.004     | ok     |
-| ss_cold | -5.565   | 8.178    | -50 -45 -40 -35 -30 -25 -20 | 0.9746            | 3.011     | ok     |
-| ff_hot  | -3.595   | 7.601    | -50 -45 -40 -35 -30 -25 -20 | 0.9842            | 2.994     | ok     |
+| tt      | -4.183   | 8.561    | -50 -45 -40 -35 -30 -25 -20 | 0.9819            | 3.003     | ok     |
+| ss_cold | -5.060   | 8.755    | -50 -45 -40 -35 -30 -25 -20 | 0.9774            | 3.011     | ok     |
+| ff_hot  | -3.907   | 7.248    | -50 -45 -40 -35 -30 -25 -20 | 0.9831            | 2.992     | ok     |
 
 ### 4.3 Model against the transistors
 
 The figures predicted by the two-port model are compared with the transistors in the table below, from model.csv.
 
-| figure              | model  | transistors | difference | unit |
-|---------------------|--------|-------------|------------|------|
-| gain_db             | 16.82  | 16.82       | -1.770e-06 | dB   |
-| cmrr_db             | 34.31  | 34.31       | -2.180e-05 | dB   |
-| phase_imbalance_deg | 0.5899 | 0.5899      | -6.880e-06 | deg  |
-| amp_imbalance_db    | 0.3508 | 0.3508      | 9.270e-07  | dB   |
-| stage1_cmrr_db      | 32.19  | 32.19       | -2.240e-05 | dB   |
-| s11_db              | -15.72 | -15.72      | 1.420e-06  | dB   |
-| ripple_100m_db      | -42.40 | -42.40      | -5.940e-06 | dB   |
-| ripple_2g44_db      | -40.36 | -40.36      | -3.870e-06 | dB   |
-| nf_db               | 5.400  | 5.400       | 1.340e-06  | dB   |
-| k_odd_min           | 84.78  |             |            |      |
-| delta_odd_max       | 0.9222 |             |            |      |
-| k_even_min          | 114.8  |             |            |      |
-| delta_even_max      | 0.9246 |             |            |      |
+| figure              | model   | transistors | difference | unit |
+|---------------------|---------|-------------|------------|------|
+| gain_db             | 16.74   | 16.74       | -2.000e-06 | dB   |
+| cmrr_db             | 60.29   | 60.29       | 6.920e-04  | dB   |
+| phase_imbalance_deg | 0.3776  | 0.3776      | -7.900e-06 | deg  |
+| amp_imbalance_db    | 0.01700 | 0.01700     | -8.320e-07 | dB   |
+| stage1_cmrr_db      | 63.07   | 63.07       | -4.370e-04 | dB   |
+| s11_db              | -15.46  | -15.46      | 1.400e-06  | dB   |
+| ripple_100m_db      | -41.60  | -41.60      | -7.500e-06 | dB   |
+| ripple_2g44_db      | -40.61  | -40.61      | -3.840e-06 | dB   |
+| nf_db               | 5.388   | 5.388       | 1.430e-06  | dB   |
+| k_odd_min           | 89.32   |             |            |      |
+| delta_odd_max       | 0.9221  |             |            |      |
+| k_even_min          | 137.5   |             |            |      |
+| delta_even_max      | 0.9245  |             |            |      |
 
 ### 4.4 Layout of the core
 
@@ -172,7 +175,7 @@ Each record states its command, view and date in its own header, which is quoted
 wideband.csv:
     # generated by benches/wideband.py (make wideband)
     # view: extracted core (wesplit_core from its layout), and the rest as signoff sim printed it (Schematic of wesplit_bias, wesplit_input, wesplit_coil); nominal, no mismatch (--samples 0)
-    # run started: 2026-12-23 07:05 UTC
+    # run started: 2026-12-23 17:56 UTC
     # tt: signoff sim signoff/wesplit.toml wideband --corner tt --samples 0 -j 1 --out build/wideband/tt
     # tt: signoff sim signoff/wesplit.toml ac sp noise --corner tt --samples 0 -j 1 --out build/wideband/reference/tt
     # ss_cold: signoff sim signoff/wesplit.toml wideband --corner ss_cold --samples 0 -j 1 --out build/wideband/ss_cold
@@ -183,16 +186,16 @@ wideband.csv:
     # ff_cold: signoff sim signoff/wesplit.toml ac sp noise --corner ff_cold --samples 0 -j 1 --out build/wideband/reference/ff_cold
     # ff_hot: signoff sim signoff/wesplit.toml wideband --corner ff_hot --samples 0 -j 1 --out build/wideband/ff_hot
     # ff_hot: signoff sim signoff/wesplit.toml ac sp noise --corner ff_hot --samples 0 -j 1 --out build/wideband/reference/ff_hot
-    # tt, this record against the ac, sp and noise benches: gain_db at 2.44 GHz 16.8246 against gain_db 16.8250, cmrr_db at 2.44 GHz 34.3076 against cmrr_db 34.3080, s11_db at 2.44 GHz -17.7656 against s11_2g44_db -17.7660, nf_db at 2.44 GHz 5.4002 against nf_db 5.4002, phase_imbalance_deg in-band worst 0.5899 against phase_imbalance_deg 0.5899, s11_db in-band worst -15.7161 against s11_db -15.7160
-    # ss_cold, this record against the ac, sp and noise benches: gain_db at 2.44 GHz 18.5237 against gain_db 18.5240, cmrr_db at 2.44 GHz 33.0870 against cmrr_db 33.0870, s11_db at 2.44 GHz -15.5764 against s11_2g44_db -15.5760, nf_db at 2.44 GHz 4.2956 against nf_db 4.2956, phase_imbalance_deg in-band worst 1.3510 against phase_imbalance_deg 1.3510, s11_db in-band worst -14.3196 against s11_db -14.3200
-    # ss_hot, this record against the ac, sp and noise benches: gain_db at 2.44 GHz 14.0302 against gain_db 14.0300, cmrr_db at 2.44 GHz 31.9779 against cmrr_db 31.9780, s11_db at 2.44 GHz -14.9895 against s11_2g44_db -14.9890, nf_db at 2.44 GHz 6.8964 against nf_db 6.8964, phase_imbalance_deg in-band worst 1.1495 against phase_imbalance_deg 1.1495, s11_db in-band worst -12.8848 against s11_db -12.8850
-    # ff_cold, this record against the ac, sp and noise benches: gain_db at 2.44 GHz 19.2855 against gain_db 19.2850, cmrr_db at 2.44 GHz 35.8280 against cmrr_db 35.8280, s11_db at 2.44 GHz -14.8061 against s11_2g44_db -14.8060, nf_db at 2.44 GHz 3.9196 against nf_db 3.9196, phase_imbalance_deg in-band worst 1.1448 against phase_imbalance_deg 1.1448, s11_db in-band worst -13.3813 against s11_db -13.3810
-    # ff_hot, this record against the ac, sp and noise benches: gain_db at 2.44 GHz 14.2907 against gain_db 14.2910, cmrr_db at 2.44 GHz 34.3694 against cmrr_db 34.3690, s11_db at 2.44 GHz -15.6951 against s11_2g44_db -15.6950, nf_db at 2.44 GHz 6.4795 against nf_db 6.4795, phase_imbalance_deg in-band worst 1.8715 against phase_imbalance_deg 1.8715, s11_db in-band worst -13.4260 against s11_db -13.4260
+    # tt, this record against the ac, sp and noise benches: gain_db at 2.44 GHz 16.7369 against gain_db 16.7370, cmrr_db at 2.44 GHz 60.2885 against cmrr_db 60.2880, s11_db at 2.44 GHz -17.5908 against s11_2g44_db -17.5910, nf_db at 2.44 GHz 5.3875 against nf_db 5.3875, phase_imbalance_deg in-band worst 0.3776 against phase_imbalance_deg 0.3776, s11_db in-band worst -15.4569 against s11_db -15.4570
+    # ss_cold, this record against the ac, sp and noise benches: gain_db at 2.44 GHz 18.5725 against gain_db 18.5730, cmrr_db at 2.44 GHz 38.7956 against cmrr_db 38.7960, s11_db at 2.44 GHz -15.6784 against s11_2g44_db -15.6780, nf_db at 2.44 GHz 4.2926 against nf_db 4.2926, phase_imbalance_deg in-band worst 1.6364 against phase_imbalance_deg 1.6364, s11_db in-band worst -14.5351 against s11_db -14.5350
+    # ss_hot, this record against the ac, sp and noise benches: gain_db at 2.44 GHz 13.8772 against gain_db 13.8770, cmrr_db at 2.44 GHz 39.8888 against cmrr_db 39.8890, s11_db at 2.44 GHz -14.6875 against s11_2g44_db -14.6880, nf_db at 2.44 GHz 6.9226 against nf_db 6.9226, phase_imbalance_deg in-band worst 1.3376 against phase_imbalance_deg 1.3376, s11_db in-band worst -12.6448 against s11_db -12.6450
+    # ff_cold, this record against the ac, sp and noise benches: gain_db at 2.44 GHz 19.4733 against gain_db 19.4730, cmrr_db at 2.44 GHz 41.4199 against cmrr_db 41.4200, s11_db at 2.44 GHz -14.9686 against s11_2g44_db -14.9690, nf_db at 2.44 GHz 3.8683 against nf_db 3.8683, phase_imbalance_deg in-band worst 0.9352 against phase_imbalance_deg 0.9352, s11_db in-band worst -13.5748 against s11_db -13.5750
+    # ff_hot, this record against the ac, sp and noise benches: gain_db at 2.44 GHz 14.2015 against gain_db 14.2010, cmrr_db at 2.44 GHz 37.7916 against cmrr_db 37.7920, s11_db at 2.44 GHz -15.4267 against s11_2g44_db -15.4270, nf_db at 2.44 GHz 6.4562 against nf_db 6.4562, phase_imbalance_deg in-band worst 1.7617 against phase_imbalance_deg 1.7617, s11_db in-band worst -13.2117 against s11_db -13.2120
 twotone.csv:
     # generated by benches/twotone.py
     # command: make twotone
     # view: extracted core (wesplit_core from its layout; schematic of wesplit_bias, wesplit_input, wesplit_coil), nominal (--samples 0), transient
-    # run: 2026-12-23 06:59 UTC
+    # run: 2026-12-23 17:56 UTC
     # tones: 2.43 and 2.45 GHz, each of available power pin_dbm from a 50 ohm source; products at 2.41 and 2.47 GHz
     # window: the last 100 ns of a 220 ns transient from the operating point, whole periods of both tones and both products; the 100 ns before it must give the same tones within 0.05 dB
     # time step: at most 2 ps, reltol 1e-05
@@ -204,7 +207,7 @@ iip3.csv:
     # generated by benches/twotone.py
     # command: make twotone
     # view: extracted core (wesplit_core from its layout; schematic of wesplit_bias, wesplit_input, wesplit_coil), nominal (--samples 0), transient
-    # run: 2026-12-23 06:59 UTC
+    # run: 2026-12-23 17:56 UTC
     # tones: 2.43 and 2.45 GHz, each of available power pin_dbm from a 50 ohm source; products at 2.41 and 2.47 GHz
     # window: the last 100 ns of a 220 ns transient from the operating point, whole periods of both tones and both products; the 100 ns before it must give the same tones within 0.05 dB
     # time step: at most 2 ps, reltol 1e-05
@@ -216,9 +219,9 @@ model.csv:
     # Generated by wesplit/model.py through `make model`; do not edit.
     # command: signoff sim signoff/wesplit.toml model --corner tt
     # view: model from block simulations (extracted core) beside the whole transistor circuit's ac and noise in the same run, nominal
-    # date: 2026-12-23 07:40 UTC
+    # date: 2026-12-23 17:56 UTC
 crossings.csv:
-    # generated by benches/crossings.py --out build/crossings -j 3 at 2026-12-23 06:59 UTC, nominal (--samples 0); ac sp noise current on: Schematic of wesplit_bias, wesplit_input, wesplit_coil, and the extracted layout of wesplit_core; op (--schematic) on: Schematic of wesplit_bias, wesplit_input, wesplit_coil, wesplit_core
+    # generated by benches/crossings.py --out build/crossings -j 4 at 2026-12-23 17:12 UTC, commit 2e52369939b7, nominal (--samples 0); ac sp noise current on: Schematic of wesplit_bias, wesplit_input, wesplit_coil, and the extracted layout of wesplit_core; op (--schematic) on: Schematic of wesplit_bias, wesplit_input, wesplit_coil, wesplit_core; bias devices held 100 mV from triode: mt, ms1, ms2, mref, mfeed, mfeedr, mpd, mpt, mpf, mprd, mpr, mdt, mdf, mr
 ```
 
 ## 5 Area
@@ -235,17 +238,18 @@ Each coil is taken as a square spiral on met5, the kit's thickest metal (1.26 um
 
 The coils are estimated in the table below.
 
-| Coil   | L (nH) | Q  | Least: width, turns, outer | Least area (um2) | Greatest: width, turns, outer | Greatest area (um2) |
-|--------|--------|----|----------------------------|------------------|-------------------------------|---------------------|
-| XLIN   | 6.80   | 10 | 10 um, 5 turns, 234 um     | 80783            | 27 um, 4 turns, 411 um        | 212578              |
-| XLTAIL | 9.60   | 10 | 9 um, 6 turns, 244 um      | 86183            | 23 um, 4 turns, 456 um        | 255787              |
-| XLDRN  | 9.90   | 10 | 9 um, 6 turns, 247 um      | 88394            | 22 um, 5 turns, 405 um        | 206987              |
+| Coil    | L (nH) | Q  | Least: width, turns, outer | Least area (um2) | Greatest: width, turns, outer | Greatest area (um2) |
+|---------|--------|----|----------------------------|------------------|-------------------------------|---------------------|
+| XLIN    | 6.80   | 10 | 10 um, 5 turns, 234 um     | 80783            | 27 um, 4 turns, 411 um        | 212578              |
+| XLTAIL1 | 6.05   | 10 | 11 um, 5 turns, 230 um     | 78651            | 28 um, 4 turns, 396 um        | 199316              |
+| XLTAIL2 | 6.05   | 10 | 11 um, 5 turns, 230 um     | 78651            | 28 um, 4 turns, 396 um        | 199316              |
+| XLDRN   | 9.90   | 10 | 9 um, 6 turns, 247 um      | 88394            | 22 um, 5 turns, 405 um        | 206987              |
 
 The MIM capacitors (cap_mim_m3_1, about 2 fF/um2) outside the core are listed below. Their least area places the units at the kit's 0.84 um MIM spacing, and their greatest area adds 25% for plate wiring.
 
 | Block         | Instance | Unit (um) | Units | Plate area (um2) | About (pF) |
 |---------------|----------|-----------|-------|------------------|------------|
-| wesplit_amp   | XCF      | 30 x 30   | 48    | 43200            | 86.40      |
+| wesplit_amp   | XCF      | 30 x 30   | 80    | 72000            | 144.0      |
 | wesplit_amp   | XCD      | 30 x 30   | 11    | 9900             | 19.80      |
 | wesplit_input | XCIN     | 30 x 30   | 2     | 1800             | 3.600      |
 | wesplit_input | XCSH     | 10 x 10   | 1     | 100.0            | 0.2000     |
@@ -254,19 +258,19 @@ The MIM capacitors (cap_mim_m3_1, about 2 fF/um2) outside the core are listed be
 | wesplit_bias  | XCT      | 30 x 30   | 6     | 5400             | 10.80      |
 | wesplit_bias  | XCF      | 30 x 30   | 3     | 2700             | 5.400      |
 
-The transistors and resistors outside the core (the bias block, the gate terminations and the supply filters' resistors) have 1374 um2 of drawn gate and body area, taken 4 to 8 times over for their diffusions, contacts, wells and wiring.
+The transistors and resistors outside the core (the bias block, the gate terminations and the supply filters' resistors) have 1379 um2 of drawn gate and body area, taken 4 to 8 times over for their diffusions, contacts, wells and wiring.
 
 The parts add up as in the table below. Wiring between the blocks and pads is not included.
 
 | Part                                       | Least (um2) | Greatest (um2) |
 |--------------------------------------------|-------------|----------------|
 | Drawn core                                 | 8229        | 8229           |
-| Coils with clearance                       | 255360      | 675351         |
-| MIM capacitors outside the core            | 71450       | 89313          |
-| Transistors and resistors outside the core | 5494        | 10988          |
-| Whole IP                                   | 340534      | 783882         |
+| Coils with clearance                       | 326478      | 818197         |
+| MIM capacitors outside the core            | 101886      | 127357         |
+| Transistors and resistors outside the core | 5516        | 11032          |
+| Whole IP                                   | 442109      | 964815         |
 
-The whole IP is therefore estimated at 0.34 to 0.78 mm2, of which the coils take most.
+The whole IP is therefore estimated at 0.44 to 0.96 mm2, of which the coils take most.
 
 ## 6 What is not in the IP
 
@@ -284,7 +288,5 @@ The verdicts of the last runs are given below. Only SIGNOFF PASS is signed off, 
 The open items are the rows of signoff/pending, printed as they stand.
 
 ```
-stretch_cmrr_typical            stretch row cmrr_typical missed: 34.31 dB at tt against 40 dB (extracted core, signoff run signoff/wesplit.toml); the drawable coils' loss through C_blk (0.52 mS) and Mt's gds at the tail that the gate bias's headroom allows (0.59 mS) bound stage 1 at 33.2 dB; five recorded attempts in doc/design_notes.rst section 5.4
-crossings_c_wind_ss_hot         crossings ss_hot_c_wind_low and ss_hot_c_wind_high (make crossings, nominal, extracted core) miss: phase imbalance 2.551 deg and 2.504 deg against at most 2.5, CMRR 29.58 dB against at least 30; every coil's winding capacitance moved 20% detunes the tail by more than ss_hot's margin; every other crossing meets every limit
-ripple_peak_below_band          the worst supply ripple over 0.1 to 3 GHz still lies below the band, 1.5 to 2.9 dB above the 2.44 GHz figure (nominal, signoff sim signoff/wesplit.toml ripple --samples 0: -38.1 dB at 2.18 GHz against -40.4 dB at tt, -37.6 dB at 2.24 GHz against -39.1 dB at ff_hot); held at -37.3 dB or better over 20 samples at every corner by row ripple_peak_corners; a 172 ohm dnode filter resistor and 40 pF on its capacitor each moved it 0.5 dB or less
+crossings_mpr_ss_hot_rc_high    bias margin missed at the crossings with ss devices at 85 C and the passives high (make crossings, nominal, doc/records/crossings.csv): the gate bias's replica pfet Mpr is 30 mV from triode against the 100 mV that every bias device is held to, at that corner's ten steps; the res_high_po's high corner lifts vg from 1.42 to 1.50 V under a 1.62 V supply, more than the window between Mt's and Mpr's margins at ss_hot; every limit is met at every crossing; analysis in doc/design_notes.rst section 2.17
 ```
