@@ -164,6 +164,16 @@ def test_differential_gain_uses_both_outputs():
 def test_worst_magnitude_in_both_orders(values, worst):
     assert measure.worst_magnitude(np.array(values)) == worst
 
+
+@pytest.mark.parametrize("values, worst", [
+    ([4.0, 1.0, -2.0, 0.5], 4.0),
+    ([-4.0, 1.0, 2.0, 0.5], -4.0),
+    ([0.5, 1.0, 2.0, -4.0], -4.0),
+    ([0.5, -1.0, -2.0, 3.0], 3.0),
+])
+def test_worst_signed_keeps_the_sign(values, worst):
+    assert measure.worst_signed(np.array(values)) == worst
+
 # ==============================================================================
 # ac
 # ==============================================================================
@@ -184,14 +194,20 @@ def test_ac_skewed_balun(tmp_path, capsys):
     values = figures(capsys, "ac", tmp_path)
     assert values["amp_imbalance_db"] == pytest.approx(1.0, abs=1e-6)
     assert values["phase_imbalance_deg"] == pytest.approx(5.0, abs=1e-6)
+    assert values["amp_imbalance_signed_db"] == pytest.approx(1.0, abs=1e-6)
+    assert values["phase_imbalance_signed_deg"] == pytest.approx(5.0, abs=1e-6)
     assert values["cmrr_db"] == pytest.approx(22.8, abs=0.05)
 
 
+# The locked rows read magnitudes, so only the signed figures tell the two
+# orders apart
 def test_ac_skewed_balun_with_swapped_outputs(tmp_path, capsys):
     write_ac(tmp_path, -SKEW, 1.0)
     values = figures(capsys, "ac", tmp_path)
     assert values["amp_imbalance_db"] == pytest.approx(1.0, abs=1e-6)
     assert values["phase_imbalance_deg"] == pytest.approx(5.0, abs=1e-6)
+    assert values["amp_imbalance_signed_db"] == pytest.approx(-1.0, abs=1e-6)
+    assert values["phase_imbalance_signed_deg"] == pytest.approx(-5.0, abs=1e-6)
     assert values["cmrr_db"] == pytest.approx(22.8, abs=0.05)
 
 
@@ -222,6 +238,7 @@ def test_ac_worst_phase_over_band(tmp_path, capsys, position, excursion):
     write_ac(tmp_path, v_p, -v_p * np.exp(1j * np.radians(phase)), frequency=WIDE)
     values = figures(capsys, "ac", tmp_path)
     assert values["phase_imbalance_deg"] == pytest.approx(3.0, abs=1e-5)
+    assert values["phase_imbalance_signed_deg"] == pytest.approx(excursion, abs=1e-5)
     assert values["amp_imbalance_db"] == pytest.approx(0.0, abs=1e-6)
 
 
@@ -233,6 +250,7 @@ def test_ac_worst_amplitude_over_band(tmp_path, capsys, position, excursion):
     write_ac(tmp_path, v_p, -v_p * 10 ** (amplitude / 20), frequency=WIDE)
     values = figures(capsys, "ac", tmp_path)
     assert values["amp_imbalance_db"] == pytest.approx(0.7, abs=1e-6)
+    assert values["amp_imbalance_signed_db"] == pytest.approx(excursion, abs=1e-6)
     assert values["phase_imbalance_deg"] == pytest.approx(0.0, abs=1e-5)
 
 
@@ -984,7 +1002,8 @@ def test_command_reads_signoff_dir(tmp_path):
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert list(lines) == ["gain_db", "cmrr_db", "phase_imbalance_deg", "amp_imbalance_db",
                            "cm_in_phase_db", "cm_quadrature_db",
-                           "cm_in_phase_band_db", "cm_quadrature_band_db"]
+                           "cm_in_phase_band_db", "cm_quadrature_band_db",
+                           "phase_imbalance_signed_deg", "amp_imbalance_signed_db"]
     assert float(lines["phase_imbalance_deg"]) == pytest.approx(5.0, abs=1e-6)
 
 
@@ -1023,14 +1042,18 @@ def test_case_ideal_balun():
     values = case_figures("ideal")
     assert values["amp_imbalance_db"] == pytest.approx(0.0, abs=1e-9)
     assert values["phase_imbalance_deg"] == pytest.approx(0.0, abs=1e-9)
+    assert values["amp_imbalance_signed_db"] == pytest.approx(0.0, abs=1e-9)
+    assert values["phase_imbalance_signed_deg"] == pytest.approx(0.0, abs=1e-9)
     assert values["cmrr_db"] > 100
 
 
-@pytest.mark.parametrize("case", ["skewed", "swapped"])
-def test_case_skewed_balun(case):
+@pytest.mark.parametrize("case, sign", [("skewed", 1), ("swapped", -1)])
+def test_case_skewed_balun(case, sign):
     values = case_figures(case)
     assert values["amp_imbalance_db"] == pytest.approx(1.0, abs=0.01)
     assert values["phase_imbalance_deg"] == pytest.approx(5.0, abs=0.01)
+    assert values["amp_imbalance_signed_db"] == pytest.approx(sign * 1.0, abs=0.01)
+    assert values["phase_imbalance_signed_deg"] == pytest.approx(sign * 5.0, abs=0.01)
     assert values["cmrr_db"] == pytest.approx(22.8, abs=0.05)
 
 

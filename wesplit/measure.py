@@ -284,6 +284,12 @@ def worst_magnitude(values):
     return float(np.max(np.abs(values)))
 
 
+# The value itself, sign kept, where its magnitude is largest
+def worst_signed(values):
+    values = np.asarray(values)
+    return float(values[np.argmax(np.abs(values))])
+
+
 def worst_highest(values):
     return float(np.max(values))
 
@@ -544,16 +550,20 @@ def measure_ac(directory):
         check_band_edges(frequency, band)
         in_phase, quadrature = common_mode_parts_db(v_p[center], v_n[center])
         in_phase_band, quadrature_band = common_mode_parts_db(v_p[band], v_n[band])
+        phase = phase_imbalance_deg(v_p[band], v_n[band])
+        amplitude = amp_imbalance_db(v_p[band], v_n[band])
 
         return finite({
-            "gain_db":               differential_gain_db(v_p[center], v_n[center], v_in[center]),
-            "cmrr_db":               cmrr_db(v_p[center], v_n[center]),
-            "phase_imbalance_deg":   worst_magnitude(phase_imbalance_deg(v_p[band], v_n[band])),
-            "amp_imbalance_db":      worst_magnitude(amp_imbalance_db(v_p[band], v_n[band])),
-            "cm_in_phase_db":        in_phase,
-            "cm_quadrature_db":      quadrature,
-            "cm_in_phase_band_db":   worst_highest(in_phase_band),
-            "cm_quadrature_band_db": worst_highest(quadrature_band),
+            "gain_db":                    differential_gain_db(v_p[center], v_n[center], v_in[center]),
+            "cmrr_db":                    cmrr_db(v_p[center], v_n[center]),
+            "phase_imbalance_deg":        worst_magnitude(phase),
+            "amp_imbalance_db":           worst_magnitude(amplitude),
+            "cm_in_phase_db":             in_phase,
+            "cm_quadrature_db":           quadrature,
+            "cm_in_phase_band_db":        worst_highest(in_phase_band),
+            "cm_quadrature_band_db":      worst_highest(quadrature_band),
+            "phase_imbalance_signed_deg": worst_signed(phase),
+            "amp_imbalance_signed_db":    worst_signed(amplitude),
         })
 
 

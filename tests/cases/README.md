@@ -8,7 +8,10 @@ its own README describes it.
 
 The ac_band.txt records in ideal, skewed, swapped, truncated and garbled are
 read by the committed-case tests at the end of tests/test_measure.py, and so
-are the ripple.txt records. ripple_peak holds a sweep from 0.1 to 3 GHz with a
+are the ripple.txt records. In skewed, out_n is 1 dB larger than out_p and 5
+degrees off anti-phase. swapped is the same balun with out_p and out_n
+exchanged, so its signed imbalance reads -1 dB and -5 degrees while the
+magnitudes stay at 1 dB and 5 degrees. ripple_peak holds a sweep from 0.1 to 3 GHz with a
 peak of -24 dB at 2.1 GHz, and ripple_garbled is the same record with a letter
 in its 2.1 GHz row.
 
