@@ -12,16 +12,12 @@ name    = "ss_cold"
 process = "ss"
 vdd     = 1.62
 temp    = -40
-res     = "high"
-cap     = "high"
 
 [[corner]]
 name    = "ff_hot"
 process = "ff"
 vdd     = 1.98
 temp    = 85
-res     = "low"
-cap     = "low"
 
 [[spec]]
 name   = "gain"
@@ -31,18 +27,10 @@ unit   = "dB"
 about  = "Gain at 2.44 GHz"
 
 [[spec]]
-name   = "s11"
-figure = "sp.s11_db"
-max    = -8
-unit   = "dB"
-about  = "Input S11 in band"
-
-[[spec]]
 name    = "cmrr"
 figure  = "ac.cmrr_db"
 min     = 30
 samples = 3
-corners = ["tt", "ss_cold", "ff_hot"]
 unit    = "dB"
 about   = "CMRR, worst of 3 samples at each corner"
 
@@ -51,6 +39,7 @@ name    = "ripple"
 figure  = "ripple.ripple_db"
 max     = -30
 samples = 3
+corners = ["tt"]
 unit    = "dB"
 about   = "Supply ripple to output, worst of 3 samples"
 

@@ -12,21 +12,16 @@ name    = "ss_cold"
 process = "ss"
 vdd     = 1.62
 temp    = -40
-res     = "high"
-cap     = "high"
 
 [[corner]]
 name    = "ff_hot"
 process = "ff"
 vdd     = 1.98
 temp    = 85
-res     = "low"
-cap     = "low"
 
 [[spec]]
 name   = "core_cmrr"
 figure = "ac.cmrr_db"
-cell   = "wesplit_core"
 min    = 30
 unit   = "dB"
 about  = "CMRR with the extracted core"

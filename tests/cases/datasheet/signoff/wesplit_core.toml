@@ -1,6 +1,5 @@
 include = "signoff/wesplit_core.limits.toml"
 
 [library]
-cells     = ["wesplit_core"]
-layout    = "build/gds/{cell}.gds"
-schematic = "spice/{cell}.spice"
+cells  = ["wesplit_core"]
+layout = "build/gds/{cell}.gds"

@@ -1,6 +1,4 @@
-* wesplit_coil.spice, datasheet test case
-
-.subckt wesplit_coil a b l=1n q=10
-L1 a mid {l}
-R1 mid b 1
+* wesplit_coil case schematic
+.subckt wesplit_coil a b sub l=1n q=10 cw=1
+L1 a b {l}
 .ends wesplit_coil

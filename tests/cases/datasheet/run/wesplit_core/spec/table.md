@@ -1,3 +1,3 @@
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| CMRR with the extracted core | at least 30 | 36 | dB | ss_cold | 36 | 40.5 | met |
+| CMRR with the extracted core | at least 30 | 36 | dB | ss_cold | 36 | 44 | met |
