@@ -140,11 +140,16 @@ check: test $(CORE_GDS)
 # Model and records
 # ==============================================================================
 
-# the model at tt beside the whole circuit, recorded in doc/records/model.csv
+# The equation model beside the whole circuit at tt, printed figure by
+# figure. Every corner is recorded in doc/records/model.csv.
 model: $(CORE_GDS) | $(VPYTHON)
 	rm -rf $(MODEL_OUT)
-	$(SIM) model --corner tt -j 1 --out $(MODEL_OUT) | $(SHOW) model
-	$(VPYTHON) -m wesplit.model table $(MODEL_OUT)/spec/model/tt --csv doc/records/model.csv
+	@for corner in $(CORNERS); do \
+	    $(SIM) model --corner $$corner --samples 0 $(if $(JOBS),,-j 2) --out $(MODEL_OUT)/$$corner \
+	        | $(SHOW) model || exit 1; \
+	done
+	$(VPYTHON) -m wesplit.model table $(foreach corner,$(CORNERS),$(MODEL_OUT)/$(corner)/spec/model/$(corner)) \
+	    --csv doc/records/model.csv
 
 wideband: $(CORE_GDS) | $(VPYTHON)
 	$(VPYTHON) benches/wideband.py --out build/wideband

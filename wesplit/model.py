@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # model.py
-# Two-port model of the balun from block simulations
+# Equation model of the balun beside its transistors
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -18,7 +18,7 @@ import skrf as rf
 from skrf.circuit import Circuit
 from skrf.network import connect
 
-from wesplit import measure
+from wesplit import equations, measure, parameters, records
 
 # ==============================================================================
 # Constants
@@ -40,19 +40,7 @@ SWEEPS = {
 # three points about the centre, as tables need more than one row
 NOISE_SWEEP = "lin 3 2.43e9 2.45e9"
 
-# Nets of the whole circuit that join the blocks, as the benches name them.
-NETS = ["rf_in", "g_p", "g_n", "vg", "vb_tail", "vb_fol", "out_p", "out_n", "vdd"]
-OP_PROBES = {
-    "rf_in":   "v(rf_in)",
-    "g_p":     "v(xdut.g_p)",
-    "g_n":     "v(xdut.g_n)",
-    "vg":      "v(xdut.vg)",
-    "vb_tail": "v(xdut.vb_tail)",
-    "vb_fol":  "v(xdut.vb_fol)",
-    "out_p":   "v(out_p)",
-    "out_n":   "v(out_n)",
-    "vdd":     "v(vdd)",
-}
+OP_PROBES     = parameters.NET_PROBES
 STAGE1_PROBES = ["xdut.xamp.xcore.d_p", "xdut.xamp.xcore.d_n"]
 
 # ==============================================================================
@@ -66,24 +54,28 @@ class Block:
     lines:  str
     ports:  list
     quiet:  list = field(default_factory=list)
-    probes: list = field(default_factory=list)
+    noisy:  bool = True
 
     @property
     def noisy_ports(self):
         return [port for port in self.ports if port not in self.quiet]
 
 
-# vdd is an ideal source in every bench, so the noise of its port goes
-# nowhere and is not simulated. en stays a DC source, as in the benches.
+# The match and the core are simulated as multiports for the stability
+# rows alone. The bias and the mixer copy also enter the equation model as
+# multiports with their noise. vdd is an ideal source in every bench, so the
+# noise of its port goes nowhere and is not simulated. en stays a DC source,
+# as in the benches.
 BLOCKS = [
     Block("match",
           "XMATCH rf_in g_p g_n vg 0 wesplit_match",
-          ["rf_in", "g_p", "g_n", "vg"]),
+          ["rf_in", "g_p", "g_n", "vg"],
+          noisy=False),
     Block("amp",
           "XAMP g_p g_n out_p out_n vb_tail vb_fol vdd 0 wesplit_amp",
           ["g_p", "g_n", "out_p", "out_n", "vb_tail", "vb_fol", "vdd"],
           quiet=["vdd"],
-          probes=["xamp.xcore.d_p", "xamp.xcore.d_n"]),
+          noisy=False),
     Block("bias",
           "XBIAS iref en vb_tail vb_fol vg vdd 0 wesplit_bias\n"
           "IREF vdd iref 20u\n"
@@ -161,7 +153,7 @@ def block_deck(block, header, netlist, bias):
                  f"GQ_{port} 0 q_{port} s_{port} 0 1",
                  f"LQ_{port} q_{port} 0 {1 / omega:.9g}"]
 
-    saved = " ".join([f"i(vp_{port})" for port in ports] + [f"v({probe})" for probe in block.probes])
+    saved = " ".join(f"i(vp_{port})" for port in ports)
     lines = []
     for port in ports:
         lines.append(f"alter @vp_{port}[acmag]=1")
@@ -169,8 +161,11 @@ def block_deck(block, header, netlist, bias):
             lines += [f"ac {spec}", f"wrdata {block.name}_{sweep}_{port}.txt {saved}"]
         lines.append(f"alter @vp_{port}[acmag]=0")
 
+    if not block.noisy:
+        noisy = []
     # noise needs an input source with a gain; its value does not enter onoise
-    lines.append(f"alter @vp_{noisy[0]}[acmag]=1")
+    if noisy:
+        lines.append(f"alter @vp_{noisy[0]}[acmag]=1")
     for index, first in enumerate(noisy):
         outputs = [(first, f"v(s_{first})")]
         for second in noisy[index + 1:]:
@@ -239,17 +234,15 @@ class BlockResult:
     block:      Block
     frequency:  dict                      # sweep -> Hz
     admittance: dict                      # sweep -> f x N x N, into the block
-    probes:     dict                      # sweep -> f x P x N, probe volts per port volt
     noise:      np.ndarray = None         # N' x N' short-circuit current correlation, A^2/Hz
 
 
 def simulate_block(block, directory, header, netlist, bias):
     run_deck(directory, block.name, block_deck(block, header, netlist, bias))
 
-    frequency, admittance, probes = {}, {}, {}
-    count = len(block.ports)
+    frequency, admittance = {}, {}
     for sweep in SWEEPS:
-        columns, probe_columns = [], []
+        columns = []
         for port in block.ports:
             table = read(directory, f"{block.name}_{sweep}_{port}.txt")
             frequency.setdefault(sweep, table.scale)
@@ -257,14 +250,11 @@ def simulate_block(block, directory, header, netlist, bias):
                 raise ModelError(f"{block.name}: the {sweep} sweeps differ in frequency")
             # a source's current flows out of the port node into the source
             columns.append([-table.complex(f"i(vp_{name})") for name in block.ports])
-            probe_columns.append([table.complex(f"v({probe})") for probe in block.probes])
-        points = len(frequency[sweep])
         admittance[sweep] = np.transpose(np.array(columns), (2, 1, 0))
-        probes[sweep] = (np.transpose(np.array(probe_columns), (2, 1, 0)) if block.probes
-                         else np.zeros((points, 0, count), dtype=complex))
 
-    result = BlockResult(block, frequency, admittance, probes)
-    result.noise = read_correlation(block, directory)
+    result = BlockResult(block, frequency, admittance)
+    if block.noisy:
+        result.noise = read_correlation(block, directory)
     return result
 
 
@@ -313,21 +303,25 @@ def block_network(result, sweep):
 
 
 # Every net with more than one block, or a port of the whole, is one node.
-# The whole is a four-port: rf_in, out_p, out_n and vdd.
-def join(networks):
-    frequency = networks["amp"].frequency
-    ports = {name: Circuit.Port(frequency, name, z0=Z0) for name in ("rf_in", "out_p", "out_n", "vdd")}
+# The whole circuit is a four-port: rf_in, out_p, out_n and vdd.
+OUTER = ("rf_in", "out_p", "out_n", "vdd")
+
+
+def join(networks, blocks=None, outer=OUTER):
+    blocks = blocks or [(block.name, block.ports) for block in BLOCKS]
+    frequency = networks[blocks[0][0]].frequency
+    ports = {name: Circuit.Port(frequency, name, z0=Z0) for name in outer}
     nodes = {}
-    for block in BLOCKS:
-        for index, net in enumerate(block.ports):
-            nodes.setdefault(net, []).append((networks[block.name], index))
+    for name, nets in blocks:
+        for index, net in enumerate(nets):
+            nodes.setdefault(net, []).append((networks[name], index))
     connections = []
     for net, members in nodes.items():
         if net in ports:
             members = [(ports[net], 0)] + members
         connections.append(members)
     whole = Circuit(connections).network
-    order = [whole.port_names.index(name) for name in ("rf_in", "out_p", "out_n", "vdd")]
+    order = [whole.port_names.index(name) for name in outer]
     return subnetwork(whole, order)
 
 
@@ -373,118 +367,333 @@ def stability(two_port, low=STABLE_LOW_HZ, high=STABLE_HIGH_HZ):
     return float(np.min(two_port.stability[inside])), float(np.max(delta(two_port)[inside]))
 
 # ==============================================================================
-# Node voltages
+# Equation model
 # ==============================================================================
 
 
-# Nodal admittance of the joined blocks over every net but vdd, with the 50
-# ohm source at rf_in. vdd enters as a known voltage.
-def nodal(results, sweep):
-    nets = [net for net in NETS if net != "vdd"]
-    points = len(results[0].frequency[sweep])
-    matrix = np.zeros((points, len(nets), len(nets)), dtype=complex)
-    supply = np.zeros((points, len(nets)), dtype=complex)
-    for result in results:
-        y = result.admittance[sweep]
-        for i, row in enumerate(result.block.ports):
-            if row == "vdd":
-                continue
-            for j, column in enumerate(result.block.ports):
-                if column == "vdd":
-                    supply[:, nets.index(row)] += y[:, i, j]
-                else:
-                    matrix[:, nets.index(row), nets.index(column)] += y[:, i, j]
-    matrix[:, nets.index("rf_in"), nets.index("rf_in")] += 1 / Z0
-    return nets, matrix, supply
+@dataclass
+class Parts:
+    devices:     dict                         # role -> equations.Device
+    passives:    dict                         # sweep -> role -> (nets, f x n x n)
+    wiring:      dict                         # (net, net) -> F
+    blocks:      dict                         # name -> BlockResult
+    frequency:   dict                         # sweep -> Hz
+    temperature: float                        # K
+    channel_gm:  dict                         # role -> gm of its operating point, S
 
 
-def node_voltages(results, sweep, source=0.0, vdd=0.0):
-    nets, matrix, supply = nodal(results, sweep)
-    current = -supply * vdd
-    current[:, nets.index("rf_in")] += source / Z0
-    voltages = np.linalg.solve(matrix, current[..., None])[..., 0]
-    named = {net: voltages[:, index] for index, net in enumerate(nets)}
-    named["vdd"] = np.full(len(voltages), vdd, dtype=complex)
-    return named
+def corner_temperature(header):
+    with open(header) as stream:
+        for line in stream:
+            words = line.split()
+            if len(words) == 2 and words[0].lower() == ".temp":
+                return float(words[1]) + 273.15
+    raise ModelError(f"{header} sets no .temp")
 
 
-def probe_voltages(result, sweep, voltages):
-    ports = np.array([voltages[port] for port in result.block.ports]).T
-    return np.einsum("fpn,fn->fp", result.probes[sweep], ports)
+def simulate_parts(directory, header, netlist, bias, blocks):
+    design = parameters.read_design(netlist, os.path.join(ROOT, "spice", "wesplit.spice"))
+    includes = [os.path.join(ROOT, "spice", "wesplit.spice")]
+    text, ports = parameters.parameter_deck(design, header, netlist, includes,
+                                            {**bias, parameters.GROUND: 0.0}, SWEEPS, NOISE_SWEEP)
+    output = run_deck(directory, "parts", text)
+
+    operating = parameters.read_devices(output)
+    terminals = [read(directory, f"device_{terminal}.txt") for terminal in "gds"]
+    center = measure.index_at(terminals[0].scale, CENTER_HZ)
+    devices = {}
+    for role in parameters.TRANSISTORS:
+        if set(operating.get(role, {})) != set(range(len(design.transistors[role]))):
+            raise ModelError(f"the parameter run lacks fingers of {role}")
+        table = read(directory, f"device_noise_{role}.txt")
+        noise = parameters.noise_density(table, measure.index_at(table.scale, CENTER_HZ))
+        devices[role] = parameters.device(role, terminals, center, noise)
+
+    passives, frequency = {}, {}
+    for sweep in SWEEPS:
+        tables = [read(directory, f"passive_{sweep}_{side}.txt") for side in (0, 1)]
+        frequency[sweep] = tables[0].scale
+        if not np.allclose(frequency[sweep], blocks[0].frequency[sweep]):
+            raise ModelError(f"the parts' {sweep} sweep differs from the blocks'")
+        passives[sweep] = parameters.read_passives(design, ports, tables)
+
+    channel_gm = {role: sum(finger["gm"] for finger in operating[role].values()) for role in devices}
+    return Parts(devices, passives, design.wiring, {block.block.name: block for block in blocks},
+                 frequency, corner_temperature(header), channel_gm)
+
+# ------------------------------------------------------------------------------
+# Stamps
+# ------------------------------------------------------------------------------
 
 
-# Output noise of v(out_p) - v(out_n) from every block, over that of a 50 ohm
-# source at 290 K, at the single noise frequency.
-def noise_factor(results):
-    nets, matrix, _ = nodal(results, "band")
-    frequency = results[0].frequency["band"]
-    center = measure.index_at(frequency, CENTER_HZ)
-    impedance = np.linalg.inv(matrix[center])
-    output = impedance[nets.index("out_p")] - impedance[nets.index("out_n")]
+def capacitor(name, first, second, farads, omega):
+    y = 1j * omega * farads
+    admittance = np.array([[y, -y], [-y, y]]).transpose(2, 0, 1)
+    return equations.Stamp(name, (first, second), admittance)
 
-    added = 0.0
-    for result in results:
-        transfer = np.array([output[nets.index(port)] for port in result.block.noisy_ports])
-        added += float(np.real(transfer @ result.noise @ np.conj(transfer)))
-    source = abs(output[nets.index("rf_in")]) ** 2 * 4 * measure.BOLTZMANN * T0 / Z0
-    return 1 + added / source
 
-# ==============================================================================
+# One transistor on its drain, gate and source nets, bulk at vss, as
+# G + jwC over its gate, drain and source.
+def transistor(device, nets, omega):
+    drain, gate, source = nets
+    admittance = device.conductance[None] + 1j * omega[:, None, None] * device.capacitance[None]
+    return equations.Stamp(device.name, (gate, drain, source), admittance)
+
+
+# The whole small-signal circuit over one sweep, stage by stage: the source
+# and match, stage 1, stage 2 with the mixer copy, the bias and the supply
+# filters. Each stamp names its part.
+def build_circuit(parts, sweep):
+    frequency = parts.frequency[sweep]
+    omega = 2 * math.pi * frequency
+    circuit = equations.Circuit()
+
+    circuit.add(equations.Stamp("R_source", ("rf_in",), np.full((len(frequency), 1, 1), 1 / Z0, dtype=complex)))
+    for role, (nets, admittance) in parts.passives[sweep].items():
+        circuit.add(equations.Stamp(role, nets, admittance))
+    for (first, second), farads in parts.wiring.items():
+        circuit.add(capacitor(f"C_wire {first}-{second}", first, second, farads, omega))
+    for role, device in parts.devices.items():
+        circuit.add(transistor(device, parameters.TRANSISTORS[role], omega))
+    for name in ("bias", "load"):
+        block = parts.blocks[name]
+        circuit.add(equations.Stamp(name, tuple(block.block.ports), block.admittance[sweep]))
+    return circuit
+
+
+def stamp_noise(circuit, parts, center):
+    noise = {}
+    for stamp in circuit.stamps:
+        if stamp.name == "R_source" or stamp.name in parts.devices:
+            continue
+        if stamp.name in ("bias", "load"):
+            block = parts.blocks[stamp.name]
+            nets = tuple(block.block.noisy_ports)
+            noise[stamp.name] = (nets, block.noise)
+            continue
+        correlation = equations.thermal_noise(stamp.admittance[center], parts.temperature)
+        if np.abs(correlation).max() > 0:
+            noise[stamp.name] = (stamp.nets, correlation)
+    for role, device in parts.devices.items():
+        drain, _, source = parameters.TRANSISTORS[role]
+        noise[f"{role} channel"] = ((drain, source), np.array([[device.noise, -device.noise],
+                                                                [-device.noise, device.noise]]))
+    return noise
+
+# ------------------------------------------------------------------------------
+# Common nodes
+# ------------------------------------------------------------------------------
+
+
+# A device as the designer's half circuit sees it, with the wiring that the
+# drawing adds between its own terminals.
+def with_wiring(device, nets, wiring):
+    drain, gate, source = nets
+
+    def between(first, second):
+        return wiring.get(tuple(sorted((first, second))), 0.0)
+
+    return equations.Device(device.name, device.gm, device.gmb, device.gds,
+                            cgs=device.cgs + between(gate, source),
+                            cgd=device.cgd + between(gate, drain),
+                            cgb=device.cgb, cdb=device.cdb, csb=device.csb,
+                            cds=device.cds + between(drain, source), cm=device.cm,
+                            noise=device.noise)
+
+
+# Admittance at a common node from its own parts, every net but the node
+# and the element's inner nets grounded. Wiring that reaches an inner net
+# belongs to the element, and the rest at the node to the node itself.
+def node_circuit(parts, node, inner, roles, devices, exclude, element_only):
+    frequency = parts.frequency["band"]
+    omega = 2 * math.pi * frequency
+    own = {node} | set(inner)
+    circuit = equations.Circuit()
+
+    def local(net):
+        return net if net in own else equations.GROUND
+
+    for role in roles:
+        nets, admittance = parts.passives["band"][role]
+        kept = [i for i, net in enumerate(nets) if net in own]
+        circuit.add(equations.Stamp(role, tuple(nets[i] for i in kept), admittance[:, kept][:, :, kept]))
+    for pair, farads in parts.wiring.items():
+        if pair in exclude or not own & set(pair):
+            continue
+        if element_only and not set(inner) & set(pair):
+            continue
+        circuit.add(capacitor(f"C_wire {pair[0]}-{pair[1]}", local(pair[0]), local(pair[1]), farads, omega))
+    for role in devices:
+        nets = [local(net) for net in parameters.TRANSISTORS[role]]
+        circuit.add(transistor(parts.devices[role], nets, omega))
+    return 1 / equations.impedance(circuit, len(frequency), [node])[:, 0, 0]
+
+
+def presented(parts, node, inner, element_roles, node_roles, devices, exclude):
+    whole = node_circuit(parts, node, inner, element_roles + node_roles, devices, exclude, False)
+    element = node_circuit(parts, node, inner, element_roles, [], exclude, True)
+    return whole, element
+
+
+def common_nodes(parts, center):
+    omega = 2 * math.pi * CENTER_HZ
+    m1 = with_wiring(parts.devices["M1"], parameters.TRANSISTORS["M1"], parts.wiring)
+    mf1 = with_wiring(parts.devices["Mf1"], parameters.TRANSISTORS["Mf1"], parts.wiring)
+
+    # stage 1: Mt and the pair's sources at the tail, the element beyond it
+    pair_terminals = {("d_n", "tail"), ("d_p", "tail"), ("gate_p", "tail"), ("gate_n", "tail")}
+    tail_y, tail_element = presented(parts, "tail", ["tail_x", "tail_mid"],
+                                     ["C_blk", "L_tail1", "L_tail2"], ["C_tune"], ["Mt"],
+                                     pair_terminals)
+    sources = 1j * omega * (parts.devices["M1"].csb + parts.devices["M2"].csb)
+    tail_y = tail_y[center] + sources
+    tail_element = tail_element[center]
+
+    # stage 2: the followers' drains at dnode, the coil, C_drn and the filter
+    follower_terminals = {("d_p", "dnode"), ("d_n", "dnode"), ("dnode", "src_n"), ("dnode", "src_p")}
+    dnode_y, dnode_element = presented(parts, "dnode", ["vdd_drn"],
+                                       ["L_drn", "C_drn", "R_fd", "C_fd"], [], [],
+                                       follower_terminals)
+    drains = 1j * omega * (parts.devices["Mf1"].cdb + parts.devices["Mf2"].cdb)
+    dnode_y = dnode_y[center] + drains
+    dnode_element = dnode_element[center]
+
+    tail_need = equations.needed_zcp_source(m1, omega)
+    dnode_need = equations.needed_zcp_follower(mf1, omega)
+    g_node = (tail_y - tail_element).real
+
+    # a symmetric pair on the mean load, before the loads' compensation
+    loads = [parts.passives["band"][role][1][center] for role in ("R_L1", "R_L2")]
+    y_load = np.mean([load[1, 1] for load in loads])
+    residual = (equations.even_gain(m1, omega, y_load, tail_y)
+                / equations.odd_gain(m1, omega, y_load))
+    return {
+        "tail_zcp_need": tail_need, "tail_zcp_pres": 1 / tail_y,
+        "dnode_zcp_need": dnode_need, "dnode_zcp_pres": 1 / dnode_y,
+        "tail_residual": residual,
+        "stage1_bound_db": equations.conductance_bound_db(m1.gm, g_node, tail_element.real, tail_need),
+    }
+
+# ------------------------------------------------------------------------------
 # Figures
-# ==============================================================================
+# ------------------------------------------------------------------------------
 
 
-# Voltages at rf_in and the open outputs per ampere into rf_in; the mixer
-# copy is inside the three-port, so the outputs are loaded as in the benches.
-def loaded_outputs(three):
-    z = three.z
-    return z[:, 0, 0], z[:, 1, 0], z[:, 2, 0]
+def l_section_input(parts, circuit, points):
+    series_nets, series = parts.passives["band"]["C_in"]
+    coil_nets, coil = parts.passives["band"]["L_in"]
+    arm = equations.Circuit([equations.Stamp("C_in", series_nets, series),
+                             equations.Stamp("L_in", coil_nets, coil)])
+    # pi of the series arm, between rf_in and g_p
+    z_arm = equations.impedance(arm, points, ["rf_in", "g_p"])
+    y_arm = np.linalg.inv(z_arm)
+    z_series = -1 / y_arm[:, 0, 1]
+    y_in_end = y_arm[:, 0, 0] + y_arm[:, 0, 1]
+    y_gate_end = y_arm[:, 1, 1] + y_arm[:, 0, 1]
+
+    rest = equations.Circuit([stamp for stamp in circuit.stamps
+                              if stamp.name not in ("C_in", "L_in", "R_source")])
+    y_shunt = 1 / equations.impedance(rest, points, ["g_p"])[:, 0, 0] + y_gate_end
+    z_in, step_up = equations.l_section(z_series, y_shunt, Z0)
+    z_in = 1 / (1 / z_in + y_in_end)
+    return z_in, step_up
 
 
-def output_figures(three):
-    frequency = three.frequency.f
+def output_figures(frequency, v_in, v_p, v_n):
     center = measure.index_at(frequency, CENTER_HZ)
     band = measure.band_mask(frequency)
-    v_in, v_p, v_n = loaded_outputs(three)
     return {
         "gain_db":             measure.differential_gain_db(v_p[center], v_n[center], v_in[center]),
         "cmrr_db":             measure.cmrr_db(v_p[center], v_n[center]),
         "phase_imbalance_deg": measure.worst_magnitude(measure.phase_imbalance_deg(v_p[band], v_n[band])),
         "amp_imbalance_db":    measure.worst_magnitude(measure.amp_imbalance_db(v_p[band], v_n[band])),
-        "s11_db":              measure.worst_highest(measure.s11_db((v_in[band] - Z0) / (v_in[band] + Z0))),
     }
 
 
-def model_figures(results):
+def equation_figures(parts):
     figures = {}
-    networks = {sweep: {result.block.name: block_network(result, sweep) for result in results}
-                for sweep in SWEEPS}
+    frequency = parts.frequency["band"]
+    points = len(frequency)
+    center = measure.index_at(frequency, CENTER_HZ)
+    band = measure.band_mask(frequency)
+    circuit = build_circuit(parts, "band")
 
-    # stability of the odd- and even-mode two-ports from rf_in
-    mixed = mixed_mode(three_port(join(networks["wide"])))
+    # signal from a 1 V source behind 50 ohm
+    voltages, _ = equations.solve(circuit, points, held={"vdd": np.zeros(points)},
+                                  injected={"rf_in": np.full(points, 1 / Z0)})
+    v_in, v_p, v_n = voltages["rf_in"], voltages["out_p"], voltages["out_n"]
+    figures.update(output_figures(frequency, v_in, v_p, v_n))
+    figures["stage1_cmrr_db"] = measure.cmrr_db(voltages["d_p"][center], voltages["d_n"][center])
+
+    z_in, step_up = l_section_input(parts, circuit, points)
+    figures["s11_db"] = measure.worst_highest(measure.s11_db(equations.reflection(z_in[band], Z0)))
+
+    # the cascade, stage by stage, at the centre
+    drains = voltages["d_p"][center] - voltages["d_n"][center]
+    figures["match_gain_db"] = 20 * math.log10(abs(voltages["g_p"][center]))
+    figures["stage1_gain_db"] = 20 * math.log10(abs(drains / voltages["g_p"][center]))
+    figures["stage2_gain_db"] = 20 * math.log10(abs((v_p[center] - v_n[center]) / drains))
+
+    # supply paths
+    ripple, _ = equations.solve(circuit, points, held={"vdd": np.ones(points)})
+    figures["ripple_2g44_db"] = measure.ripple_db(ripple["out_p"][center], ripple["out_n"][center], 1.0)
+    wide_frequency = parts.frequency["wide"]
+    wide_points = len(wide_frequency)
+    wide, _ = equations.solve(build_circuit(parts, "wide"), wide_points, held={"vdd": np.ones(wide_points)})
+    low = measure.index_at(wide_frequency, RIPPLE_LOW_HZ)
+    figures["ripple_100m_db"] = measure.ripple_db(wide["out_p"][low], wide["out_n"][low], 1.0)
+
+    # noise factor, summed from each source
+    contributions = noise_contributions(circuit, parts, center)
+    source = noise_transfer(circuit, points, center, ("rf_in",))
+    source_noise = abs(source[0]) ** 2 * 4 * measure.BOLTZMANN * T0 / Z0
+    figures["nf_db"] = 10 * math.log10(equations.noise_factor(source_noise, contributions))
+
+    # needed and presented Zcp at 2.44 GHz
+    nodes = common_nodes(parts, center)
+    for name in ("tail", "dnode"):
+        for kind in ("need", "pres"):
+            value = nodes[f"{name}_zcp_{kind}"]
+            figures[f"{name}_zcp_{kind}_re_ohm"] = value.real
+            figures[f"{name}_zcp_{kind}_im_ohm"] = value.imag
+    figures["stage1_bound_db"] = nodes["stage1_bound_db"]
+    figures["stage1_symmetric_cmrr_db"] = -20 * math.log10(abs(nodes["tail_residual"]))
+    return figures, contributions, source_noise
+
+
+# Transfer from unit currents injected at nets to v(out_p) - v(out_n).
+def noise_transfer(circuit, points, center, nets):
+    transfer = []
+    for net in nets:
+        if net == equations.GROUND:
+            transfer.append(0.0)
+            continue
+        voltages, _ = equations.solve(circuit, points, held={"vdd": np.zeros(points)},
+                                      injected={net: np.ones(points)})
+        transfer.append(voltages["out_p"][center] - voltages["out_n"][center])
+    return np.array(transfer)
+
+
+def noise_contributions(circuit, parts, center):
+    points = len(parts.frequency["band"])
+    nets = circuit.nets()
+    transfers = dict(zip(nets, noise_transfer(circuit, points, center, nets)))
+    transfers[equations.GROUND] = 0.0
+    transfers["vdd"] = 0.0
+    contributions = {}
+    for name, (stamp_nets, correlation) in stamp_noise(circuit, parts, center).items():
+        transfer = np.array([transfers[net] for net in stamp_nets])
+        contributions[name] = equations.output_noise(transfer, correlation)
+    return contributions
+
+
+def stability_figures(results):
+    figures = {}
+    networks = {result.block.name: block_network(result, "wide") for result in results}
+    mixed = mixed_mode(three_port(join(networks)))
     figures["k_odd_min"], figures["delta_odd_max"] = stability(odd_two_port(mixed))
     figures["k_even_min"], figures["delta_even_max"] = stability(even_two_port(mixed))
-
-    # transfer to the loaded outputs, as the ac bench measures it
-    figures.update(output_figures(three_port(join(networks["band"]))))
-
-    # stage 1's share, from d_p and d_n in the joined circuit
-    frequency = results[0].frequency["band"]
-    center = measure.index_at(frequency, CENTER_HZ)
-    amp = next(result for result in results if result.block.name == "amp")
-    drains = probe_voltages(amp, "band", node_voltages(results, "band", source=1.0))
-    figures["stage1_cmrr_db"] = measure.cmrr_db(drains[center, 0], drains[center, 1])
-
-    # supply rejection, nominal
-    wide = node_voltages(results, "wide", vdd=1.0)
-    low = measure.index_at(results[0].frequency["wide"], RIPPLE_LOW_HZ)
-    figures["ripple_100m_db"] = measure.ripple_db(wide["out_p"][low], wide["out_n"][low], 1.0)
-    ripple = node_voltages(results, "band", vdd=1.0)
-    figures["ripple_2g44_db"] = measure.ripple_db(ripple["out_p"][center], ripple["out_n"][center], 1.0)
-
-    figures["nf_db"] = 10 * math.log10(noise_factor(results))
-    return measure.finite(figures)
-
+    return figures
 
 def circuit_figures(directory):
     band = read(directory, "circuit_band.txt")
@@ -537,11 +746,19 @@ def run(directory, header, netlist):
     text = run_deck(directory, "circuit", circuit_deck(header, netlist))
     bias = read_operating_point(text)
     results = [simulate_block(block, directory, header, netlist, bias) for block in BLOCKS]
+    parts = simulate_parts(directory, header, netlist, bias, results)
 
-    model = model_figures(results)
+    model, contributions, source_noise = equation_figures(parts)
+    model.update(stability_figures(results))
+    model = measure.finite(model)
     transistors = circuit_figures(directory)
     saved = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "view": view(netlist),
-             "bias": bias, "model": model, "transistors": transistors}
+             "bias": bias, "model": model, "transistors": transistors,
+             "devices": {role: {name: value for name, value in vars(device).items()
+                                if not isinstance(value, np.ndarray)}
+                         for role, device in parts.devices.items()},
+             "channel_gm": parts.channel_gm,
+             "noise": {"source": source_noise, **contributions}}
     with open(os.path.join(directory, "model.json"), "w") as stream:
         json.dump(saved, stream, indent=1)
     return model, transistors
@@ -557,54 +774,85 @@ def view(netlist):
 def command(args):
     directory = environment("SIGNOFF_DIR")
     model, transistors = run(directory, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
+    # The transistors' other figures stay in model.json for the table,
+    # because signoff sim shortens a line of more than 30 figures.
     for name, value in model.items():
         print(f"{name} = {value!r}")
-    for name, value in transistors.items():
-        print(f"circuit_{name} = {value!r}")
+    print(f"circuit_cmrr_db = {transistors['cmrr_db']!r}")
     print(f"cmrr_error_db = {abs(model['cmrr_db'] - transistors['cmrr_db'])!r}")
     return 0
 
 
-def table(args):
-    path = os.path.join(args.directory, "model.json")
+READOUTS = {
+    "tail_zcp_need": "ohm", "tail_zcp_pres": "ohm", "dnode_zcp_need": "ohm", "dnode_zcp_pres": "ohm",
+    "stage1_bound_db": "dB", "stage1_symmetric_cmrr_db": "dB",
+    "match_gain_db": "dB", "stage1_gain_db": "dB", "stage2_gain_db": "dB",
+}
+STABILITY = ("k_odd_min", "delta_odd_max", "k_even_min", "delta_even_max")
+
+
+def load_run(directory):
+    path = os.path.join(directory, "model.json")
     try:
         with open(path) as stream:
-            saved = json.load(stream)
+            return json.load(stream)
     except (OSError, ValueError) as error:
         raise ModelError(f"{path}: {error}") from None
 
-    rows = [(name, saved["model"][name], saved["transistors"][name], unit)
-            for name, unit in UNITS.items()]
-    print(f"{'figure':<22}{'model':>10}{'transistors':>13}{'difference':>12}  unit")
-    for name, model, transistors, unit in rows:
-        print(f"{name:<22}{model:>10.3f}{transistors:>13.3f}{model - transistors:>12.1e}  {unit}")
-    for name in ("k_odd_min", "delta_odd_max", "k_even_min", "delta_even_max"):
-        print(f"{name:<22}{saved['model'][name]:>10.4g}")
+
+def readout(figures, name):
+    if name.endswith(("_need", "_pres")):
+        real, imag = figures[f"{name}_re_ohm"], figures[f"{name}_im_ohm"]
+        return f"{real:.0f} {'+-'[imag < 0]} j{abs(imag):.0f}"
+    return f"{figures[name]:.2f}"
+
+
+# The first run is printed beside its transistors, and every run given is
+# recorded, the first being tt.
+def table(args):
+    runs = [load_run(directory) for directory in args.directories]
+    first = runs[0]
+
+    print(f"{'figure':<26}{'model':>10}{'transistors':>13}{'difference':>12}  unit   ({first['corner']})")
+    for name, unit in UNITS.items():
+        model, transistors = first["model"][name], first["transistors"][name]
+        print(f"{name:<26}{model:>10.3f}{transistors:>13.3f}{model - transistors:>12.1e}  {unit}")
+    for name, unit in READOUTS.items():
+        print(f"{name:<26}{readout(first['model'], name):>16}  {unit}")
+    for name in STABILITY:
+        print(f"{name:<26}{first['model'][name]:>10.4g}")
 
     if args.csv:
+        corners = [run["corner"] for run in runs]
         stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
         with open(args.csv, "w", newline="") as stream:
             stream.write("# Generated by wesplit/model.py through `make model`; do not edit.\n"
-                         f"# command: signoff sim signoff/wesplit.toml model --corner {saved['corner']}\n"
-                         f"# view: model from block simulations ({saved['view']}) beside the whole "
-                         "transistor circuit's ac and noise in the same run, nominal\n"
-                         f"# date: {stamp}\n")
+                         "# command: signoff sim signoff/wesplit.toml model --corner C --samples 0, "
+                         f"for C in {' '.join(corners)}\n"
+                         f"# view: equation model from block simulations ({first['view']}) beside the "
+                         "whole transistor circuit's ac and noise in the same run, nominal\n"
+                         f"# {records.commit(ROOT)}, {stamp}\n")
             writer = csv.writer(stream)
-            writer.writerow(["figure", "model", "transistors", "difference", "unit"])
-            for name, model, transistors, unit in rows:
-                writer.writerow([name, f"{model:.4f}", f"{transistors:.4f}", f"{model - transistors:.2e}", unit])
-            for name in ("k_odd_min", "delta_odd_max", "k_even_min", "delta_even_max"):
-                writer.writerow([name, f"{saved['model'][name]:.5g}", "", "", ""])
+            writer.writerow(["figure", "unit"] + [f"{corner} {side}" for corner in corners
+                                                  for side in ("model", "transistors")])
+            for name, unit in UNITS.items():
+                writer.writerow([name, unit] + [f"{run[side][name]:.4f}" for run in runs
+                                                for side in ("model", "transistors")])
+            for name, unit in READOUTS.items():
+                writer.writerow([name, unit] + [value for run in runs for value in (readout(run["model"], name), "")])
+            for name in STABILITY:
+                writer.writerow([name, ""] + [value for run in runs
+                                              for value in (f"{run['model'][name]:.5g}", "")])
     return 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m wesplit.model",
-                                     description="Two-port model of the balun from block simulations.")
+                                     description="Equation model of the balun beside its transistors.")
     parser.set_defaults(action=command)
     actions = parser.add_subparsers(dest="action_name")
     shown = actions.add_parser("table", help="print a model run beside the transistors")
-    shown.add_argument("directory")
+    shown.add_argument("directories", nargs="+")
     shown.add_argument("--csv")
     shown.set_defaults(action=table)
     args = parser.parse_args(argv)

@@ -18,6 +18,12 @@ amplifier, a symmetric four-port built from the attenuator as its even-mode
 half and the amplifier as its odd-mode half, and a skewed balun (1 dB and 5
 degrees) as a three-port. tests/test_model.py reads them.
 
+model/networks.toml is written by hand. It holds the known networks of the
+equation model's tests: a common-source pair with resistive load and tail,
+a pair whose charge is referred to its source (so that a tail at -Z21odd/2
+nulls its even mode exactly), a matched 50 ohm termination, and an
+L-section from 50 to 600 ohm.
+
 mismatch/ holds what signoff sim leaves for the ac bench at ss_cold with
 c_wind=1.1 over four samples: its printed lines in stdout.txt and each
 sample's post.log under spec/ac/. Sample 2 has the least CMRR, 29.8 dB, and
