@@ -1391,32 +1391,62 @@ CMRR and the phase row as landed (29.58 dB and 2.55 degrees), now gives
 35.37 dB and 2.20 degrees or better at every corner (ss_hot_rc_high with
 the winding capacitance 20% high, section 6.7).
 
-8 The two-port model
+8 The equation model
 ====================
 
-wesplit/model.py splits the balun into the blocks of the top level and
-simulates each apart, with every port held by a source at the voltage that
-the whole circuit gives it at that corner, so each block keeps its bias. The
-blocks are the input network with L_in (wesplit_match), the extracted core
-with its gate resistors, L_tail, L_drn and the supply filters (wesplit_amp),
-the bias, and the mixer copy. Driving one port at a time gives each block's
-admittance matrix, and the drains d_p and d_n are probed in wesplit_amp. vdd
-is a port of the core and of the bias, so the same matrices carry the supply
-transfer. The short-circuit noise currents at the ports are taken from .noise
-through a noiseless CCVS on each source, and their correlations from the
-noise of each pair's difference and of one turned 90 degrees by a VCCS into
-an ideal coil. scikit-rf joins the blocks into a four-port (rf_in, out_p,
-out_n, vdd), vdd is shorted to leave the three-port, and se2gmm gives its
-differential and common modes. The odd-mode two-port is rf_in against the
-differential mode, and the even-mode two-port is rf_in against the common
-mode.
+wesplit/model.py predicts the balun's figures from the design's own
+equations, with parameters taken from block simulations at the corner that
+it is given. wesplit/parameters.py builds them. Each transistor of the core
+is copied and held at its operating point, and a short AC run of the copy
+gives its gate, drain and source admittances at each frequency, from which
+gm, gmb, gds, Cgs, Cgd, Cgb, Cdb, Csb, Cds and Cm are named. Each passive
+part (the L-section with R_term and C_sh, the tail and dnode elements, each
+coil with its spiral's capacitance, the loads, the coupling capacitors and
+the supply filters) is run alone. The core's wiring capacitance is read from
+the extracted netlist net by net, each side with its own, and each device
+is found there by the nets at its terminals, because the extraction
+renumbers devices. The bias and the mixer copy enter as simulated
+multi-ports with their noise.
 
-Every figure is printed beside the whole circuit's, which the same run
-simulates in the same folder. The table below gives the model at each corner
-from the model bench of ``signoff run signoff/wesplit.toml``, extracted core,
-nominal. The model and the transistors agree within 7e-4 dB in CMRR (row
-model_agreement, same run), because both are the same linear circuit at the
-same operating point.
+wesplit/equations.py holds the equations: the L-section's step-up and input
+impedance, each pair's odd- and even-mode half circuits, Z21odd and the
+needed Zcp = -Z21odd/2 beside the Zcp that each element presents, the
+2gm/G_tail bound, and the noise factor summed from each source. The figures
+come from one nodal solution of the small-signal circuit built from named
+stamps (each transistor, each passive part and each wiring capacitor), and
+the stage gains from its node voltages. The odd- and even-mode two-ports of
+the stability rows are still the blocks' simulated multi-ports joined by
+scikit-rf, and that join is tested on an attenuator and a line. The
+transistors' figures are simulated in the same run.
+
+The first cut took gm, gds and the capacitances from each transistor's
+operating point and gave 30.9 dB of CMRR at tt against 60.3 dB. Three terms
+were missing. Cdb was taken from the charge model's bulk column, which does
+not act while the bulk is at vss, so Mt's drain came out 153 fF too large
+and mistuned the tail. The operating point's gm is the channel's, about
+1.5% above what the terminals see (37.00 against 36.44 mS for M1 at tt),
+most likely through the diffusions' resistance, which was not confirmed.
+The drain's charge follows the gate nearly as much as Cgd does (Cm of
+44.6 fF against Cgd of 46.5 fF in M1), which a reciprocal Cgd leaves out.
+Taking each transistor's admittance matrices whole from the AC run of its
+copy closed the gap. Because the model is then built from the same
+small-signal content as the simulator, it agrees to within 0.022 dB, and
+it departs only where a stamp or a part is left out. The needed Zcp that it
+prints is the designer's rule, which nulls the even mode exactly only with
+the charge referred to the source; Cgb, Cdb and gmb sit on the bulk, so the
+nodal solution and not the rule gives the figure.
+
+The needed and presented Zcp at tt on the extracted core are -108 - j482
+and 175 - j307 ohm at the tail, and 49 + j897 and 54 - j342 ohm at dnode
+(``make model``). They differ from section 1's, which are of the schematic.
+The planted slip of both tail spirals to 0.605 nH moves the presented tail
+Zcp to 2.0 + j1.5 ohm, and the model and the transistors both read 1.64 dB
+of CMRR at tt, which row model_cmrr catches.
+
+The model's figures at every corner beside the transistors' are in
+doc/records/model.csv (``make model``), and the table below gives them from
+the model bench of ``signoff run signoff/wesplit.toml``, extracted core,
+nominal.
 
 .. list-table:: Model figures at each corner (extracted core, nominal, ``signoff run signoff/wesplit.toml``)
    :header-rows: 1
@@ -1473,7 +1503,7 @@ same operating point.
 The largest \|delta\| is at 0.1 GHz, where the input's DC block and the
 output coupling capacitors leave both ports nearly reflecting. With the
 compensation at the loads (section 6.7), stage 1 alone gives 38.2 dB or
-more at every corner, and stage 2 adds -0.5 to +1.5 dB. The whole circuit's
+more at every corner, and stage 2 adds -2.8 to +1.5 dB. The whole circuit's
 row is met at every corner over mismatch (37.31 dB worst, ff_hot sample 9).
 
 Splitting the top level into wesplit_match, wesplit_amp and the bias, so that

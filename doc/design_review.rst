@@ -12,9 +12,11 @@ gives the failing case, its severity, the fix and the bench, row or test that
 covers it in this project. Figures are from ``signoff run
 signoff/wesplit.toml`` with the extracted core, unless another run or view
 is named. Sections 2 to 5 give the figures of the design as it stood when
-each finding was closed, with coils larger than the kit can draw. Section 6
-gives those of the design with coils that can be drawn, and section 7 those
-of the design with unequal loads and two tail spirals, which stand now.
+each finding was closed, with coils larger than the kit can draw, except
+where a figure names the run of today's design. Section 6 gives those of
+the design with coils that can be drawn, section 7 those of the design with
+unequal loads and two tail spirals, which stand now, and section 8 the
+findings on the model and the documents.
 
 2 First review
 ==============
@@ -36,17 +38,19 @@ The findings of the first review are listed in the table below.
        5 dB at ss_hot.
      - serious
      - C_sh (cap_mim_m3_1) at g_p and a higher R_term. The design went further
-       than the plan, to 610 ohm (see the design notes), with L_in of 9.5 nH.
+       than the plan. R_term is now 711 ohm with L_in of 6.8 nH, the kit's
+       largest spiral scaled by value (design notes, section 6.6).
      - Rows s11 and gain at all five corners (benches sp and ac). Worst S11
-       -14.3 dB (ff_cold) and worst gain 13.1 dB (ss_hot).
+       -12.64 dB and worst gain 13.88 dB, both at ss_hot (``signoff run signoff/wesplit.toml``,
+       commit 2e52369939b7).
    * - DR-2
      - The noise budget was infeasible. A pair driven on one gate carries the
        noise of both devices and both loads, and NF reached 8.2 to 9.4 dB.
      - serious
      - Step-up to a high gate termination, gm near 30 mS per device at 3 mA,
        budgets added as noise factors.
-     - Row noise_figure at all five corners (bench noise). 5.9 dB at tt, 7.4 dB
-       at ss_hot.
+     - Row noise_figure at all five corners (bench noise). 5.39 dB at tt,
+       6.92 dB at ss_hot (``signoff run signoff/wesplit.toml``, commit 2e52369939b7).
    * - DR-3
      - -Z21odd/2 of the common-source pair is capacitive, so tuning the tail to
        the plan's sign, or adding a MIM to the tail, leaves 21 to 28 dB.
@@ -60,21 +64,26 @@ The findings of the first review are listed in the table below.
      - The tail's conductance bounds stage 1 at 2gm/G_tail. A short tail sink
        near triode gives 21 to 26 dB.
      - serious
-     - Mt of 300 x 1 um with the tail at 0.60 V, gm of 30 mS per device.
+     - Mt of 300 x 1 um. The tail sits at 0.50 to 0.63 V over the corners
+       with gm of 33 to 48 mS per device (op and tuning benches, schematic,
+       nominal).
      - Rows cmrr and function at all corners. Bench tuning prints Mt's gds
-       (0.36 mS at tt, schematic) and the tail's conductance, and the
-       crossings run prints Mt's gds at every crossing (0.50 mS at most, at
-       ss_hot).
+       (0.58 mS at tt, schematic) and the tail's conductance, and the
+       crossings run prints Mt's gds at every crossing (0.87 mS at most,
+       ss_cold with passives low and the coils' Q at 7.5, make crossings).
    * - DR-5
      - Stage 2 cannot add 6 dB with a coil of Q 10, because the coil's loss is
        of the order of the admittance that the node needs.
      - minor
-     - Stage 2 is budgeted at 0 to 5 dB and stage 1 meets the cmrr row alone.
+     - Stage 2 is budgeted at 0 to 5 dB. As landed, stage 1 met the cmrr
+       row alone only at tt (31.0 dB at ss_hot), and the text that said
+       otherwise was wrong. With the compensation at the loads stage 1
+       alone gives 38.2 dB or more at every corner.
      - The model bench prints stage1_cmrr_db, the CMRR at d_p and d_n in the
        joined blocks, beside cmrr_db at every corner (``signoff sim
        signoff/wesplit.toml model``, extracted core, nominal). Stage 1 alone
-       gives 31.0 dB at ss_hot and 34.4 dB at tt, and stage 2 adds 3.6 dB
-       (ss_cold) to 6.4 dB (ss_hot).
+       gives 63.1 dB at tt and 38.2 to 41.8 dB at the other corners, and
+       stage 2 adds -2.8 to +1.5 dB (model bench of ``signoff run signoff/wesplit.toml``).
    * - DR-6
      - A step response judged on v+ - v- alone cannot see an even-mode ring.
      - serious
@@ -103,9 +112,10 @@ The findings of the first review are listed in the table below.
      - L_drn ties dnode to vdd, so supply ripple at 2.44 GHz reaches dnode
        directly.
      - minor
-     - An RC filter (25 ohm, 20 pF) at the supply end of L_drn, and another
-       (25 ohm, 58 pF) feeding the stage-1 loads.
-     - Row ripple_2g44, 20 samples at tt (bench ripple): -38.0 dB worst.
+     - An RC filter at the supply end of L_drn, and another feeding the
+       stage-1 loads (now 86 ohm with 20 pF and 17 ohm with 145 pF).
+     - Row ripple_2g44, 20 samples at tt (bench ripple): -40.32 dB worst
+       (``signoff run signoff/wesplit.toml``, commit 2e52369939b7).
    * - DR-10
      - L_drn's series resistance drops DC, which the headroom budget left out.
      - minor
@@ -336,7 +346,7 @@ with the next change.
      - A missing figure is listed as not measured and fails the crossing.
      - tests/test_crossings.py.
    * - RV3-7
-     - The input 1 dB compression is -13.6 dBm at tt, below the -10 dBm that
+     - The input 1 dB compression is -13.86 dBm at tt (row input_p1db), below the -10 dBm that
        a Bluetooth LE receiver must take.
      - serious for the product, not a row
      - The low-gain mode of the plan, a switched pad ahead of L_in, which is
@@ -358,7 +368,8 @@ with the next change.
      - Every coil is at most 9.9 nH and carries the kit spiral's
        parasitics (design notes, section 1.1). The tail and dnode are tuned
        on MIM inside the drawn core (C_tune 29.6 fF, C_drn 0.22 pF), with
-       L_tail 9.6 nH, L_drn 9.9 nH and L_in 6.8 nH.
+       L_tail 9.6 nH, L_drn 9.9 nH and L_in 6.8 nH. The tail's element is
+       now two spirals of 6.05 nH and C_drn 0.35 pF (section 7).
      - Every row at every corner with the new coils (CMRR 31.22 dB worst,
        ss_hot sample 8; phase imbalance 2.05 degrees, ff_hot sample 9),
        tests/test_coil.py, and the crossings of CR-3. A run with the kit's
@@ -423,7 +434,8 @@ with the next change.
      - The match was retuned with L_in's own parasitics and R_term of
        711 ohm. The bypass switch's own budget of 2 ohm comes with the
        low-gain mode.
-     - Row noise_figure: 6.90 dB at ss_hot, 1.10 dB inside the limit.
+     - Row noise_figure: 6.92 dB at ss_hot, 1.08 dB inside the limit
+       (``signoff run signoff/wesplit.toml``, commit 2e52369939b7).
    * - CR-5
      - Scaling ind_05_220 by value puts a substrate branch of 5.36 kohm at
        g_p where the nearer kit cell has 3.67 kohm.
@@ -554,3 +566,73 @@ crossings and the 100-sample record are made by ``make crossings`` and
        2.48 GHz.
      - The ac bench's cm_in_phase_band_db, at every corner.
 
+
+8 Review of the signed-off landing: the model and the documents
+===============================================================
+
+The model, the datasheet and the documents were read against the
+specification after the design with coils that can be drawn was signed off.
+The findings and the runs that now cover them are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV3-1
+     - The model joined the admittance matrices of blocks simulated at the
+       whole circuit's operating point, the same linear circuit as the
+       whole, so row model_agreement could not fail and no equation of the
+       technique appeared in it.
+     - serious
+     - The model computes its figures from the equations (L-section,
+       half circuits, Z21odd and Zcp, the 2gm/G_tail bound, the noise
+       factor per source) in one nodal solution of named stamps, with each
+       transistor's admittances from an AC run of its own copy, each
+       passive part run alone and the wiring capacitance read from the
+       extracted netlist. It agrees with the transistors within 0.022 dB,
+       not by construction: the first cut missed by 29 dB at tt until
+       three device terms were put in (design notes, section 8).
+     - Rows model_agreement and model_cmrr at every corner, the L_tail slip
+       (1.64 dB), ``make model`` (doc/records/model.csv) and the tests on
+       known networks (a pair's differential and common-mode gains, a tail
+       at 1/Zcp, a matched termination's noise factor of 2, an attenuator
+       joined to a line).
+   * - RV3-2
+     - Figures in the review and the notes were stale (L_in 9.5 nH, the
+       tail at 0.60 V and 30 mS, ripple -38.0 dB, L_drn 30 nH), and the
+       datasheet named no run.
+     - serious
+     - The stale figures are corrected from ``signoff run
+       signoff/wesplit.toml`` (commit 2e52369939b7) and the records, which
+       name their command, commit and date. The crossings record was
+       regenerated on the final design.
+     - The datasheet's stamp above each generated table and its test.
+   * - RV3-3
+     - The datasheet was prose in Python strings, its views were asserted,
+       and its area rested on rules of thumb.
+     - serious
+     - doc/datasheet.md is written by hand, and only its tables are filled
+       by ``make datasheet``, each naming its run and reading each figure's
+       view from the run. The core's area is the drawn core's, and the
+       coils and MIM outside it are an estimate labelled as one, from the
+       kit spiral's drawn size scaled by value and the MIM plates counted
+       from the netlists.
+     - tests/test_datasheet.py, which compares every generated table with
+       the run or record that it names.
+   * - RV3-12
+     - The review said that stage 1 alone met the CMRR row, which held only
+       at tt. The model had no tests on known networks. The bench printed
+       imbalance as magnitudes only, so the swapped case showed only in the
+       per-point functions.
+     - minor
+     - The review's text is corrected (DR-5). The known-network tests are
+       those of RV3-1. The ac bench also prints amp_imbalance_signed_db and
+       phase_imbalance_signed_deg, the signed value where the magnitude is
+       worst.
+     - tests/test_measure.py, with the swapped order read through the
+       bench's reader as -1 dB and -5 degrees.

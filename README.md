@@ -83,9 +83,9 @@ The range crossings (`make crossings`, nominal) run every step at the five corne
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its least, typical and greatest value over the corners, the wideband and two-tone records, the area and the sign-off's open items. It is written by `make datasheet`. The records under doc/records/ are made outside continuous integration with the extracted core. `make wideband` sweeps every corner from 0.5 to 6.3 GHz, and `make twotone` gives the input third-order intercept at tt, ss_cold and ff_hot, with tones at 2.43 and 2.45 GHz: -4.18 dBm at tt, -5.06 dBm at ss_cold and -3.91 dBm at ff_hot (doc/records/iip3.csv).
 
-### 2.1 The two-port model
+### 2.1 The equation model
 
-wesplit/model.py is the model bench. It simulates the input network with L_in, wesplit_amp (the extracted core with its gate resistors, coils and supply filters, probed at d_p and d_n), the bias and the mixer copy apart, each held at the bias that the whole circuit gives it at that corner. scikit-rf joins their admittance matrices, and the joined three-port from rf_in to out_p and out_n is turned into its differential and common modes. The odd-mode two-port (rf_in against the differential mode) and the even-mode two-port (rf_in against the common mode) give the stability rows. The model predicts gain, CMRR, stage 1's share of it (stage1_cmrr_db), imbalance, S11, supply rejection and the noise figure, the last from each block's noise correlation at its ports. The same run simulates the whole circuit, and row model_agreement holds the two CMRRs within 3 dB. They agree within 7e-4 dB in the model bench of `signoff run signoff/wesplit.toml`, because both are the same linear circuit at the same operating point. `make model` prints every figure beside the transistors' at tt and writes doc/records/model.csv. In the same run, stage 1 alone gives 38.2 dB or more at every corner, and 63.1 dB at tt. doc/design_notes.rst lists the model's figures at every corner.
+wesplit/model.py is the model bench. It predicts gain, CMRR, stage 1's share of it (stage1_cmrr_db), amplitude and phase imbalance over the band, S11, the two ripple figures and the noise figure from the design's equations (wesplit/equations.py), with parameters from block simulations at the corner (wesplit/parameters.py): each transistor's admittances from an AC run of a copy held at its operating point, each passive part run alone, and the drawn core's wiring capacitance read net by net from the extracted netlist. It prints the needed and presented Zcp of both common nodes beside CMRR. The stability rows take the odd- and even-mode two-ports from the blocks' simulated multi-ports, joined by scikit-rf. The same run simulates the whole circuit, and row model_agreement holds the two CMRRs within 3 dB; they differ by 0.022 dB at most (tt) in `make model`, and the planted slip of the tail spirals moves both to 1.64 dB. `make model` prints every figure beside the transistors' at tt and writes the five corners to doc/records/model.csv. doc/design_notes.rst, section 8, gives the equations, the terms that the first cut missed and the model's figures at every corner.
 
 ## 3 Use
 
@@ -106,7 +106,7 @@ The other targets are listed in the table below.
 | `make tuning`                    | the common-node admittances against -Z21odd/2 (schematic)                     |
 | `make layout extract`            | draws the core, extracts it, runs DRC and LVS, and prints the ac figures at tt for the extracted core beside the schematic's |
 | `make crossings`                 | the benches at the crossings of the specification's ranges, with every coil 5% low and high, every coil's winding capacitance 20% low and high, and every coil's Q at 7.5, each at the five corners and the four passive crossings, with every bias device's margin from triode, written to doc/records/crossings.csv |
-| `make model`                     | the model bench at tt, printed beside the whole circuit's figures and written to doc/records/model.csv |
+| `make model`                     | the model bench at the five corners, printed beside the whole circuit's figures at tt and written to doc/records/model.csv |
 | `make wideband`                  | gain, CMRR, imbalance, S11 and noise figure from 0.5 to 6.3 GHz at the five corners, written to doc/records/wideband.csv and .png |
 | `make twotone`                   | IIP3 at tt, ss_cold and ff_hot from a two-tone transient, written to doc/records/twotone.csv, iip3.csv and twotone.png |
 | `make datasheet`                 | doc/datasheet.md from the records and the last sign-off run, which it starts if there is none (`DATASHEET_RUN=1` always starts one) |
