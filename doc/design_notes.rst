@@ -1458,7 +1458,7 @@ nominal.
      - ff_cold
      - ff_hot
    * - CMRR (dB)
-     - 60.29
+     - 60.31
      - 38.80
      - 39.89
      - 41.42

@@ -193,8 +193,13 @@ def read_run(folder, name):
 # ------------------------------------------------------------------------------
 # A sign-off run records neither, so the commit is the last one that changed
 # a tracked input of the run, once every input is found as the run hashed it,
-# and the date is the report's modification time. A run copied from another
+# and the date is the report's modification time. The run does not hash the
+# project's own readers and model or the configurations, so those count as
+# inputs too. A run copied from another
 # tree must keep its times (cp -p) to keep its date.
+
+
+COMMANDS = ["signoff/*.toml", "wesplit/*.py", ":!wesplit/datasheet.py"]
 
 
 def git(root, *arguments):
@@ -216,7 +221,7 @@ def run_commit(root, run):
         raise DatasheetError(f"{run.folder}: the design has changed since the run "
                              f"({', '.join(changed)}); run `{COMMAND} DATASHEET_RUN=1`")
 
-    tracked = git(root, "ls-files", "--", *inputs).split()
+    tracked = git(root, "ls-files", "--", *inputs, *COMMANDS).split()
     if not tracked:
         raise DatasheetError(f"{run.folder}: no input of the run is committed")
     if git(root, "status", "--porcelain", "--untracked-files=no", "--", *tracked):

@@ -41,7 +41,7 @@ The pins are listed in the table below.
 
 ## 2 Results
 
-The table below gives the worst corner of each row, from tt, ss_cold, ss_hot, ff_cold and ff_hot, with the worst of the 20 fixed-seed mismatch samples where a row is held over them. Each bench loads the balun with a transistor copy of the mixer's input pair at its bias. The extracted column comes from `signoff run signoff/wesplit.toml`, whose decks hold the core's extracted netlist and the schematics of the input network, bias and coils. The run's own table labels its rows "on the schematic" because those blocks have no layout, and its note names them. The model column comes from the model bench of the same run (section 2.1), with the extracted core, at each corner without mismatch.
+The table below gives the worst corner of each row, from tt, ss_cold, ss_hot, ff_cold and ff_hot, with the worst of the 20 fixed-seed mismatch samples where a row is held over them. Each bench loads the balun with a transistor copy of the mixer's input pair at its bias. The extracted column comes from `signoff run signoff/wesplit.toml` (commit c96564e72ba4, 2026-12-23), whose decks hold the core's extracted netlist and the schematics of the input network, bias and coils. The run's own table labels its rows "on the schematic" because those blocks have no layout, and its note names them. The model column comes from the model bench of the same run (section 2.1), with the extracted core, at each corner without mismatch.
 
 | Row                                               | Extracted core                | Model (nominal)      | Limit            |
 |---------------------------------------------------|-------------------------------|----------------------|------------------|
@@ -61,7 +61,7 @@ The table below gives the worst corner of each row, from tt, ss_cold, ss_hot, ff
 | Odd-mode \|delta\|, largest over 0.1 to 10 GHz    |                               | 0.925 (ff_hot)       | at most 1        |
 | Even-mode K, least over 0.1 to 10 GHz             |                               | 100.7 (ff_cold)      | at least 1       |
 | Even-mode \|delta\|, largest over 0.1 to 10 GHz   |                               | 0.929 (ff_hot)       | at most 1        |
-| Model CMRR less the transistors', magnitude       |                               | 6.9e-4 dB (tt)       | at most 3 dB     |
+| Model CMRR less the transistors', magnitude       |                               | 0.022 dB (tt)        | at most 3 dB     |
 | Core area                                         | 8229 um2                      |                      |                  |
 
 The project holds six rows of its own beside the specification's, in signoff/wesplit.toml. They are listed in the table below, from the same run.
