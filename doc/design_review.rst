@@ -39,7 +39,7 @@ The findings of the first review are listed in the table below.
      - serious
      - C_sh (cap_mim_m3_1) at g_p and a higher R_term. The design went further
        than the plan. R_term is now 711 ohm with L_in of 6.8 nH, the kit's
-       largest spiral scaled by value (design notes, section 6.6).
+       largest spiral scaled by value (design notes, section 6.3).
      - Rows s11 and gain at all five corners (benches sp and ac). Worst S11
        -12.64 dB and worst gain 13.88 dB, both at ss_hot (``signoff run signoff/wesplit.toml``,
        commit 2e52369939b7).
@@ -383,7 +383,7 @@ with the next change.
      - vg comes from a strong-inversion diode on a res_high_po resistor, fed
        by a wide pfet source with its own diode, 1.41 to 1.43 V at every
        corner. The tail falls to 0.49 to 0.63 V, which costs about 2 dB of
-       CMRR (design notes, section 2.12).
+       CMRR (design notes, section 10.12).
      - The op bench prints the margin of every bias device (XMPR 126 mV at
        ss_cold and 110 mV at ss_hot). Rows ripple_100m_corners and
        ripple_2g44_corners, 20 samples at every corner (-39.5 dB and
@@ -519,7 +519,7 @@ crossings and the 100-sample record are made by ``make crossings`` and
        ss_cold even while enabled, so they are not held within the balun's
        supply. The kick is common-mode and meets no junction, and the mixer
        pair's gate-source and gate-drain voltages stay within 1.13 and
-       0.16 V (design notes, section 2.16).
+       0.16 V (design notes, section 10.16).
      - The function bench's settle_ns and disable figures at every
        corner. No row gates them.
    * - CM-1
@@ -548,7 +548,7 @@ crossings and the 100-sample record are made by ``make crossings`` and
        ss_hot_rc_high. The replica pfet stays 30 mV from triode there:
        the resistor's high corner lifts vg by 80 mV, more than the window
        between Mt's and Mpr's margins at 1.62 V (design notes, section
-       2.17). It is listed in signoff/pending.
+       10.17). It is listed in signoff/pending.
      - doc/records/crossings.csv with each bias device's margin at the
        nine corners.
    * - CM-3

@@ -77,9 +77,9 @@ The project holds six rows of its own beside the specification's, in signoff/wes
 
 The specification takes the ripple rows on the schematic. Here they are signed off on the extracted core, like every other row. The model's ripple figures are nominal, without the loads' mismatch that sets the rows. The drawn core alone is also held to the specification's main figure by signoff/wesplit_core.toml (row core_cmrr, least 37.79 dB at ff_hot), which adds DRC, LVS and extraction. The schematic view (`--schematic`, no wiring) is not signed off: nominal, it gives a CMRR of 30.8 to 48.0 dB and 3.57 degrees of phase imbalance at ff_hot (`signoff sim signoff/wesplit.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --schematic`), because the loads' ratio and the coils are set for the drawn core.
 
-The coils that can be drawn cost rejection against the landed design, whose coils were larger than the kit's largest spiral: the worst CMRR over mismatch fell from 34.57 to 31.22 dB. The residual was in phase with the output, set by the tail's conductance. RL1 made 6.2% lower than RL2 cancels it, and the tail's element as two spirals of 6.05 nH holds the quadrature part over the coils' tolerance: the worst CMRR over 20 samples is now 37.31 dB, and over 100 samples 36.96 dB at the five corners and 36.09 dB with the coils' capacitance 10% off (`make mismatch SAMPLES=100`, doc/records/mismatch.csv), against 30.04 dB before (doc/design_notes.rst, section 6.7). The stretch row of 40 dB at tt is met at 60.29 dB.
+The coils that can be drawn cost rejection against the landed design, whose coils were larger than the kit's largest spiral: the worst CMRR over mismatch fell from 34.57 to 31.22 dB. The residual was in phase with the output, set by the tail's conductance. RL1 made 6.2% lower than RL2 cancels it, and the tail's element as two spirals of 6.05 nH holds the quadrature part over the coils' tolerance: the worst CMRR over 20 samples is now 37.31 dB, and over 100 samples 36.96 dB at the five corners and 36.09 dB with the coils' capacitance 10% off (`make mismatch SAMPLES=100`, doc/records/mismatch.csv), against 30.04 dB before (doc/design_notes.rst, section 2). The stretch row of 40 dB at tt is met at 60.29 dB.
 
-The range crossings (`make crossings`, nominal) run every step at the five corners and at the four ends of the passives against the transistors, and are recorded in doc/records/crossings.csv with every bias device's margin from triode. Every crossing meets every limit; the least CMRR is 34.68 dB and the largest phase imbalance 2.41 degrees. One bias device falls short of the 100 mV that each is held to: the gate bias's replica pfet is 30 mV from triode with ss devices at 85 C and the passives high, where the resistors' high corner lifts the gate bias. It stands in signoff/pending (doc/design_notes.rst, section 2.17).
+The range crossings (`make crossings`, nominal) run every step at the five corners and at the four ends of the passives against the transistors, and are recorded in doc/records/crossings.csv with every bias device's margin from triode. Every crossing meets every limit; the least CMRR is 34.68 dB and the largest phase imbalance 2.41 degrees. One bias device falls short of the 100 mV that each is held to: the gate bias's replica pfet is 30 mV from triode with ss devices at 85 C and the passives high, where the resistors' high corner lifts the gate bias. It stands in signoff/pending (doc/design_notes.rst, section 10.17).
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its least, typical and greatest value over the corners, the wideband and two-tone records, the area and the sign-off's open items. It is written by `make datasheet`. The records under doc/records/ are made outside continuous integration with the extracted core. `make wideband` sweeps every corner from 0.5 to 6.3 GHz, and `make twotone` gives the input third-order intercept at tt, ss_cold and ff_hot, with tones at 2.43 and 2.45 GHz: -4.18 dBm at tt, -5.06 dBm at ss_cold and -3.91 dBm at ff_hot (doc/records/iip3.csv).
 
