@@ -295,7 +295,7 @@ the table below.
        network.
      - Rows stability_odd_k, stability_odd_delta, stability_even_k and
        stability_even_delta at every corner, from the mixed-mode three-port
-       rf_in to out_p and out_n. K is at least 55 (odd, ff_cold) and |delta|
+       rf_in to out_p and out_n. K is at least 55 (odd, ff_cold) and \|delta\|
        at most 0.925 (even, ff_hot), largest at 0.1 GHz, where the DC blocks
        leave both ports nearly reflecting.
    * - RP-5
