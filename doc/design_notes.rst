@@ -598,6 +598,25 @@ that is already capacitive at 2.44 GHz (a 28.5 nH value with a spiral's
 capacitance) has no solution and ngspice stops on a parameter of -nan. The
 run fails, which is the wanted outcome for a coil that cannot be drawn.
 
+A row of signoff/wesplit.toml that carries its own settings (``at =
+{c_wind = [0.9, 1.1]}``) adds its samples to every run of its bench, with
+range lines such as ``ac tt c_wind=0.9 mismatch`` and folders such as
+``tt_c_wind_0.9_sample_N``. benches/mismatch.py read every sample folder and
+the last range line of a corner, so its first 100-sample record mixed the
+coil-tolerance samples into the five corners and failed its own check of
+the printed range. It now reads only its case's own folders and line
+(tests/test_mismatch.py). The datasheet's reader of values.csv stopped on
+the same wheres and on the three-sigma row's ``tt, 3sigma of 20 samples``,
+and reads both now.
+
+signoff sim shortens a bench line of more than 30 figures to ``and N
+more``, which wesplit.simout cannot read, so the model's command prints 28
+figures and keeps the rest in model.json.
+
+A sign-off run hashes its decks, netlists and drawing but not the project's
+own readers and model, so the datasheet names the last commit that changed
+either.
+
 10 Design failures
 ==================
 

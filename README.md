@@ -75,17 +75,17 @@ The project holds six rows of its own beside the specification's, in signoff/wes
 | Phase imbalance, 2.40 to 2.48 GHz, coils' capacitance 10% low and high, 20 samples at every corner | 2.03 deg (ff_hot, c_wind 0.9) | at most 2.5 deg |
 | CMRR, mean less three sigma of 20 samples at every corner   | 36.74 dB (ff_hot)   | at least 30 dB |
 
-The specification takes the ripple rows on the schematic. Here they are signed off on the extracted core, like every other row. The model's ripple figures are nominal, without the loads' mismatch that sets the rows. The drawn core alone is also held to the specification's main figure by signoff/wesplit_core.toml (row core_cmrr, least 37.79 dB at ff_hot), which adds DRC, LVS and extraction. The schematic view (`--schematic`, no wiring) is not signed off: nominal, it gives a CMRR of 30.8 to 48.0 dB and 3.57 degrees of phase imbalance at ff_hot (`signoff sim signoff/wesplit.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --schematic`), because the loads' ratio and the coils are set for the drawn core.
+The specification takes the ripple rows on the schematic. Here they are signed off on the extracted core, like every other row. The model's ripple figures are nominal, without the loads' mismatch that sets the rows. The drawn core alone is also held to the specification's main figure by signoff/wesplit_core.toml (row core_cmrr, least 37.79 dB at ff_hot in `signoff run signoff/wesplit_core.toml`, commit c96564e72ba4), which adds DRC, LVS and extraction. The schematic view (`--schematic`, no wiring) is not signed off: nominal, it gives a CMRR of 30.8 to 48.0 dB and 3.57 degrees of phase imbalance at ff_hot (`signoff sim signoff/wesplit.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --schematic`), because the loads' ratio and the coils are set for the drawn core.
 
-The coils that can be drawn cost rejection against the landed design, whose coils were larger than the kit's largest spiral: the worst CMRR over mismatch fell from 34.57 to 31.22 dB. The residual was in phase with the output, set by the tail's conductance. RL1 made 6.2% lower than RL2 cancels it, and the tail's element as two spirals of 6.05 nH holds the quadrature part over the coils' tolerance: the worst CMRR over 20 samples is now 37.31 dB, and over 100 samples 36.96 dB at the five corners and 36.09 dB with the coils' capacitance 10% off (`make mismatch SAMPLES=100`, doc/records/mismatch.csv), against 30.04 dB before (doc/design_notes.rst, section 2). The stretch row of 40 dB at tt is met at 60.29 dB.
+The coils that can be drawn cost rejection against the landed design, whose coils were larger than the kit's largest spiral: the worst CMRR over mismatch fell from 34.57 to 31.22 dB (`signoff run signoff/wesplit.toml` on each design). The residual was in phase with the output, set by the tail's conductance. RL1 made 6.2% lower than RL2 cancels it, and the tail's element as two spirals of 6.05 nH holds the quadrature part over the coils' tolerance: the worst CMRR over 20 samples is now 37.31 dB (`signoff run signoff/wesplit.toml`, commit c96564e72ba4), and over 100 samples 36.96 dB at the five corners and 36.09 dB with the coils' capacitance 10% off (`make mismatch SAMPLES=100`, doc/records/mismatch.csv), against 30.04 dB before (doc/design_notes.rst, section 2). The stretch row of 40 dB at tt is met at 60.29 dB (same run).
 
 The range crossings (`make crossings`, nominal) run every step at the five corners and at the four ends of the passives against the transistors, and are recorded in doc/records/crossings.csv with every bias device's margin from triode. Every crossing meets every limit; the least CMRR is 34.68 dB and the largest phase imbalance 2.41 degrees. One bias device falls short of the 100 mV that each is held to: the gate bias's replica pfet is 30 mV from triode with ss devices at 85 C and the passives high, where the resistors' high corner lifts the gate bias. It stands in signoff/pending (doc/design_notes.rst, section 10.17).
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its least, typical and greatest value over the corners, the wideband and two-tone records, the area and the sign-off's open items. It is written by `make datasheet`. The records under doc/records/ are made outside continuous integration with the extracted core. `make wideband` sweeps every corner from 0.5 to 6.3 GHz, and `make twotone` gives the input third-order intercept at tt, ss_cold and ff_hot, with tones at 2.43 and 2.45 GHz: -4.18 dBm at tt, -5.06 dBm at ss_cold and -3.91 dBm at ff_hot (doc/records/iip3.csv).
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its least, typical and greatest value over the corners, the wideband and two-tone records, the area, and points to signoff/pending for the open items. It is written by `make datasheet`. The records under doc/records/ are made outside continuous integration with the extracted core. `make wideband` sweeps every corner from 0.5 to 6.3 GHz, and `make twotone` gives the input third-order intercept at tt, ss_cold and ff_hot, with tones at 2.43 and 2.45 GHz: -4.18 dBm at tt, -5.06 dBm at ss_cold and -3.91 dBm at ff_hot (doc/records/iip3.csv).
 
 ### 2.1 The equation model
 
-wesplit/model.py is the model bench. It predicts gain, CMRR, stage 1's share of it (stage1_cmrr_db), amplitude and phase imbalance over the band, S11, the two ripple figures and the noise figure from the design's equations (wesplit/equations.py), with parameters from block simulations at the corner (wesplit/parameters.py): each transistor's admittances from an AC run of a copy held at its operating point, each passive part run alone, and the drawn core's wiring capacitance read net by net from the extracted netlist. It prints the needed and presented Zcp of both common nodes beside CMRR. The stability rows take the odd- and even-mode two-ports from the blocks' simulated multi-ports, joined by scikit-rf. The same run simulates the whole circuit, and row model_agreement holds the two CMRRs within 3 dB; they differ by 0.022 dB at most (tt) in `make model`, and the planted slip of the tail spirals moves both to 1.64 dB. `make model` prints every figure beside the transistors' at tt and writes the five corners to doc/records/model.csv. doc/design_notes.rst, section 8, gives the equations, the terms that the first cut missed and the model's figures at every corner.
+wesplit/model.py is the model bench. It predicts gain, CMRR, stage 1's share of it (stage1_cmrr_db), amplitude and phase imbalance over the band, S11, the two ripple figures and the noise figure from the design's equations (wesplit/equations.py), with parameters from block simulations at the corner (wesplit/parameters.py): each transistor's admittances from an AC run of a copy held at its operating point, each passive part run alone, and the drawn core's wiring capacitance read net by net from the extracted netlist. It prints the needed and presented Zcp of both common nodes beside CMRR. The stability rows take the odd- and even-mode two-ports from the blocks' simulated multi-ports, joined by scikit-rf. The same run simulates the whole circuit, and row model_agreement holds the two CMRRs within 3 dB; they differ by 0.022 dB at most (tt) in `make model`, and the planted slip of the tail spirals moves both to 1.64 dB at tt (the patch applied to a copy, `signoff sim signoff/wesplit.toml model --corner tt`). `make model` prints every figure beside the transistors' at tt and writes the five corners to doc/records/model.csv. doc/design_notes.rst, section 8, gives the equations, the terms that the first cut missed and the model's figures at every corner.
 
 ## 3 Use
 
