@@ -3,6 +3,7 @@
 # Tests of the datasheet's tables
 # ------------------------------------------------------------------------------
 
+import hashlib
 import json
 import os
 import re
@@ -96,7 +97,6 @@ def cells_of(lines, name):
 
 
 def test_case_reports_hash_the_case_netlists():
-    import hashlib
     for name in datasheet.RUNS:
         report = json.loads((CASE / "run" / name / "report.json").read_text())
         for path, digest in report["inputs"].items():
@@ -271,7 +271,6 @@ def test_a_changed_design_fails(project, capsys):
 def test_uncommitted_inputs_fail(project, capsys):
     netlist = project / "spice" / "wesplit_core.spice"
     netlist.write_text(netlist.read_text() + "* changed\n")
-    import hashlib
     for name in datasheet.RUNS:
         path = project / "run" / name / "report.json"
         report = json.loads(path.read_text())

@@ -55,35 +55,9 @@ def parse_figures(body):
     return figures
 
 
-# Each bench prints "BENCH CORNER: name=value, ..." (a range and its sigma
-# for each name over mismatch samples), and the run ends with a line that
-# names the views. A bench that printed no line, or a line that is not
-# figures, is a problem.
-def read_lines(stdout, benches):
-    lines, problems, view = [], [], None
-    seen = set()
-    for line in stdout.splitlines():
-        if line.startswith("Not a sign-off."):
-            view = line.removeprefix("Not a sign-off.").split("; runs in")[0].strip()
-            continue
-        head, separator, body = line.partition(": ")
-        bench = head.split(" ")[0] if separator else None
-        if bench not in benches:
-            continue
-        seen.add(bench)
-        parsed = parse_figures(body)
-        if parsed is None:
-            problems.append(f"{bench}: {body}")
-        else:
-            lines.append((line, parsed))
-
-    problems += [f"{bench}: no figures printed" for bench in benches if bench not in seen]
-    return lines, problems, view
-
-
-# The parts of a run's output that the record scripts read: the views that
-# it names, whether any row missed its limit, and each bench line as the
-# words of its head ("ac tt c_wind=0.9 mismatch") and its body.
+# The parts of a run's output that the readers use: the views that it
+# names, whether any row missed its limit, and each bench line as the words
+# of its head ("ac tt c_wind=0.9 mismatch") and its body.
 def scan_run(stdout):
     view, missed_row, lines = None, False, []
     for line in stdout.splitlines():
@@ -98,6 +72,29 @@ def scan_run(stdout):
         if separator and len(words) >= 2:
             lines.append((words, body))
     return view, missed_row, lines
+
+
+# Each bench prints "BENCH CORNER: name=value, ..." (a range and its sigma
+# for each name over mismatch samples), and the run ends with a line that
+# names the views. A bench that printed no line, or a line that is not
+# figures, is a problem.
+def read_lines(stdout, benches):
+    lines, problems = [], []
+    seen = set()
+    view, _, found = scan_run(stdout)
+    for words, body in found:
+        bench = words[0]
+        if bench not in benches:
+            continue
+        seen.add(bench)
+        parsed = parse_figures(body)
+        if parsed is None:
+            problems.append(f"{bench}: {body}")
+        else:
+            lines.append((f"{' '.join(words)}: {body}", parsed))
+
+    problems += [f"{bench}: no figures printed" for bench in benches if bench not in seen]
+    return lines, problems, view
 
 
 def read_output(stdout, benches):
