@@ -11,7 +11,7 @@
 * global so that the tuning bench can copy them and the crossings can move
 * them. c_wind scales every coil's winding capacitance for the crossings.
 
-.param l_in   = 6.8n
+.param l_in   = 7.0n
 .param l_tail = 6.05n
 .param l_drn  = 9.9n
 .param q_coil = 10
@@ -21,14 +21,14 @@
 * poly sheet and contact resistances at the corner.
 .param r_gate = {rp1*4/(12*0.15*48) + rcp1/192}
 
-.subckt wesplit rf_in out_p out_n en iref vdd vss
+.subckt wesplit rf_in out_p out_n en gain_low iref vdd vss
 
 * ==============================================================================
 * Blocks
 * ==============================================================================
 * The same three blocks are simulated apart by the two-port model, so each is
 * a subcircuit here and the model sees the very netlist that the benches do.
-XMATCH rf_in g_p g_n vg vss wesplit_match
+XMATCH rf_in g_p g_n vg gain_low vdd vss wesplit_match
 XAMP g_p g_n out_p out_n vb_tail vb_fol vdd vss wesplit_amp
 XBIAS iref en vb_tail vb_fol vg vdd vss wesplit_bias
 
@@ -37,8 +37,8 @@ XBIAS iref en vb_tail vb_fol vg vdd vss wesplit_bias
 * ==============================================================================
 * Input network with its coil
 * ==============================================================================
-.subckt wesplit_match rf_in g_p g_n vg vss
-XINPUT rf_in rf_x g_p g_n vg vss wesplit_input
+.subckt wesplit_match rf_in g_p g_n vg gain_low vdd vss
+XINPUT rf_in rf_x g_p g_n vg gain_low vdd vss wesplit_input
 * L-section series arm, net of C_in
 XLIN rf_x g_p vss wesplit_coil l={l_in} q={q_coil} cw={c_wind}
 .ends wesplit_match

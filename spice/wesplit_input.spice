@@ -1,32 +1,101 @@
 * ------------------------------------------------------------------------------
 * wesplit_input.spice
-* Input DC block, gate termination and bias networks
+* Input gain switch, DC blocks, termination and gate bias
 * ------------------------------------------------------------------------------
 * The series coil between rf_x and g_p lies outside this block. With C_sh and
 * the gate it forms an L-section that steps 50 ohm up to R_term.
+*
+* In high gain the bypass switch joins sw_a to sw_b. In low gain it is off
+* and the T pad between them is switched in by its shunt leg. Every switch
+* channel is biased through its own resistor from the phase opposite its
+* gate, at vss when on and at vdd when off, so an off switch keeps its gate
+* and junctions reverse-biased over a 0 dBm swing. The gates are fed through
+* large resistors and follow the channel at RF.
 
-.subckt wesplit_input rf_in rf_x g_p g_n vg vss
+.subckt wesplit_input rf_in rf_x g_p g_n vg gain_low vdd vss
+
+* ==============================================================================
+* Gain control
+* ==============================================================================
+* The switches' levels come from a filtered supply, because the gate
+* capacitance of the bypass carries any ripple on its gate line into the
+* port. 1.1 kohm and 10.8 pF, corner near 13 MHz.
+XRCTL vdd vdd_ctl vss sky130_fd_pr__res_high_po w=0.35 l=0.2
+XCCTL vdd_ctl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=6 m=6
+
+* Each output sees a 10 kohm load to vss in the wrong state (through the
+* switch that the other phase has turned on), so both stages are sized to
+* hold a valid level against it at ss and 85 C and cannot latch wrong.
+XMI1P gl_b gain_low vdd_ctl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMI1N gl_b gain_low vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI2P gl   gl_b     vdd_ctl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMI2N gl   gl_b     vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ==============================================================================
+* DC blocks
+* ==============================================================================
+* The port's block is large, -3.3 ohm, so that the pad and the bypass see
+* nearly the same source and C_in sets the L-section's series arm in both
+* modes. A block at each side holds the switches' channels apart from the
+* port and from vg.
+* 19.8 pF
+XCA  rf_in sw_a sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=11 m=11
+* 3.6 pF, -18 ohm, taken up by the coil
+XCIN sw_b  rf_x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=2 m=2
+
+* ==============================================================================
+* Bypass switch
+* ==============================================================================
+* 1.8 ohm at ss and 85 C (1.2 ohm at tt), inside the 2 ohm that the noise
+* figure allows. 106 fingers of 5 um.
+XMBYP sw_a byp_g sw_b vss sky130_fd_pr__nfet_01v8 w=530 l=0.15 nf=106
++ ad=76.85 as=76.85 pd=591.48 ps=591.48
+* 10 kohm, so the gate follows the channel and its capacitance leaves the
+* port in either state
+XRBG gl_b byp_g vss sky130_fd_pr__res_high_po w=0.35 l=10
+* channel bias, the pad's resistors carry it to sw_b
+XRBC gl   sw_a  vss sky130_fd_pr__res_high_po w=0.35 l=10
+
+* ==============================================================================
+* T pad
+* ==============================================================================
+* 48 ohm/sq poly, whose resistors have no head. The arms are 36 ohm and
+* the shunt leg 15 ohm before the switch and its block, a T of about 16 dB
+* between 50 ohm ends. The shunt leg was lengthened until the step sat in
+* the middle of its window at every corner.
+XRP1 sw_a  pad_m sky130_fd_pr__res_generic_po w=2 l=1.5
+XRP2 pad_m sw_b  sky130_fd_pr__res_generic_po w=2 l=1.5
+XRP3 pad_m pad_k sky130_fd_pr__res_generic_po w=4 l=1.25
+* 14.4 pF, -4.5 ohm in the shunt leg
+XCK  pad_k sh_d  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=8 m=8
+* 3.9 ohm at tt and 5.8 ohm at ss and 85 C. 40 fingers of 5 um.
+XMSH sh_d sh_g vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
++ ad=29 as=29 pd=223.2 ps=223.2
+XRSG gl   sh_g vss sky130_fd_pr__res_high_po w=0.35 l=10
+XRSC gl_b sh_d vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 * ==============================================================================
 * Driven gate
 * ==============================================================================
-* 3.6 pF, -18 ohm at 2.44 GHz, taken up by the coil
-XCIN rf_in rf_x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=2 m=2
-* 711 ohm: 58.7 ohm head plus 11.5 um of 5.73 um body. The coil's substrate
-* loss of 3.7 kohm sits across it, so g_p is stepped up to about 600 ohm.
-* Each 100 ohm more here takes about 0.3 dB off the noise figure at ss and
-* 85 C and narrows the match.
-XRTERM vg g_p vss sky130_fd_pr__res_high_po w=5.73 l=11.5
-* 0.2 pF, with the drawn gate and its wiring near the 0.36 pF that a Qp of
-* 3.3 needs
-XCSH g_p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 1.05 kohm: 58.7 ohm head plus 17.5 um of 5.73 um body, with the coil's
+* substrate loss of 3.7 kohm across it. Raised from 711 ohm when the gain
+* switches came in: each 100 ohm more takes about 0.1 dB off the noise
+* figure at ss and 85 C and narrows the match.
+XRTERM vg g_p vss sky130_fd_pr__res_high_po w=5.73 l=17.5
+* 0.34 pF, with the drawn gate and its wiring near the Qp that L_in needs
+XCSH g_p vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
 * ==============================================================================
 * Held gate
 * ==============================================================================
-* Same 711 ohm as R_term so both gates see the same source at low frequency.
+* Same 1.05 kohm as R_term so both gates see the same source at low
+* frequency.
 * The 3.6 pF bypass shorts its noise at 2.44 GHz (0.3 ohm real part).
-XRGN vg g_n vss sky130_fd_pr__res_high_po w=5.73 l=11.5
+XRGN vg g_n vss sky130_fd_pr__res_high_po w=5.73 l=17.5
 XCGN g_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=2 m=2
 
 * ==============================================================================
