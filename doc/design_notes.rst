@@ -425,18 +425,85 @@ buses are not included.
 
 L_in carries its winding capacitance and, at g_p, the substrate branch of
 ind_05_125 (3.67 kohm at 2.44 GHz), which sits in parallel with R_term
-(CR-5). The match is L_in of 6.8 nH, C_sh of 10 by 10 um (0.2 pF) and
-R_term of 11.5 um (711 ohm, with R_gn the same), with C_in at 3.6 pF
-(``signoff sim signoff/wesplit.toml ac sp noise --corner C --samples 0 --at
-l_in=...``, extracted core). A coil above 7.855 nH raised the noise figure
-(8.16 dB at ss_hot with 8.3 nH) through its series loss and the kit's
-resistance floor. R_term is the main lever. Each 100 ohm takes about 0.3 dB
-off the noise figure at ss_hot and narrows the match, so that 824 ohm gave
-6.64 dB but S11 of -9.5 dB, and 711 ohm keeps S11 at -12.9 dB at the worst
-corner (ss_hot). The noise figure at ss_hot is 6.90 dB, 1.10 dB inside the
-8 dB limit (``signoff run signoff/wesplit.toml``), against 7.38 dB in the
-earlier design. That margin is what the bypass switch of the low-gain mode
-will take from (CR-4).
+(CR-5). The match is L_in of 7.0 nH, C_sh of 13 by 13 um (0.34 pF) and
+R_term of 17.5 um (1.05 kohm, with R_gn the same), with the port's 19.8 pF
+block and C_in of 3.6 pF in series, and the gain switches of section 6.4 in
+place. A coil above 7.855 nH raises the noise figure through its series loss
+and the kit's resistance floor. R_term is the main lever, and each 100 ohm
+takes about 0.1 dB off the noise figure at ss_hot and narrows the match.
+The table below gives the sweep that set it, with the switches in place
+(``signoff sim signoff/wesplit.toml sp noise --samples 0``, extracted core,
+the L_in and C_sh of each line's best S11 at the worst corner).
+
+.. table:: Match with the gain switches in place, worst over the five corners
+
+   ============  ======  =====  ===============  ====================
+   R_term        L_in    C_sh   S11, worst       NF at ss_hot
+   ============  ======  =====  ===============  ====================
+   711 ohm       6.6 nH  14 um  -10.22 dB        7.95 dB
+   823 ohm       7.0 nH  13 um  -10.69 dB        7.69 dB
+   935 ohm       7.0 nH  13 um  -10.34 dB        7.48 dB
+   1.05 kohm     7.0 nH  13 um  -10.03 dB        7.31 dB
+   ============  ======  =====  ===============  ====================
+
+With 1.05 kohm the noise figure at ss_hot is 7.33 dB, 0.67 dB inside the
+8 dB limit, and S11 is -10.06 dB at worst (ff_cold), against -12.64 dB
+without the switches (``signoff sim signoff/wesplit.toml ac sp noise
+--samples 0``, branch i13-pad). With every coil's winding capacitance 10%
+low or high, S11 is -9.15 dB at worst (ss_hot, 10% low) and the noise
+figure 7.40 dB (ss_hot, 10% high).
+
+6.4 Gain switches and the pad
+-----------------------------
+
+The low-gain mode puts a T pad of about 16 dB between the port's DC block
+and C_in, ahead of L_in, so the pair, both tuned common nodes and every bias
+line are the same in both modes (PR-1). In high gain a series nfet of
+530 um bypasses the pad and the pad's shunt leg is open. In low gain the
+bypass is off and an nfet of 200 um closes the shunt leg to vss through a
+14.4 pF block. The pad's arms are two 36 ohm res_generic_po resistors,
+which have no head, and its shunt leg is 15 ohm with the switch's 3.1 ohm
+(tt) and the block's -4.5 ohm.
+
+Each switch's gate is fed through 10 kohm, so that it follows its channel
+at 2.44 GHz and the gate's capacitance leaves the port. Its channel is
+biased through 10 kohm from the opposite phase, at vss when it is on and at
+vdd when it is off. The off bypass in low gain therefore sits 1.62 V or more
+below its channel and its junctions are reverse-biased by vdd, against the
+0.32 V peak of a 0 dBm input. The DC blocks around the switches hold the
+channels apart from the port and from vg, at which rf_x sits through L_in.
+The port's block is large (-3.3 ohm), so that C_in sets the L-section's
+series arm in both modes and the pad drives it from nearly 50 ohm. With
+C_in and the port's block of 7.2 pF each, the pad's side of the L-section
+lost the port's block and the step moved 1.7 dB between the corners.
+
+The two inverters that drive the switches run from vdd through 1.1 kohm
+with 10.8 pF, because ripple on the bypass's gate line reaches the port
+through its gate capacitance. Each inverter is sized to hold its level
+against a 10 kohm load, so that the chain cannot latch in the wrong state
+(section 10.19).
+
+The table below gives the switches and the step at each corner
+(``signoff sim signoff/wesplit.toml switch ac --samples 0``, with ``--at
+gain_low=1`` for the low-gain figures, branch i13-pad).
+
+.. table:: Switches and gain step at each corner
+
+   =======  ==========  ==========  ==============  =============  ==========
+   Corner   Bypass on   Shunt on    Gain, high      Gain, low      Step
+   =======  ==========  ==========  ==============  =============  ==========
+   tt       1.19 ohm    3.15 ohm    16.60 dB        0.05 dB        16.55 dB
+   ss_cold  1.18 ohm    3.12 ohm    15.85 dB        -0.09 dB       15.94 dB
+   ss_hot   1.76 ohm    4.66 ohm    15.96 dB        -0.34 dB       16.30 dB
+   ff_cold  0.66 ohm    1.75 ohm    16.53 dB        0.58 dB        15.95 dB
+   ff_hot   1.49 ohm    3.95 ohm    16.20 dB        -0.10 dB       16.30 dB
+   =======  ==========  ==========  ==============  =============  ==========
+
+With every coil's winding capacitance 10% low or high the step lies between
+15.29 and 17.19 dB. The pad's loss moves little between corners, and the
+step moves mostly with the high-gain mode's match. In low gain S11 is about
+-17 dB and the noise figure 19.6 to 21.7 dB, the pad's loss added to the
+high-gain figure.
 
 7 Crossings
 ===========
@@ -868,3 +935,23 @@ both drain lanes equally.
 With the 192 um pair simulated at the junction areas of a 128 um device,
 the least CMRR over the corners read 1.3 dB higher, so the pair's source
 diffusions are shared between fingers and kept at the contacted minimum.
+
+10.19 Design failures of the gain switches
+------------------------------------------
+
+The first bypass was given the junction area of one finger (ad of 1.45 um2
+for 106 fingers). With the drawn area of 76.85 um2 each side, the noise
+figure at ss_hot rose from 7.52 to 8.01 dB at the same match, and no L_in
+or C_sh met both rows. R_term was raised from 711 ohm to 1.05 kohm
+(section 6.3).
+
+The inverters first ran from vdd through 5.3 kohm, at the minimum size. At
+ss_hot the operating point settled with the supply node at 1.34 V and both
+phases half high, the shunt switch on and loading gl_b through its 10 kohm
+bias resistor, so the high-gain mode read the low-gain figures. The filter
+resistor is now 1.1 kohm and each inverter four times wider.
+
+With the inverters on vdd directly, the supply ripple at 2.44 GHz rose from
+-40.6 to -33.9 dB at tt, through the bypass's gate capacitance and its
+10 kohm gate resistor. The filtered supply brought it to -40.0 dB.
+

@@ -72,7 +72,7 @@ XRP2 pad_m sw_b  sky130_fd_pr__res_generic_po w=2 l=1.5
 XRP3 pad_m pad_k sky130_fd_pr__res_generic_po w=4 l=1.25
 * 14.4 pF, -4.5 ohm in the shunt leg
 XCK  pad_k sh_d  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=8 m=8
-* 3.9 ohm at tt and 5.8 ohm at ss and 85 C. 40 fingers of 5 um.
+* 3.1 ohm at tt and 4.7 ohm at ss and 85 C. 40 fingers of 5 um.
 XMSH sh_d sh_g vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
 + ad=29 as=29 pd=223.2 ps=223.2
 XRSG gl   sh_g vss sky130_fd_pr__res_high_po w=0.35 l=10
