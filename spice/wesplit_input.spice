@@ -26,11 +26,11 @@ XCCTL vdd_ctl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=6 m=6
 * Each output sees a 10 kohm load to vss in the wrong state (through the
 * switch that the other phase has turned on), so both stages are sized to
 * hold a valid level against it at ss and 85 C and cannot latch wrong.
-XMI1P gl_b gain_low vdd_ctl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2
+XMI1P gl_b gain_low vdd_ctl vdd_ctl sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2
 + ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMI1N gl_b gain_low vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMI2P gl   gl_b     vdd_ctl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2
+XMI2P gl   gl_b     vdd_ctl vdd_ctl sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2
 + ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMI2N gl   gl_b     vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -50,10 +50,10 @@ XCIN sw_b  rf_x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=2 m=2
 * ==============================================================================
 * Bypass switch
 * ==============================================================================
-* 1.8 ohm at ss and 85 C (1.2 ohm at tt), inside the 2 ohm that the noise
-* figure allows. 106 fingers of 5 um.
-XMBYP sw_a byp_g sw_b vss sky130_fd_pr__nfet_01v8 w=530 l=0.15 nf=106
-+ ad=76.85 as=76.85 pd=591.48 ps=591.48
+* 1.77 ohm at ss and 85 C between its terminals (1.26 ohm at tt), inside
+* the 2 ohm that the noise figure allows. 120 fingers of 5 um.
+XMBYP sw_a byp_g sw_b vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=120
++ ad=87 as=87 pd=669.6 ps=669.6
 * 10 kohm, so the gate follows the channel and its capacitance leaves the
 * port in either state
 XRBG gl_b byp_g vss sky130_fd_pr__res_high_po w=0.35 l=10
@@ -64,15 +64,16 @@ XRBC gl   sw_a  vss sky130_fd_pr__res_high_po w=0.35 l=10
 * T pad
 * ==============================================================================
 * 48 ohm/sq poly, whose resistors have no head. The arms are 36 ohm and
-* the shunt leg 15 ohm before the switch and its block, a T of about 16 dB
+* the shunt leg 13 ohm before the switch and its block, a T of about 16 dB
 * between 50 ohm ends. The shunt leg was lengthened until the step sat in
 * the middle of its window at every corner.
 XRP1 sw_a  pad_m sky130_fd_pr__res_generic_po w=2 l=1.5
 XRP2 pad_m sw_b  sky130_fd_pr__res_generic_po w=2 l=1.5
-XRP3 pad_m pad_k sky130_fd_pr__res_generic_po w=4 l=1.25
+XRP3 pad_m pad_k sky130_fd_pr__res_generic_po w=4 l=1.1
 * 14.4 pF, -4.5 ohm in the shunt leg
 XCK  pad_k sh_d  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=8 m=8
-* 3.1 ohm at tt and 4.7 ohm at ss and 85 C. 40 fingers of 5 um.
+* 3.8 ohm at tt and 5.3 ohm at ss and 85 C between its terminals. 40
+* fingers of 5 um.
 XMSH sh_d sh_g vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
 + ad=29 as=29 pd=223.2 ps=223.2
 XRSG gl   sh_g vss sky130_fd_pr__res_high_po w=0.35 l=10
