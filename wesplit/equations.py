@@ -148,6 +148,43 @@ def reflection(z_in, z0):
     return (z_in - z0) / (z_in + z0)
 
 # ==============================================================================
+# Gain pad
+# ==============================================================================
+
+
+# Two-port admittance of a T: an arm at each port and a shunt leg from their
+# junction to ground, all as impedances.
+def t_pad(z_arm_in, z_arm_out, z_shunt):
+    z = np.array([[z_arm_in + z_shunt, z_shunt],
+                  [z_shunt, z_arm_out + z_shunt]], dtype=complex)
+    return np.linalg.inv(np.moveaxis(z, (0, 1), (-2, -1)))
+
+
+# A series element straight from port to port, across the two-port
+def bridged(admittance, y_bridge):
+    y_bridge = np.asarray(y_bridge)[..., None, None]
+    return admittance + y_bridge * np.array([[1, -1], [-1, 1]])
+
+
+def terminated_input(admittance, y_load):
+    y = admittance
+    return y[..., 0, 0] - y[..., 0, 1] * y[..., 1, 0] / (y[..., 1, 1] + y_load)
+
+
+# Voltage at the second port over the first, with y_load at the second
+def terminated_transfer(admittance, y_load):
+    return -admittance[..., 1, 0] / (admittance[..., 1, 1] + y_load)
+
+
+# Transducer gain between resistive ends, as a voltage ratio: the load's
+# voltage over the one that a matched load would take from the source.
+def transducer_gain(admittance, r_source, r_load):
+    y_in = terminated_input(admittance, 1 / r_load)
+    v_in = 1 / (1 + r_source * y_in)
+    v_out = v_in * terminated_transfer(admittance, 1 / r_load)
+    return 2 * v_out * math.sqrt(r_source / r_load)
+
+# ==============================================================================
 # Nodal stamps
 # ==============================================================================
 

@@ -62,14 +62,18 @@ class Block:
 
 
 # The match and the core are simulated as multiports for the stability
-# rows alone. The bias and the mixer copy also enter the equation model as
+# rows alone, in high gain, with gain_low held low through the benches' own
+# 1 kohm driver. The bias and the mixer copy also enter the equation model as
 # multiports with their noise. vdd is an ideal source in every bench, so the
 # noise of its port goes nowhere and is not simulated. en stays a DC source,
 # as in the benches.
 BLOCKS = [
     Block("match",
-          "XMATCH rf_in g_p g_n vg 0 wesplit_match",
-          ["rf_in", "g_p", "g_n", "vg"],
+          "XMATCH rf_in g_p g_n vg gain_low vdd 0 wesplit_match\n"
+          "VGL gain_drv 0 0\n"
+          "RGL gain_drv gain_low 1k",
+          ["rf_in", "g_p", "g_n", "vg", "vdd"],
+          quiet=["vdd"],
           noisy=False),
     Block("amp",
           "XAMP g_p g_n out_p out_n vb_tail vb_fol vdd 0 wesplit_amp",
@@ -110,21 +114,27 @@ def control(lines):
                       "set wr_vecnames", *lines, ".endc", ".end", ""])
 
 
-def circuit_deck(header, netlist):
+# In low gain the deck sets gain_low before its operating point and runs
+# the band and the noise alone.
+def circuit_deck(header, netlist, low_gain=False):
     saved = "v(out_p) v(out_n) v(rf_in) " + " ".join(f"v({probe})" for probe in STAGE1_PROBES)
-    lines = ["op"]
+    name = "circuit_low" if low_gain else "circuit"
+    lines = ["alterparam gain_low = 1", "reset"] if low_gain else []
+    lines += ["op"]
     for net, probe in OP_PROBES.items():
         lines += [f"let op_{net} = {probe}", f'echo "op {net} $&op_{net}"']
-    for sweep, spec in SWEEPS.items():
-        lines += [f"ac {spec}", f"wrdata circuit_{sweep}.txt {saved}"]
+    sweeps = {"band": SWEEPS["band"]} if low_gain else SWEEPS
+    for sweep, spec in sweeps.items():
+        lines += [f"ac {spec}", f"wrdata {name}_{sweep}.txt {saved}"]
     lines += [f"noise v(out_p,out_n) VS {NOISE_SWEEP}", "setplot previous",
-              "wrdata circuit_noise.txt inoise_spectrum onoise_spectrum",
-              "alter @vs[acmag]=0", "alter @vdd[acmag]=1"]
-    for sweep, spec in SWEEPS.items():
-        lines += [f"ac {spec}", f"wrdata circuit_ripple_{sweep}.txt v(out_p) v(out_n) v(vdd)"]
+              f"wrdata {name}_noise.txt inoise_spectrum onoise_spectrum"]
+    if not low_gain:
+        lines += ["alter @vs[acmag]=0", "alter @vdd[acmag]=1"]
+        for sweep, spec in SWEEPS.items():
+            lines += [f"ac {spec}", f"wrdata circuit_ripple_{sweep}.txt v(out_p) v(out_n) v(vdd)"]
 
     return "\n".join([
-        "wesplit model: whole circuit",
+        f"wesplit model: whole circuit{', low gain' if low_gain else ''}",
         includes(header, netlist),
         f".include {os.path.join(ROOT, 'benches', 'testbed.spice')}",
         "VDD vdd 0 dc {vdd} ac 0",
@@ -380,6 +390,7 @@ class Parts:
     frequency:   dict                         # sweep -> Hz
     temperature: float                        # K
     channel_gm:  dict                         # role -> gm of its operating point, S
+    rails:       dict                         # control output -> net it is tied to
 
 
 def corner_temperature(header):
@@ -419,7 +430,7 @@ def simulate_parts(directory, header, netlist, bias, blocks):
 
     channel_gm = {role: sum(finger["gm"] for finger in operating[role].values()) for role in devices}
     return Parts(devices, passives, design.wiring, {block.block.name: block for block in blocks},
-                 frequency, corner_temperature(header), channel_gm)
+                 frequency, corner_temperature(header), channel_gm, control_rails(bias))
 
 # ------------------------------------------------------------------------------
 # Stamps
@@ -440,6 +451,19 @@ def transistor(device, nets, omega):
     return equations.Stamp(device.name, (gate, drain, source), admittance)
 
 
+# The switches' gate and channel feeds return to the inverters' outputs,
+# which are joined to the rail of their on device. Its channel is small
+# beside the 10 kohm feeds.
+def control_rails(bias):
+    supply = parameters.CONTROL_SUPPLY
+    return {net: supply if bias[net] > bias[supply] / 2 else equations.GROUND
+            for net in parameters.CONTROL_OUTPUTS}
+
+
+def on_rails(nets, rails):
+    return tuple(rails.get(net, net) for net in nets)
+
+
 # The whole small-signal circuit over one sweep, stage by stage: the source
 # and match, stage 1, stage 2 with the mixer copy, the bias and the supply
 # filters. Each stamp names its part.
@@ -450,7 +474,7 @@ def build_circuit(parts, sweep):
 
     circuit.add(equations.Stamp("R_source", ("rf_in",), np.full((len(frequency), 1, 1), 1 / Z0, dtype=complex)))
     for role, (nets, admittance) in parts.passives[sweep].items():
-        circuit.add(equations.Stamp(role, nets, admittance))
+        circuit.add(equations.Stamp(role, on_rails(nets, parts.rails), admittance))
     for (first, second), farads in parts.wiring.items():
         circuit.add(capacitor(f"C_wire {first}-{second}", first, second, farads, omega))
     for role, device in parts.devices.items():
@@ -579,24 +603,49 @@ def common_nodes(parts, center):
 # ------------------------------------------------------------------------------
 
 
+PAD = ("R_ctl", "C_ctl", "C_a", "R_byp_bias", "R_byp_gate", "R_pad1", "R_pad2", "R_pad3", "C_k",
+       "R_sh_gate", "R_sh_bias", "Mbyp", "Msh")
+
+
+# The L-section as seen from sw_b, through C_in.
 def l_section_input(parts, circuit, points):
     series_nets, series = parts.passives["band"]["C_in"]
     coil_nets, coil = parts.passives["band"]["L_in"]
     arm = equations.Circuit([equations.Stamp("C_in", series_nets, series),
                              equations.Stamp("L_in", coil_nets, coil)])
-    # pi of the series arm, between rf_in and g_p
-    z_arm = equations.impedance(arm, points, ["rf_in", "g_p"])
+    # pi of the series arm, between sw_b and g_p
+    z_arm = equations.impedance(arm, points, ["sw_b", "g_p"])
     y_arm = np.linalg.inv(z_arm)
     z_series = -1 / y_arm[:, 0, 1]
     y_in_end = y_arm[:, 0, 0] + y_arm[:, 0, 1]
     y_gate_end = y_arm[:, 1, 1] + y_arm[:, 0, 1]
 
     rest = equations.Circuit([stamp for stamp in circuit.stamps
-                              if stamp.name not in ("C_in", "L_in", "R_source")])
+                              if stamp.name not in ("C_in", "L_in", "R_source") + PAD])
     y_shunt = 1 / equations.impedance(rest, points, ["g_p"])[:, 0, 0] + y_gate_end
     z_in, step_up = equations.l_section(z_series, y_shunt, Z0)
     z_in = 1 / (1 / z_in + y_in_end)
     return z_in, step_up
+
+
+# The switches, the pad and the port's DC block as one two-port from rf_in
+# to sw_b, in whichever state the parts were read.
+def pad_admittance(circuit, points):
+    pad = equations.Circuit([stamp for stamp in circuit.stamps if stamp.name in PAD])
+    return np.linalg.inv(equations.impedance(pad, points, ["rf_in", "sw_b"]))
+
+
+def input_figures(parts, circuit, points):
+    band = measure.band_mask(parts.frequency["band"])
+    center = measure.index_at(parts.frequency["band"], CENTER_HZ)
+    z_match, _ = l_section_input(parts, circuit, points)
+    y_pad = pad_admittance(circuit, points)
+    z_in = 1 / equations.terminated_input(y_pad, 1 / z_match)
+    transfer = equations.terminated_transfer(y_pad, 1 / z_match)
+    return {
+        "s11_db":      measure.worst_highest(measure.s11_db(equations.reflection(z_in[band], Z0))),
+        "pad_gain_db": 20 * math.log10(abs(transfer[center])),
+    }
 
 
 def output_figures(frequency, v_in, v_p, v_n):
@@ -625,8 +674,7 @@ def equation_figures(parts):
     figures.update(output_figures(frequency, v_in, v_p, v_n))
     figures["stage1_cmrr_db"] = measure.cmrr_db(voltages["d_p"][center], voltages["d_n"][center])
 
-    z_in, step_up = l_section_input(parts, circuit, points)
-    figures["s11_db"] = measure.worst_highest(measure.s11_db(equations.reflection(z_in[band], Z0)))
+    figures.update(input_figures(parts, circuit, points))
 
     # the cascade, stage by stage, at the centre
     drains = voltages["d_p"][center] - voltages["d_n"][center]
@@ -705,25 +753,53 @@ def circuit_figures(directory):
     ripple_wide = read(directory, "circuit_ripple_wide.txt")
     ripple_band = read(directory, "circuit_ripple_band.txt")
     low = measure.index_at(ripple_wide.scale, RIPPLE_LOW_HZ)
-    noise = read(directory, "circuit_noise.txt")
 
     def ripple(table, index):
         return measure.ripple_db(table.complex("v(out_p)")[index], table.complex("v(out_n)")[index],
                                  table.complex("v(vdd)")[index])
 
     return measure.finite({
-        "gain_db":             measure.differential_gain_db(v_p[center], v_n[center], v_in[center]),
-        "cmrr_db":             measure.cmrr_db(v_p[center], v_n[center]),
+        **band_figures(directory, "circuit"),
         "phase_imbalance_deg": measure.worst_magnitude(measure.phase_imbalance_deg(v_p[mask], v_n[mask])),
         "amp_imbalance_db":    measure.worst_magnitude(measure.amp_imbalance_db(v_p[mask], v_n[mask])),
         "stage1_cmrr_db":      measure.cmrr_db(d_p[center], d_n[center]),
-        # a 1 V source behind 50 ohm gives S11 = 2 v(rf_in) - 1
-        "s11_db":              measure.worst_highest(measure.s11_db(2 * v_in[mask] - 1)),
         "ripple_100m_db":      ripple(ripple_wide, low),
         "ripple_2g44_db":      ripple(ripple_band, center),
-        "nf_db":               measure.noise_figure_db(
-            noise.real("inoise_spectrum")[measure.index_at(noise.scale, CENTER_HZ)], Z0, T0),
     })
+
+
+# The figures that both modes share, from one run's band and noise
+def band_figures(directory, name):
+    band = read(directory, f"{name}_band.txt")
+    center = measure.index_at(band.scale, CENTER_HZ)
+    mask = measure.band_mask(band.scale)
+    v_in, v_p, v_n = (band.complex(name) for name in ("v(rf_in)", "v(out_p)", "v(out_n)"))
+    noise = read(directory, f"{name}_noise.txt")
+    return {
+        "gain_db": measure.differential_gain_db(v_p[center], v_n[center], v_in[center]),
+        "cmrr_db": measure.cmrr_db(v_p[center], v_n[center]),
+        # a 1 V source behind 50 ohm gives S11 = 2 v(rf_in) - 1
+        "s11_db":  measure.worst_highest(measure.s11_db(2 * v_in[mask] - 1)),
+        "nf_db":   measure.noise_figure_db(
+            noise.real("inoise_spectrum")[measure.index_at(noise.scale, CENTER_HZ)], Z0, T0),
+    }
+
+
+LOW_GAIN = ("gain_db", "cmrr_db", "s11_db", "nf_db")
+
+
+def low_gain_name(name):
+    return name.replace("_db", "_low_db")
+
+
+# Low-gain figures beside the high-gain ones, and the step between them
+def with_low_gain(high, low):
+    figures = dict(high)
+    for name in LOW_GAIN:
+        figures[low_gain_name(name)] = low[name]
+    figures["gain_step_db"] = high["gain_db"] - low["gain_db"]
+    return figures
+
 
 # ==============================================================================
 # Run
@@ -732,6 +808,7 @@ def circuit_figures(directory):
 UNITS = {
     "gain_db": "dB", "cmrr_db": "dB", "phase_imbalance_deg": "deg", "amp_imbalance_db": "dB",
     "stage1_cmrr_db": "dB", "s11_db": "dB", "ripple_100m_db": "dB", "ripple_2g44_db": "dB", "nf_db": "dB",
+    "gain_low_db": "dB", "gain_step_db": "dB", "cmrr_low_db": "dB", "s11_low_db": "dB", "nf_low_db": "dB",
 }
 
 
@@ -742,23 +819,36 @@ def environment(name):
     return value
 
 
+# The parts are read again at the low-gain operating point, in a folder of
+# their own because the parameter run's records keep fixed names.
 def run(directory, header, netlist):
     text = run_deck(directory, "circuit", circuit_deck(header, netlist))
     bias = read_operating_point(text)
+    low_bias = read_operating_point(run_deck(directory, "circuit_low",
+                                             circuit_deck(header, netlist, low_gain=True)))
     results = [simulate_block(block, directory, header, netlist, bias) for block in BLOCKS]
     parts = simulate_parts(directory, header, netlist, bias, results)
+    low_directory = os.path.join(directory, "low_gain")
+    os.makedirs(low_directory, exist_ok=True)
+    low_parts = simulate_parts(low_directory, header, netlist, low_bias, results)
 
     model, contributions, source_noise = equation_figures(parts)
+    low_model, low_contributions, low_source_noise = equation_figures(low_parts)
+    model["pad_gain_low_db"] = low_model["pad_gain_db"]
+    model = with_low_gain(model, low_model)
     model.update(stability_figures(results))
     model = measure.finite(model)
-    transistors = circuit_figures(directory)
+    transistors = measure.finite(with_low_gain(circuit_figures(directory),
+                                               band_figures(directory, "circuit_low")))
     saved = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "view": view(netlist),
              "bias": bias, "model": model, "transistors": transistors,
              "devices": {role: {name: value for name, value in vars(device).items()
                                 if not isinstance(value, np.ndarray)}
                          for role, device in parts.devices.items()},
              "channel_gm": parts.channel_gm,
-             "noise": {"source": source_noise, **contributions}}
+             "low_gain_bias": low_bias,
+             "noise": {"source": source_noise, **contributions},
+             "low_gain_noise": {"source": low_source_noise, **low_contributions}}
     with open(os.path.join(directory, "model.json"), "w") as stream:
         json.dump(saved, stream, indent=1)
     return model, transistors
@@ -771,13 +861,18 @@ def view(netlist):
     return "extracted core" if "extracted by Magic" in text else "schematic"
 
 
+UNPRINTED = ("gain_low_db", "cmrr_low_db", "s11_low_db", "pad_gain_db", "pad_gain_low_db")
+
+
 def command(args):
     directory = environment("SIGNOFF_DIR")
     model, transistors = run(directory, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
-    # The transistors' other figures stay in model.json for the table,
-    # because signoff sim shortens a line of more than 30 figures.
+    # The transistors' other figures and a few of the model's stay in
+    # model.json for the table, because signoff sim shortens a line of more
+    # than 30 figures.
     for name, value in model.items():
-        print(f"{name} = {value!r}")
+        if name not in UNPRINTED:
+            print(f"{name} = {value!r}")
     print(f"circuit_cmrr_db = {transistors['cmrr_db']!r}")
     print(f"cmrr_error_db = {abs(model['cmrr_db'] - transistors['cmrr_db'])!r}")
     return 0
@@ -787,6 +882,7 @@ READOUTS = {
     "tail_zcp_need": "ohm", "tail_zcp_pres": "ohm", "dnode_zcp_need": "ohm", "dnode_zcp_pres": "ohm",
     "stage1_bound_db": "dB", "stage1_symmetric_cmrr_db": "dB",
     "match_gain_db": "dB", "stage1_gain_db": "dB", "stage2_gain_db": "dB",
+    "pad_gain_db": "dB", "pad_gain_low_db": "dB",
 }
 STABILITY = ("k_odd_min", "delta_odd_max", "k_even_min", "delta_even_max")
 

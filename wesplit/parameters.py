@@ -28,12 +28,31 @@ TRANSISTORS = {
     "Mf2": ("dnode", "d_n",     "src_n"),
     "Ms1": ("src_p", "vb_fol",  GROUND),
     "Ms2": ("src_n", "vb_fol",  GROUND),
+    "Mbyp": ("sw_a", "byp_g",  "sw_b"),
+    "Msh": ("sh_d",  "sh_g",    GROUND),
 }
+
+# The gain control's inverters are left out. The model ties each of their
+# outputs, gl and gl_b, to the rail that its on device joins it to.
+CONTROL_NETS    = {"gain_low", "gl", "gl_b", "vdd_ctl", "vdd", GROUND}
+CONTROL_OUTPUTS = ("gl", "gl_b")
+CONTROL_SUPPLY  = "vdd_ctl"
 
 # Each passive part by its kind and the nets at its two ends, in the order
 # of its stamp. Wiring capacitors are read from the netlist by net pair.
 PASSIVES = {
-    ("cap",  "rf_in",    "rf_x"):     "C_in",
+    ("res",  "vdd",      "vdd_ctl"):  "R_ctl",
+    ("cap",  "vdd_ctl",  GROUND):     "C_ctl",
+    ("cap",  "rf_in",    "sw_a"):     "C_a",
+    ("res",  "gl",       "sw_a"):     "R_byp_bias",
+    ("res",  "gl_b",     "byp_g"):    "R_byp_gate",
+    ("poly", "sw_a",     "pad_m"):    "R_pad1",
+    ("poly", "pad_m",    "sw_b"):     "R_pad2",
+    ("poly", "pad_m",    "pad_k"):    "R_pad3",
+    ("cap",  "pad_k",    "sh_d"):     "C_k",
+    ("res",  "gl",       "sh_g"):     "R_sh_gate",
+    ("res",  "gl_b",     "sh_d"):     "R_sh_bias",
+    ("cap",  "sw_b",     "rf_x"):     "C_in",
     ("coil", "rf_x",     "g_p"):      "L_in",
     ("res",  "vg",       "g_p"):      "R_term",
     ("cap",  "g_p",      GROUND):     "C_sh",
@@ -62,6 +81,16 @@ PASSIVES = {
 NET_PROBES = {
     "rf_in":    "v(rf_in)",
     "rf_x":     "v(xdut.xmatch.rf_x)",
+    "sw_a":     "v(xdut.xmatch.xinput.sw_a)",
+    "sw_b":     "v(xdut.xmatch.xinput.sw_b)",
+    "pad_m":    "v(xdut.xmatch.xinput.pad_m)",
+    "pad_k":    "v(xdut.xmatch.xinput.pad_k)",
+    "sh_d":     "v(xdut.xmatch.xinput.sh_d)",
+    "byp_g":    "v(xdut.xmatch.xinput.byp_g)",
+    "sh_g":     "v(xdut.xmatch.xinput.sh_g)",
+    "gl":       "v(xdut.xmatch.xinput.gl)",
+    "gl_b":     "v(xdut.xmatch.xinput.gl_b)",
+    "vdd_ctl":  "v(xdut.xmatch.xinput.vdd_ctl)",
     "g_p":      "v(xdut.g_p)",
     "g_n":      "v(xdut.g_n)",
     "vg":       "v(xdut.vg)",
@@ -89,9 +118,9 @@ OP_QUANTITIES = ["gm", "gmbs", "gds", "cgs", "cgd", "cgb", "cdg", "capbd", "capb
                  "cgso", "cgdo", "cgbo", "cdb", "csb"]
 
 KIT_KINDS = [("nfet_01v8", "mos"), ("pfet_01v8", "mos"), ("res_high_po", "res"),
-             ("cap_mim_m3_1", "cap")]
+             ("res_generic_po", "poly"), ("cap_mim_m3_1", "cap")]
 TOP_BLOCKS = {
-    "wesplit_match": ["rf_in", "g_p", "g_n", "vg", GROUND],
+    "wesplit_match": ["rf_in", "g_p", "g_n", "vg", "gain_low", "vdd", GROUND],
     "wesplit_amp":   ["g_p", "g_n", "out_p", "out_n", "vb_tail", "vb_fol", "vdd", GROUND],
 }
 LUMPED = {"wesplit_coil": "coil"}
@@ -251,6 +280,8 @@ class Design:
 def classify(elements):
     design = Design({role: [] for role in TRANSISTORS}, {}, {})
     for element in elements:
+        if element.kind == "mos" and set(element.nets) <= CONTROL_NETS:
+            continue
         if element.kind == "mos":
             role, swapped = transistor_role(element)
             if role:
