@@ -245,3 +245,92 @@ def test_nodal_solution_of_a_divider():
     voltages, drawn = equations.solve(circuit, points, held={"a": np.ones(points)})
     assert voltages["b"] == pytest.approx(0.75)
     assert drawn["a"] == pytest.approx(1 / 400)
+
+# ==============================================================================
+# Gain pad and bypass
+# ==============================================================================
+
+
+def resistor(name, first, second, ohms, points=1):
+    admittance = np.array([[1, -1], [-1, 1]], dtype=complex) / ohms
+    nets = tuple(net for net in (first, second) if net != equations.GROUND)
+    kept = [i for i, net in enumerate((first, second)) if net != equations.GROUND]
+    return equations.Stamp(name, nets, np.tile(admittance[kept][:, kept], (points, 1, 1)))
+
+
+# A matched symmetric T's voltage ratio is (Z0 + R_arm) / (Z0 - R_arm).
+def textbook_ratio(case):
+    z0, arm = case["source_ohm"], case["arm_ohm"]
+    return (z0 + arm) / (z0 - arm)
+
+
+@pytest.mark.parametrize("case", NETWORKS["t_pad"])
+def test_matched_t_pad_gives_textbook_loss_and_match(case):
+    z0, arm, shunt = case["source_ohm"], case["arm_ohm"], case["shunt_ohm"]
+    pad = equations.t_pad(arm, arm, shunt)
+
+    y_in = equations.terminated_input(pad, 1 / z0)
+    assert abs(equations.reflection(1 / y_in, z0)) < 1e-5
+    loss_db = -20 * math.log10(abs(equations.transducer_gain(pad, z0, z0)))
+    assert loss_db == pytest.approx(20 * math.log10(textbook_ratio(case)), abs=1e-4)
+
+
+# The model reduces the input network's stamps between rf_in and sw_b, so a
+# T drawn as stamps behind a DC block of negligible impedance must give the
+# same two-port.
+@pytest.mark.parametrize("case", NETWORKS["t_pad"])
+def test_pad_from_stamps_is_the_t(case):
+    arm, shunt = case["arm_ohm"], case["shunt_ohm"]
+    circuit = equations.Circuit([resistor("C_a", "rf_in", "sw_a", 1e-6),
+                                 resistor("R_pad1", "sw_a", "pad_m", arm),
+                                 resistor("R_pad2", "pad_m", "sw_b", arm),
+                                 resistor("R_pad3", "pad_m", equations.GROUND, shunt),
+                                 resistor("R_term", "sw_b", equations.GROUND, 600.0)])
+    found = model.pad_admittance(circuit, 1)[0]
+    assert found == pytest.approx(equations.t_pad(arm, arm, shunt), rel=1e-6)
+
+
+# The noise factor of a matched attenuator at 290 K is its loss. The load's
+# own noise belongs to the next stage and is left out.
+@pytest.mark.parametrize("case", NETWORKS["t_pad"])
+def test_matched_attenuator_noise_factor_is_its_loss(case):
+    z0, arm, shunt = case["source_ohm"], case["arm_ohm"], case["shunt_ohm"]
+    points = 1
+    arms = [resistor("R_pad1", "in", "mid", arm), resistor("R_pad2", "mid", "out", arm),
+            resistor("R_pad3", "mid", equations.GROUND, shunt)]
+    circuit = equations.Circuit([resistor("source", "in", equations.GROUND, z0),
+                                 resistor("load", "out", equations.GROUND, z0), *arms])
+
+    def transfer(net):
+        voltages, _ = equations.solve(circuit, points, injected={net: np.ones(points)})
+        return voltages["out"][0]
+
+    source = abs(transfer("in")) ** 2 * 4 * equations.BOLTZMANN * equations.T0 / z0
+    added = {}
+    for stamp in arms:
+        gains = [transfer(net) for net in stamp.nets]
+        added[stamp.name] = equations.output_noise(
+            gains, equations.thermal_noise(stamp.admittance[0], equations.T0))
+    loss = textbook_ratio(case) ** 2
+    assert equations.noise_factor(source, added) == pytest.approx(loss, rel=1e-4)
+
+
+def test_bypass_in_series_gives_its_loss():
+    case = NETWORKS["bypass"]
+    z0 = case["source_ohm"]
+    for ohms in case["switch_ohm"]:
+        bypass = equations.bridged(np.zeros((2, 2)), 1 / ohms)
+        gain = equations.transducer_gain(bypass, z0, z0)
+        assert -20 * math.log10(abs(gain)) == pytest.approx(20 * math.log10(1 + ohms / (2 * z0)))
+
+
+# With its shunt leg switched open, the pad's two arms sit across the
+# bypass and the loss is that of the parallel resistance.
+def test_bypass_across_the_off_pad():
+    case = NETWORKS["t_pad"][1]
+    z0, arm = case["source_ohm"], case["arm_ohm"]
+    bypass = 2.0
+    both = equations.bridged(equations.t_pad(arm, arm, 1e12), 1 / bypass)
+    loss_db = -20 * math.log10(abs(equations.transducer_gain(both, z0, z0)))
+    parallel = 1 / (1 / bypass + 1 / (2 * arm))
+    assert loss_db == pytest.approx(20 * math.log10(1 + parallel / (2 * z0)), rel=1e-6)

@@ -33,3 +33,21 @@ termination_ohm = 50.0
 source_ohm = 50.0
 load_ohm   = 600.0
 frequency  = 2.44e9
+
+# Symmetric T pads between 50 ohm ends. The first has round values that
+# match exactly (25 ohm arms, 37.5 ohm shunt, a voltage ratio of 3). The
+# second is the nearest 16 dB T, with arms and shunt rounded to 0.1 mohm.
+[[t_pad]]
+source_ohm = 50.0
+arm_ohm    = 25.0
+shunt_ohm  = 37.5
+
+[[t_pad]]
+source_ohm = 50.0
+arm_ohm    = 36.3193
+shunt_ohm  = 16.2573
+
+# A bypass switch's on-resistance in series between 50 ohm ends.
+[bypass]
+source_ohm = 50.0
+switch_ohm = [0.5, 2.0, 10.0]

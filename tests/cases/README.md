@@ -24,8 +24,10 @@ degrees) as a three-port. tests/test_model.py reads them.
 model/networks.toml is written by hand. It holds the known networks of the
 equation model's tests: a common-source pair with resistive load and tail,
 a pair whose charge is referred to its source (so that a tail at -Z21odd/2
-nulls its even mode exactly), a matched 50 ohm termination, and an
-L-section from 50 to 600 ohm.
+nulls its even mode exactly), a matched 50 ohm termination, an
+L-section from 50 to 600 ohm, two symmetric T pads matched between 50 ohm
+ends (one of round values with a voltage ratio of 3, one near 16 dB), and a
+bypass switch's on-resistance in series between 50 ohm ends.
 
 mismatch/ holds what signoff sim leaves for the ac bench at ss_cold with
 c_wind=1.1 over four samples: its printed lines in stdout.txt and each
