@@ -23,6 +23,7 @@ SIM_OUT       ?= build/sim
 CROSSINGS_OUT ?= build/crossings
 MISMATCH_OUT  ?= build/mismatch
 MODEL_OUT     ?= build/model
+MODEL_CSV     ?= doc/records/model.csv
 
 # Each target keeps its runs in its own folder under build/sim, because
 # signoff sim empties its folder first and the default one holds the last
@@ -140,8 +141,8 @@ check: test $(CORE_GDS)
 # Model and records
 # ==============================================================================
 
-# The equation model beside the whole circuit at tt, printed figure by
-# figure. Every corner is recorded in doc/records/model.csv.
+# The equation model beside the whole circuit at tt, in both gain modes,
+# printed figure by figure. Every corner is recorded in MODEL_CSV.
 model: $(CORE_GDS) | $(VPYTHON)
 	rm -rf $(MODEL_OUT)
 	@for corner in $(CORNERS); do \
@@ -149,7 +150,7 @@ model: $(CORE_GDS) | $(VPYTHON)
 	        | $(SHOW) model || exit 1; \
 	done
 	$(VPYTHON) -m wesplit.model table $(foreach corner,$(CORNERS),$(MODEL_OUT)/$(corner)/spec/model/$(corner)) \
-	    --csv doc/records/model.csv
+	    --csv $(MODEL_CSV)
 
 wideband: $(CORE_GDS) | $(VPYTHON)
 	$(VPYTHON) benches/wideband.py --out build/wideband

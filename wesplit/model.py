@@ -747,7 +747,7 @@ def circuit_figures(directory):
     band = read(directory, "circuit_band.txt")
     center = measure.index_at(band.scale, CENTER_HZ)
     mask = measure.band_mask(band.scale)
-    v_in, v_p, v_n = (band.complex(name) for name in ("v(rf_in)", "v(out_p)", "v(out_n)"))
+    v_p, v_n = (band.complex(probe) for probe in ("v(out_p)", "v(out_n)"))
     d_p, d_n = (band.complex(f"v({probe})") for probe in STAGE1_PROBES)
 
     ripple_wide = read(directory, "circuit_ripple_wide.txt")
@@ -773,7 +773,7 @@ def band_figures(directory, name):
     band = read(directory, f"{name}_band.txt")
     center = measure.index_at(band.scale, CENTER_HZ)
     mask = measure.band_mask(band.scale)
-    v_in, v_p, v_n = (band.complex(name) for name in ("v(rf_in)", "v(out_p)", "v(out_n)"))
+    v_in, v_p, v_n = (band.complex(probe) for probe in ("v(rf_in)", "v(out_p)", "v(out_n)"))
     noise = read(directory, f"{name}_noise.txt")
     return {
         "gain_db": measure.differential_gain_db(v_p[center], v_n[center], v_in[center]),
@@ -819,6 +819,17 @@ def environment(name):
     return value
 
 
+# The bypass is on in high gain and off in low gain, where its gate floats
+# behind 10 kohm and couples the channel's ends through Cgd and Cgs in series.
+def switch_figures(high, low):
+    bypass = low["Mbyp"]
+    return {
+        "bypass_ron_ohm": 1 / high["Mbyp"].gds,
+        "bypass_off_ff":  1e15 * (bypass.cds + bypass.cgd * bypass.cgs / (bypass.cgd + bypass.cgs)),
+        "shunt_ron_ohm":  1 / low["Msh"].gds,
+    }
+
+
 # The parts are read again at the low-gain operating point, in a folder of
 # their own because the parameter run's records keep fixed names.
 def run(directory, header, netlist):
@@ -835,6 +846,7 @@ def run(directory, header, netlist):
     model, contributions, source_noise = equation_figures(parts)
     low_model, low_contributions, low_source_noise = equation_figures(low_parts)
     model["pad_gain_low_db"] = low_model["pad_gain_db"]
+    model.update(switch_figures(parts.devices, low_parts.devices))
     model = with_low_gain(model, low_model)
     model.update(stability_figures(results))
     model = measure.finite(model)
@@ -861,7 +873,8 @@ def view(netlist):
     return "extracted core" if "extracted by Magic" in text else "schematic"
 
 
-UNPRINTED = ("gain_low_db", "cmrr_low_db", "s11_low_db", "pad_gain_db", "pad_gain_low_db")
+UNPRINTED = ("gain_low_db", "cmrr_low_db", "s11_low_db", "pad_gain_db", "pad_gain_low_db",
+             "bypass_ron_ohm", "bypass_off_ff", "shunt_ron_ohm")
 
 
 def command(args):
@@ -883,6 +896,7 @@ READOUTS = {
     "stage1_bound_db": "dB", "stage1_symmetric_cmrr_db": "dB",
     "match_gain_db": "dB", "stage1_gain_db": "dB", "stage2_gain_db": "dB",
     "pad_gain_db": "dB", "pad_gain_low_db": "dB",
+    "bypass_ron_ohm": "ohm", "bypass_off_ff": "fF", "shunt_ron_ohm": "ohm",
 }
 STABILITY = ("k_odd_min", "delta_odd_max", "k_even_min", "delta_even_max")
 
@@ -926,7 +940,8 @@ def table(args):
                          "# command: signoff sim signoff/wesplit.toml model --corner C --samples 0, "
                          f"for C in {' '.join(corners)}\n"
                          f"# view: equation model from block simulations ({first['view']}) beside the "
-                         "whole transistor circuit's ac and noise in the same run, nominal\n"
+                         "whole transistor circuit's ac and noise in both gain modes in the same run, "
+                         "nominal\n"
                          f"# {records.commit(ROOT)}, {stamp}\n")
             writer = csv.writer(stream)
             writer.writerow(["figure", "unit"] + [f"{corner} {side}" for corner in corners
