@@ -425,15 +425,15 @@ buses are not included.
 
 L_in carries its winding capacitance and, at g_p, the substrate branch of
 ind_05_125 (3.67 kohm at 2.44 GHz), which sits in parallel with R_term
-(CR-5). The match is L_in of 7.0 nH, C_sh of 13 by 13 um (0.34 pF) and
+(CR-5). The match is L_in of 7.1 nH, C_sh of 13 by 13 um (0.34 pF) and
 R_term of 17.5 um (1.05 kohm, with R_gn the same), with the port's 19.8 pF
 block and C_in of 3.6 pF in series, and the gain switches of section 6.4 in
 place. A coil above 7.855 nH raises the noise figure through its series loss
 and the kit's resistance floor. R_term is the main lever, and each 100 ohm
 takes about 0.1 dB off the noise figure at ss_hot and narrows the match.
-The table below gives the sweep that set it, with the switches in place
-(``signoff sim signoff/wesplit.toml sp noise --samples 0``, extracted core,
-the L_in and C_sh of each line's best S11 at the worst corner).
+The table below gives the sweep that set it, with a bypass of 530 um in
+place (``signoff sim signoff/wesplit.toml sp noise --samples 0``, extracted
+core, the L_in and C_sh of each line's best S11 at the worst corner).
 
 .. table:: Match with the gain switches in place, worst over the five corners
 
@@ -446,12 +446,12 @@ the L_in and C_sh of each line's best S11 at the worst corner).
    1.05 kohm     7.0 nH  13 um  -10.03 dB        7.31 dB
    ============  ======  =====  ===============  ====================
 
-With 1.05 kohm the noise figure at ss_hot is 7.33 dB, 0.67 dB inside the
-8 dB limit, and S11 is -10.06 dB at worst (ff_cold), against -12.64 dB
-without the switches (``signoff sim signoff/wesplit.toml ac sp noise
---samples 0``, branch i13-pad). With every coil's winding capacitance 10%
-low or high, S11 is -9.15 dB at worst (ss_hot, 10% low) and the noise
-figure 7.40 dB (ss_hot, 10% high).
+The bypass was then widened to 600 um, because its resistance between its
+terminals, with the diffusion resistance that its channel conductance
+leaves out, was 2.00 ohm at ss_hot. With 600 um and L_in of 7.1 nH the
+noise figure at ss_hot is 7.48 dB, 0.52 dB inside the 8 dB limit, and S11
+is -10.20 dB at worst (ff_cold), against -12.64 dB without the switches
+(``signoff sim signoff/wesplit.toml ac sp noise --samples 0``).
 
 6.4 Gain switches and the pad
 -----------------------------
@@ -459,10 +459,10 @@ figure 7.40 dB (ss_hot, 10% high).
 The low-gain mode puts a T pad of about 16 dB between the port's DC block
 and C_in, ahead of L_in, so the pair, both tuned common nodes and every bias
 line are the same in both modes (PR-1). In high gain a series nfet of
-530 um bypasses the pad and the pad's shunt leg is open. In low gain the
+600 um bypasses the pad and the pad's shunt leg is open. In low gain the
 bypass is off and an nfet of 200 um closes the shunt leg to vss through a
 14.4 pF block. The pad's arms are two 36 ohm res_generic_po resistors,
-which have no head, and its shunt leg is 15 ohm with the switch's 3.1 ohm
+which have no head, and its shunt leg is 13 ohm with the switch's 3.8 ohm
 (tt) and the block's -4.5 ohm.
 
 Each switch's gate is fed through 10 kohm, so that it follows its channel
@@ -478,32 +478,35 @@ C_in and the port's block of 7.2 pF each, the pad's side of the L-section
 lost the port's block and the step moved 1.7 dB between the corners.
 
 The two inverters that drive the switches run from vdd through 1.1 kohm
-with 10.8 pF, because ripple on the bypass's gate line reaches the port
-through its gate capacitance. Each inverter is sized to hold its level
+with 10.8 pF, with their pfets' wells on the filtered node, because ripple
+on the bypass's gate line reaches the port through its gate capacitance. Each inverter is sized to hold its level
 against a 10 kohm load, so that the chain cannot latch in the wrong state
 (section 10.19).
 
 The table below gives the switches and the step at each corner
 (``signoff sim signoff/wesplit.toml switch ac --samples 0``, with ``--at
-gain_low=1`` for the low-gain figures, branch i13-pad).
+gain_low=1`` for the low-gain gain). Each switch's resistance is read
+between its terminals with a test current in its own mode.
 
 .. table:: Switches and gain step at each corner
 
    =======  ==========  ==========  ==============  =============  ==========
    Corner   Bypass on   Shunt on    Gain, high      Gain, low      Step
    =======  ==========  ==========  ==============  =============  ==========
-   tt       1.19 ohm    3.15 ohm    16.60 dB        0.05 dB        16.55 dB
-   ss_cold  1.18 ohm    3.12 ohm    15.85 dB        -0.09 dB       15.94 dB
-   ss_hot   1.76 ohm    4.66 ohm    15.96 dB        -0.34 dB       16.30 dB
-   ff_cold  0.66 ohm    1.75 ohm    16.53 dB        0.58 dB        15.95 dB
-   ff_hot   1.49 ohm    3.95 ohm    16.20 dB        -0.10 dB       16.30 dB
+   tt       1.26 ohm    3.79 ohm    16.05 dB        -0.54 dB       16.59 dB
+   ss_cold  1.26 ohm    3.77 ohm    15.24 dB        -0.73 dB       15.97 dB
+   ss_hot   1.77 ohm    5.30 ohm    15.69 dB        -0.82 dB       16.51 dB
+   ff_cold  0.80 ohm    2.39 ohm    15.92 dB        -0.12 dB       16.04 dB
+   ff_hot   1.53 ohm    4.60 ohm    15.90 dB        -0.59 dB       16.49 dB
    =======  ==========  ==========  ==============  =============  ==========
 
 With every coil's winding capacitance 10% low or high the step lies between
-15.29 and 17.19 dB. The pad's loss moves little between corners, and the
-step moves mostly with the high-gain mode's match. In low gain S11 is about
--17 dB and the noise figure 19.6 to 21.7 dB, the pad's loss added to the
-high-gain figure.
+15.34 and 17.27 dB. The pad's loss moves little between corners, and the
+step moves mostly with the high-gain mode's match, whose port voltage
+changes by 0.9 dB with the coils' capacitance. The shunt leg was set so
+that this spread sits in the middle of the 15 to 17.5 dB window. In low gain
+S11 is -16.0 dB at worst and the noise figure 20.0 to 22.0 dB, the pad's
+loss added to the high-gain figure.
 
 7 Crossings
 ===========
@@ -953,5 +956,15 @@ resistor is now 1.1 kohm and each inverter four times wider.
 
 With the inverters on vdd directly, the supply ripple at 2.44 GHz rose from
 -40.6 to -33.9 dB at tt, through the bypass's gate capacitance and its
-10 kohm gate resistor. The filtered supply brought it to -40.0 dB.
+10 kohm gate resistor. The filtered supply brought it to -40.0 dB, and the
+pfets' wells, still on vdd, carried ripple past the filter through their
+junctions until they were moved to the filtered node (-40.8 dB). The
+equation model, which leaves the inverters out, read 1.3 dB better than
+the transistors until then.
+
+The bypass's resistance was first read as the inverse of its channel
+conductance, 1.76 ohm at ss_hot for 530 um. Between its terminals it was
+2.00 ohm, because the kit's model puts the diffusion resistance outside the
+channel. The switch bench now forces a test current across each switch,
+and the bypass is 600 um.
 
