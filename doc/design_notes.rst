@@ -595,6 +595,21 @@ transistors both read 1.64 dB of CMRR at tt, which row model_cmrr catches
 could not be drawn, a swap of L_tail and L_drn was tried as the fault first
 and was not caught (CMRR stayed at 35.2 dB or more).
 
+The gain switches enter as two more transistor roles, the bypass and the
+pad's shunt switch, each as its admittance matrices at its operating point
+in each mode, so each shows its on-resistance or its off capacitance. The
+pad's resistors, the DC blocks, the bias resistors and the control filter
+are passive parts run alone, and the inverters are left out, with gl and
+gl_b tied to the rail that each one's on device gives it. The whole circuit
+and the parts are run again in low gain, and the model predicts the
+low-gain gain, S11 and noise figure, with the pad's resistors and the
+switch channels' noise in the summed noise factor, and the step between
+the modes. At tt it gives a step of 16.58 dB against the transistors'
+16.59 dB and a low-gain noise figure of 21.14 dB (``signoff sim
+signoff/wesplit.toml model --corner tt --samples 0``). Its high-gain noise
+figure reads about 0.1 dB below the transistors', for a reason not yet
+found.
+
 The model's figures at every corner, beside the transistors', are in
 doc/records/model.csv (``make model``). The table below gives them from the
 model bench of the sign-off run.
