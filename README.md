@@ -6,7 +6,7 @@ Balance comes from even-mode transmission cancellation. Each differential pair's
 
 ## 1 Design
 
-The input network steps 50 ohm up to a 711 ohm gate termination through a series coil. A common-source pair, driven on one gate, sets the gain and converts the signal. Its tail is tuned by two spirals in series with a MIM DC block and a small MIM trim, and its loads are unequal, RL1 at d_n 6.2% below RL2, because the driven device carries more signal current than the other when the tail has conductance. A source-follower pair with a shared drain node drives the mixer through coupling capacitors, and the coil that feeds that node, with C_drn, tunes it as the second element. Every coil is at most 9.9 nH, the largest spiral of the kit, and carries a spiral's parasitics. A mirror from a 20 uA reference biases everything, and the enable pin switches it.
+The input network steps 50 ohm up to a 1.05 kohm gate termination through a series coil. Ahead of the coil, at the 50 ohm side, a switched T pad of about 16 dB gives a low-gain mode for inputs up to 0 dBm, selected by the gain_low pin; in high gain a 600 um nfet bypasses it. A common-source pair, driven on one gate, sets the gain and converts the signal. Its tail is tuned by two spirals in series with a MIM DC block and a small MIM trim, and its loads are unequal, RL1 at d_n 6.2% below RL2, because the driven device carries more signal current than the other when the tail has conductance. A source-follower pair with a shared drain node drives the mixer through coupling capacitors, and the coil that feeds that node, with C_drn, tunes it as the second element. Every coil is at most 9.9 nH, the largest spiral of the kit, and carries a spiral's parasitics. A mirror from a 20 uA reference biases everything, and the enable pin switches it.
 
 ```
                      L_in (coil)
@@ -14,8 +14,9 @@ The input network steps 50 ohm up to a 711 ohm gate termination through a series
                   | rf_x      | g_p    r_gate
  rf_in --->+------+-------+   +------/\/\---+-->+-------------------------+--> out_p
            | wesplit_input|                     | wesplit_core            |
-           | Cin, R_term  |----------/\/\------>| stage 1: M1 M2, RL,     |--> out_n
-           +--------------+   g_n    r_gate     |   Mt, C_blk             |
+ gain_low->| pad, bypass, |----------/\/\------>| stage 1: M1 M2, RL,     |--> out_n
+           | Cin, R_term  |   g_n    r_gate     |   Mt, C_blk             |
+           +--------------+                     |                         |
                  ^ vg                           | stage 2: Mf1 Mf2, Ms1   |
                  |                              |   Ms2, C_drn, Cc1 Cc2   |
  iref, en --->+--------------+                  +----+--------------+-----+
@@ -35,6 +36,7 @@ The pins are listed in the table below.
 | out_p | output    | In-phase output, AC-coupled to the mixer's gate      |
 | out_n | output    | Anti-phase output, AC-coupled to the mixer's gate    |
 | en    | input     | Enable, CMOS level, high is on                       |
+| gain_low | input  | Low-gain mode, CMOS level, high is low gain          |
 | iref  | input     | 20 uA bias current, shunted to vss while en is low   |
 | vdd   | supply    | 1.62 to 1.98 V, 1.8 V nominal                        |
 | vss   | ground    |                                                      |
