@@ -35,6 +35,10 @@ SETTLE_BAND        = 0.01
 FINAL_WINDOW_S     = 100e-9
 FINAL_GUARD_S      = 5e-9
 TOUCHSTONE_FIELDS  = 9
+ENVELOPE_PERIODS   = 4
+GAIN_SETTLE_DB     = 1.0
+GAIN_FINAL_S       = 100e-9
+GAIN_DRIFT_DB      = 0.1
 
 # An exact zero common mode would give an infinite CMRR. It is printed as
 # 200 dB instead, far above any limit, so the sign-off tool gets a number.
@@ -532,6 +536,68 @@ def disable_figures(time, t_off, outputs, vdd, vmix, mixer_tail):
     }
 
 # ==============================================================================
+# Gain change
+# ==============================================================================
+
+
+def gain_step_db(gain_high_db, gain_low_db):
+    return gain_high_db - gain_low_db
+
+
+# Amplitude of the tone over a sliding window of whole periods, placed at the
+# window's centre, on a grid of POINTS_PER_PERIOD points a period
+def tone_envelope(time, signal, frequency, periods=ENVELOPE_PERIODS):
+    duration = time[-1] - time[0]
+    if duration < 2 * periods / frequency:
+        raise DataError(f"record of {duration:.4g} s is shorter than two envelope windows")
+    recorded = len(time) / (duration * frequency)
+    if recorded < MIN_RECORD_POINTS:
+        raise DataError(f"{recorded:.3g} time points a period, expected at least "
+                        f"{MIN_RECORD_POINTS}")
+
+    step = 1 / (frequency * POINTS_PER_PERIOD)
+    grid = time[0] + step * np.arange(int(duration / step) + 1)
+    product = np.interp(grid, time, signal) * np.exp(-2j * np.pi * frequency * grid)
+    window = periods * POINTS_PER_PERIOD
+    total = np.concatenate(([0], np.cumsum(product)))
+    amplitude = 2 / window * np.abs(total[window:] - total[:-window])
+    centre = grid[:len(amplitude)] + 0.5 * (window - 1) * step
+    return centre, amplitude
+
+
+# First crossing of gain_low through half the supply, in either direction
+def gain_edge(time, gain_low, vdd):
+    times, rising = crossings(time, gain_low, 0.5 * vdd)
+    if len(times) == 0:
+        raise DataError("gain_low never crosses half the supply")
+    return float(times[0]), bool(rising[0])
+
+
+# Time from the edge until the amplitude stays within band_db of its final
+# value, the average over the record's last final_s. The final window must
+# itself be flat to within GAIN_DRIFT_DB, or the record ended too early for a
+# final value.
+def gain_settling(time, amplitude, t_edge, final_s=GAIN_FINAL_S, band_db=GAIN_SETTLE_DB):
+    start = time[-1] - final_s
+    if start <= t_edge:
+        raise DataError(f"record ends {1e9 * (time[-1] - t_edge):.4g} ns after the gain edge, "
+                        f"expected more than {1e9 * final_s:.4g} ns")
+    level_db = ratio_db(amplitude, 1.0)
+    final_db = window_average(time, level_db, start, time[-1])
+    tail = level_db[time >= start]
+    drift = float(np.ptp(tail))
+    if drift > GAIN_DRIFT_DB:
+        raise DataError(f"amplitude moves {drift:.3g} dB over the last {1e9 * final_s:.4g} ns, "
+                        f"expected at most {GAIN_DRIFT_DB} dB")
+    return settling_time(time, level_db, t_edge, time[-1], final_db, band_db), final_db
+
+
+# Largest gate-to-channel voltage of an off switch, where the channel is the
+# lower of its two terminals
+def off_gate_drive(gate, *terminals):
+    return float(np.max(gate - np.min(terminals, axis=0)))
+
+# ==============================================================================
 # Kinds
 # ==============================================================================
 
@@ -731,6 +797,101 @@ def measure_compression(directory, frequency, periods):
         p1db, small_signal = input_p1db(powers, gains)
         return finite({"ip1db_dbm": p1db, "gain_small_db": small_signal})
 
+def gain_at_center(path):
+    with blame(path):
+        table = read_table(path, "frequency")
+        center = index_at(table.scale, CENTER_HZ)
+        v_p = table.complex("v(out_p)")[center]
+        v_n = table.complex("v(out_n)")[center]
+        v_in = table.complex("v(rf_in)")[center]
+        return finite({"gain": differential_gain_db(v_p, v_n, v_in)})["gain"]
+
+
+def measure_gainstep(directory):
+    high = gain_at_center(os.path.join(directory, "gain_high.txt"))
+    low = gain_at_center(os.path.join(directory, "gain_low.txt"))
+    return finite({
+        "gain_high_db": high,
+        "gain_low_db":  low,
+        "gain_step_db": gain_step_db(high, low),
+    })
+
+
+def measure_tone(directory, frequency, periods):
+    path = os.path.join(directory, "tone.txt")
+    with blame(path):
+        v_p, v_n, v_in = read_tones(path, ("v(out_p)", "v(out_n)", "v(rf_in)"), frequency, periods)
+        figures = {
+            "tone_gain_db": differential_gain_db(v_p, v_n, v_in),
+            "tone_cmrr_db": cmrr_db(v_p, v_n),
+            "tone_vout_mv": 1e3 * abs(v_p - v_n),
+        }
+
+        # The switches are judged over the same window as the tone
+        table = read_table(path, "time")
+        time = table.scale
+        swing = time >= window_grid(time, frequency, periods)[0]
+
+        def node(name):
+            return table.real(name)[swing]
+
+        vdd = node("v(vdd)")
+        switch_a = node("switch_a")
+        switch_b = node("switch_b")
+        shunt_drain = node("shunt_drain")
+        low_gain = np.mean(node("v(gain_low)")) > 0.5 * np.mean(vdd)
+
+        # In low gain the bypass is off, in high gain the shunt switch, whose
+        # source is vss
+        if low_gain:
+            figures["bypass_off_vgs_mv"] = 1e3 * off_gate_drive(node("bypass_gate"), switch_a, switch_b)
+        else:
+            figures["shunt_off_vgs_mv"] = 1e3 * off_gate_drive(node("shunt_gate"), shunt_drain,
+                                                               np.zeros_like(shunt_drain))
+        figures.update({
+            "sw_a_min_mv": 1e3 * float(np.min(switch_a)),
+            "sw_b_min_mv": 1e3 * float(np.min(switch_b)),
+            "sh_d_min_mv": 1e3 * float(np.min(shunt_drain)),
+        })
+        return finite(figures)
+
+
+def settle_record(directory, name, frequency):
+    path = os.path.join(directory, name)
+    with blame(path):
+        table = read_table(path, "time")
+        time = table.scale
+        t_edge, rising = gain_edge(time, table.real("v(gain_low)"), table.real("v(vdd)")[0])
+        centre, amplitude = tone_envelope(time, table.real("v(out_p)") - table.real("v(out_n)"),
+                                          frequency)
+        settle, final_db = gain_settling(centre, amplitude, t_edge)
+        half_window = 0.5 * ENVELOPE_PERIODS / frequency
+        before = (centre < t_edge - half_window) & (centre >= t_edge - half_window - GAIN_FINAL_S)
+        if np.count_nonzero(before) < MIN_WINDOW_SAMPLES:
+            raise DataError(f"{np.count_nonzero(before)} envelope points in the "
+                            f"{1e9 * GAIN_FINAL_S:.4g} ns before the gain edge, "
+                            f"expected at least {MIN_WINDOW_SAMPLES}")
+        change = final_db - float(np.mean(ratio_db(amplitude[before], 1.0)))
+        return settle, change, rising
+
+
+def measure_settle(directory, frequency):
+    to_low, drop, rising = settle_record(directory, "settle_to_low.txt", frequency)
+    if not rising:
+        raise MeasureError(os.path.join(directory, "settle_to_low.txt"),
+                           "gain_low falls, expected it to rise into low gain")
+    to_high, rise, rising = settle_record(directory, "settle_to_high.txt", frequency)
+    if rising:
+        raise MeasureError(os.path.join(directory, "settle_to_high.txt"),
+                           "gain_low rises, expected it to fall into high gain")
+    return finite({
+        "settle_to_low_us":  1e6 * to_low,
+        "settle_to_high_us": 1e6 * to_high,
+        "gain_settle_us":    1e6 * max(to_low, to_high),
+        "step_to_low_db":    -drop,
+        "step_to_high_db":   rise,
+    })
+
 # ==============================================================================
 # Command line
 # ==============================================================================
@@ -763,7 +924,8 @@ def build_parser():
     directory = os.environ.get("SIGNOFF_DIR", ".")
 
     subparsers = {}
-    for kind in ("ac", "sp", "noise", "ripple", "current", "function", "step", "compression"):
+    for kind in ("ac", "sp", "noise", "ripple", "current", "function", "step", "compression",
+                 "gainstep", "tone", "settle"):
         subparsers[kind] = kinds.add_parser(kind)
         subparsers[kind].add_argument("--dir", dest="directory", default=directory)
 
@@ -777,6 +939,9 @@ def build_parser():
     subparsers["step"].add_argument("--window", type=positive_float, default=2e-9)
     subparsers["compression"].add_argument("--freq", type=positive_float, default=CENTER_HZ)
     subparsers["compression"].add_argument("--periods", type=positive_int, default=20)
+    subparsers["tone"].add_argument("--freq", type=positive_float, default=CENTER_HZ)
+    subparsers["tone"].add_argument("--periods", type=positive_int, default=40)
+    subparsers["settle"].add_argument("--freq", type=positive_float, default=CENTER_HZ)
     return parser
 
 
@@ -789,6 +954,9 @@ KINDS = {
     "function":    lambda args: measure_function(args.directory, args.freq, args.periods),
     "step":        lambda args: measure_step(args.directory, args.t_step, args.window),
     "compression": lambda args: measure_compression(args.directory, args.freq, args.periods),
+    "gainstep":    lambda args: measure_gainstep(args.directory),
+    "tone":        lambda args: measure_tone(args.directory, args.freq, args.periods),
+    "settle":      lambda args: measure_settle(args.directory, args.freq),
 }
 
 

@@ -3,7 +3,8 @@
 # Writes the committed cases of the measurement, model and mismatch tests
 # ------------------------------------------------------------------------------
 # Run from the project root: python tests/cases/make_cases.py. It writes the
-# ac and ripple cases, the files in tests/cases/model/ and tests/cases/mismatch/.
+# ac, ripple, gain step and settle cases, the files in tests/cases/model/ and
+# tests/cases/mismatch/.
 # tests/cases/datasheet/ is written by hand.
 
 from pathlib import Path
@@ -173,3 +174,49 @@ def mismatch_case():
 
 
 mismatch_case()
+
+# ==============================================================================
+# Gain step and gain change
+# ==============================================================================
+# gainstep holds the ac records of the two modes: 16.5 dB in high gain and
+# 0.3 dB in low gain from v(rf_in), a step of 16.2 dB.
+#
+# settle holds two transient records of a 100 MHz tone, 10 points a period.
+# gain_low switches between the samples at 100 and 101 ns, so its edge is read
+# at 100.5 ns. The tone's amplitude then moves linearly over 500 ns, from 1.0
+# to 0.5 in settle_to_low.txt and from 0.5 to 1.0 in settle_to_high.txt. It
+# enters 1 dB of its final value 439.0 ns and 391.3 ns after the edge.
+
+
+def mode_lines(gain_db):
+    v_in = 0.5 + 0.1j
+    differential = v_in * 10 ** (gain_db / 20) * np.exp(1j * 2.0)
+    common = 0.01 * np.exp(-1j * 0.4)
+    return ac_lines(common + differential / 2, common - differential / 2, v_in)
+
+
+write("gainstep", mode_lines(16.5), "gain_high.txt")
+write("gainstep", mode_lines(0.3), "gain_low.txt")
+
+SETTLE_TONE_HZ = 100e6
+SETTLE_TIME = np.arange(801) * 1e-9
+SETTLE_EDGE = 100.5e-9
+
+
+def settle_lines(before, after):
+    ramp = np.clip((SETTLE_TIME - SETTLE_EDGE) / 500e-9, 0, 1)
+    amplitude = before + (after - before) * ramp
+    differential = amplitude * np.cos(2 * np.pi * SETTLE_TONE_HZ * SETTLE_TIME + 0.7)
+    switched = SETTLE_TIME > SETTLE_EDGE
+    gain_low = 1.8 * (switched if after < before else ~switched)
+    names = ["time", "v(out_p)", "v(out_n)", "v(vdd)", "v(gain_low)"]
+    lines = [" " + " ".join(f"{name:<15}" for name in names)]
+    for index, time in enumerate(SETTLE_TIME):
+        row = [time, 0.9 + differential[index] / 2, 0.9 - differential[index] / 2, 1.8,
+               gain_low[index]]
+        lines.append(" " + " ".join(f"{value: .8e}" for value in row))
+    return lines
+
+
+write("settle", settle_lines(1.0, 0.5), "settle_to_low.txt")
+write("settle", settle_lines(0.5, 1.0), "settle_to_high.txt")

@@ -1,6 +1,6 @@
 # Measurement and model test cases
 
-The ac cases, the files in model/ and the mismatch case are written by
+The ac, gain step and settle cases, the files in model/ and the mismatch case are written by
 make_cases.py, which is run from the project root
 (`python tests/cases/make_cases.py`). The small
 project in datasheet/ is written by hand for tests/test_datasheet.py, and
@@ -14,6 +14,13 @@ exchanged, so its signed imbalance reads -1 dB and -5 degrees while the
 magnitudes stay at 1 dB and 5 degrees. ripple_peak holds a sweep from 0.1 to 3 GHz with a
 peak of -24 dB at 2.1 GHz, and ripple_garbled is the same record with a letter
 in its 2.1 GHz row.
+
+gainstep holds the ac records of the two gain modes, 16.5 dB in high gain
+and 0.3 dB in low gain, a step of 16.2 dB. settle holds two transient records
+of a 100 MHz tone whose amplitude moves linearly over 500 ns after a gain_low
+edge at 100.5 ns, from 1.0 to 0.5 into low gain and back into high gain. The
+tone enters 1 dB of its final amplitude 439.0 ns and 391.3 ns after the
+edge. tests/test_measure_modes.py reads both.
 
 The Touchstone files in model/ are networks whose figures are known in closed
 form: a matched 6.02 dB attenuator, a lossless matched line, a unilateral
