@@ -169,6 +169,8 @@ def test_tone_in_low_gain(tmp_path):
     assert values["tone_vout_mv"] == pytest.approx(300.0, rel=3e-3)
     assert values["tone_cmrr_db"] == pytest.approx(20 * np.log10(300 / 1.5), abs=0.05)
     assert values["bypass_off_vgs_mv"] == pytest.approx(-1300.0, abs=1.0)
+    assert values["bypass_off_margin_mv"] == pytest.approx(1300.0, abs=1.0)
+    assert values["bypass_channel_min_mv"] == pytest.approx(1300.0, abs=1.0)
     assert values["sw_a_min_mv"] == pytest.approx(1300.0, abs=1.0)
     assert values["sw_b_min_mv"] == pytest.approx(1690.0, abs=1.0)
     assert values["sh_d_min_mv"] == pytest.approx(-20.0, abs=0.1)
@@ -179,7 +181,7 @@ def test_tone_in_high_gain_judges_the_shunt_switch(tmp_path):
     write_tone(tmp_path, 0)
     values = figures("tone", tmp_path)
     assert values["shunt_off_vgs_mv"] == pytest.approx(1820.0, abs=1.0)
-    assert "bypass_off_vgs_mv" not in values
+    assert not any(name.startswith("bypass_") for name in values)
 
 
 def test_off_gate_drive_takes_the_lower_terminal():

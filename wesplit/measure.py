@@ -844,7 +844,10 @@ def measure_tone(directory, frequency, periods):
         # In low gain the bypass is off, in high gain the shunt switch, whose
         # source is vss
         if low_gain:
-            figures["bypass_off_vgs_mv"] = 1e3 * off_gate_drive(node("bypass_gate"), switch_a, switch_b)
+            drive = off_gate_drive(node("bypass_gate"), switch_a, switch_b)
+            figures["bypass_off_vgs_mv"] = 1e3 * drive
+            figures["bypass_off_margin_mv"] = -1e3 * drive
+            figures["bypass_channel_min_mv"] = 1e3 * float(min(np.min(switch_a), np.min(switch_b)))
         else:
             figures["shunt_off_vgs_mv"] = 1e3 * off_gate_drive(node("shunt_gate"), shunt_drain,
                                                                np.zeros_like(shunt_drain))
