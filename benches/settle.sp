@@ -29,12 +29,15 @@ save v(out_p) v(out_n) v(vdd) v(gain_low)
 alterparam gain_edge = 50n
 
 * high to low gain
+* The pad's shunt switch turns on within tens of ns, so this run is shorter.
 alterparam gain_mode = 0
 reset
-tran 20p 1.6u 0 20p
+tran 20p 0.6u 0 20p
 wrdata settle_to_low.txt v(out_p) v(out_n) v(vdd) v(gain_low)
 
 * low to high gain
+* The bypass turns on only as its channel's bias falls from vdd through
+* 10 kohm, so the run is carried on for about a microsecond after that.
 alterparam gain_mode = 1
 reset
 tran 20p 1.6u 0 20p

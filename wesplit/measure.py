@@ -797,6 +797,7 @@ def measure_compression(directory, frequency, periods):
         p1db, small_signal = input_p1db(powers, gains)
         return finite({"ip1db_dbm": p1db, "gain_small_db": small_signal})
 
+
 def gain_at_center(path):
     with blame(path):
         table = read_table(path, "frequency")
