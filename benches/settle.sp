@@ -37,7 +37,7 @@ wrdata settle_to_low.txt v(out_p) v(out_n) v(vdd) v(gain_low)
 
 * low to high gain
 * The bypass turns on only as its channel's bias falls from vdd through
-* 10 kohm, so the run is carried on for about a microsecond after that.
+* 3.3 kohm, so the run is carried on for about a microsecond after that.
 alterparam gain_mode = 1
 reset
 tran 20p 1.6u 0 20p

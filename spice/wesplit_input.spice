@@ -19,21 +19,26 @@
 * ==============================================================================
 * The switches' levels come from a filtered supply, because the gate
 * capacitance of the bypass carries any ripple on its gate line into the
-* port. 1.1 kohm and 10.8 pF, corner near 13 MHz.
-XRCTL vdd vdd_ctl vss sky130_fd_pr__res_high_po w=0.35 l=0.2
-XCCTL vdd_ctl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=6 m=6
+* port. 324 ohm and 21.6 pF, corner near 23 MHz. The resistor is low because
+* gl charges the switch channels' 38 pF through 3.3 kohm at each gain
+* change, and 1.1 kohm here let gl sag to 0.7 V at ss_cold and left the
+* shunt switch half on for 200 ns.
+XRCTL vdd vdd_ctl vss sky130_fd_pr__res_high_po w=1.41 l=0.2
+XCCTL vdd_ctl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=12 m=12
 
-* Each output sees a 10 kohm load to vss in the wrong state (through the
-* switch that the other phase has turned on), so both stages are sized to
-* hold a valid level against it at ss and 85 C and cannot latch wrong.
+* gl_b drives two 10 kohm lines. gl also charges the channels through
+* 3.3 kohm, so its stage is four times wider. In the wrong state each
+* output sees its resistors' load to vss through a switch that the other
+* phase has turned on, and both stages hold a valid level against it at ss
+* and 85 C, so the chain cannot latch wrong.
 XMI1P gl_b gain_low vdd_ctl vdd_ctl sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2
 + ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMI1N gl_b gain_low vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMI2P gl   gl_b     vdd_ctl vdd_ctl sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2
-+ ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMI2N gl   gl_b     vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI2P gl   gl_b     vdd_ctl vdd_ctl sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4
++ ad=2.32 as=2.32 pd=18.32 ps=18.32
+XMI2N gl   gl_b     vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
++ ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * ==============================================================================
 * DC blocks
@@ -57,19 +62,23 @@ XMBYP sw_a byp_g sw_b vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=120
 * 10 kohm, so the gate follows the channel and its capacitance leaves the
 * port in either state
 XRBG gl_b byp_g vss sky130_fd_pr__res_high_po w=0.35 l=10
-* channel bias, the pad's resistors carry it to sw_b
-XRBC gl   sw_a  vss sky130_fd_pr__res_high_po w=0.35 l=10
+* channel bias, the pad's resistors carry it to sw_b. 3.3 kohm, so that
+* the channel falls from vdd to below the bypass's threshold well within the
+* 0.5 us allowed for a gain change, against 38 pF on the channel's nodes.
+XRBC gl   sw_a  vss sky130_fd_pr__res_high_po w=0.35 l=2.6
 
 * ==============================================================================
 * T pad
 * ==============================================================================
 * 48 ohm/sq poly, whose resistors have no head. The arms are 36 ohm and
-* the shunt leg 13 ohm before the switch and its block, a T of about 16 dB
-* between 50 ohm ends. The shunt leg was lengthened until the step sat in
-* the middle of its window at every corner.
-XRP1 sw_a  pad_m sky130_fd_pr__res_generic_po w=2 l=1.5
-XRP2 pad_m sw_b  sky130_fd_pr__res_generic_po w=2 l=1.5
-XRP3 pad_m pad_k sky130_fd_pr__res_generic_po w=4 l=1.1
+* the shunt leg 12.6 ohm before the switch and its block, a T of about
+* 16 dB between 50 ohm ends. The shunt leg was set so that the step's
+* spread over the corners, the coils' tolerance and mismatch sits in the
+* middle of its window. Each resistor is over 100 um2, because this poly's
+* mismatch is 12% over the square root of its area in um2.
+XRP1 sw_a  pad_m sky130_fd_pr__res_generic_po w=12 l=9
+XRP2 pad_m sw_b  sky130_fd_pr__res_generic_po w=12 l=9
+XRP3 pad_m pad_k sky130_fd_pr__res_generic_po w=24 l=6.3
 * 14.4 pF, -4.5 ohm in the shunt leg
 XCK  pad_k sh_d  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=8 m=8
 * 3.8 ohm at tt and 5.3 ohm at ss and 85 C between its terminals. 40
