@@ -349,9 +349,9 @@ with the next change.
      - The input 1 dB compression is -13.86 dBm at tt (row input_p1db), below the -10 dBm that
        a Bluetooth LE receiver must take.
      - serious for the product, not a row
-     - The low-gain mode of the plan, a switched pad ahead of L_in, which is
-       the next step. This change adds nothing for it.
-     - Not covered yet. The low-gain rows come with the mode.
+     - The low-gain mode of the plan, a switched pad ahead of L_in (section
+       9).
+     - The low-gain rows of section 9.
    * - RV3-8
      - In a fresh clone ``make typical`` found no drawn core and exited 0.
      - serious
@@ -432,8 +432,8 @@ with the next change.
      - The noise row left no room for the low-gain mode's bypass switch.
      - serious
      - The match was retuned with L_in's own parasitics and R_term of
-       711 ohm. The bypass switch's own budget of 2 ohm comes with the
-       low-gain mode.
+       711 ohm. The bypass switch's own budget of 2 ohm came with the
+       low-gain mode, which retuned the match again (section 9).
      - Row noise_figure: 6.92 dB at ss_hot, 1.08 dB inside the limit
        (``signoff run signoff/wesplit.toml``, commit 2e52369939b7).
    * - CR-5
@@ -636,3 +636,63 @@ The findings and the runs that now cover them are listed in the table below.
        worst.
      - tests/test_measure.py, with the swapped order read through the
        bench's reader as -1 dB and -5 degrees.
+
+9 Findings on the low-gain mode
+===============================
+
+The findings of the plan's review that the low-gain mode answers, and the
+rows that now cover them, are listed in the table below. The rows are the
+project's own, in ``signoff run signoff/wesplit.toml``, and the design is
+described in the design notes, sections 6.3 and 6.4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PR-1
+     - No step in the pair or at the gate reaches 0 dBm, because the
+       L-section puts about 1 V peak on g_p.
+     - serious
+     - A switched T pad of about 16 dB at the 50 ohm side, ahead of L_in,
+       matched at both ends and bypassed in high gain. The pair, both tuned
+       common nodes and the bias are the same in both modes.
+     - Rows ip1db_low (tt), s11_low and tone_cmrr_low (0 dBm in low gain,
+       every corner), with bypass_off_low and bypass_junction_low on the
+       off bypass over the same swing, and cmrr_low and phase_low over 20
+       samples at every corner.
+   * - PR-2
+     - A step of more than 17.5 dB and a 25 dB noise figure cannot both
+       hold, and the bypass switch sits in the high-gain path.
+     - serious
+     - The step is held at 15 to 17.5 dB, and the bypass is 600 um, 1.77 ohm
+       between its terminals at ss_hot, with its off capacitance taken into
+       the retuned match.
+     - Rows gain_step and gain_step_coil_tolerance (every one of 20 samples
+       at every corner, with the coils' capacitance 10% low and high),
+       nf_low at every corner, bypass_ron at ss_hot, and the locked
+       noise_figure row in high gain with the switches in place. The
+       planted pad slip (tests/faults/pad_shunt_decimal_slip.patch) is
+       caught by gain_step.
+   * - RV3-7
+     - The balun compresses at -13.86 dBm, below the -10 dBm that a
+       Bluetooth LE receiver must take.
+     - serious for the product
+     - The low-gain mode, selected by the gain_low pin.
+     - Rows ip1db_low and tone_cmrr_low, and gain_settle for the change
+       between the modes in either direction at every corner.
+   * - CR-4
+     - The noise row left no room for a 4 ohm bypass switch.
+     - serious
+     - The bypass's budget is 2 ohm at ss_hot. The noise figure was checked
+       with a 530 um switch in place before the pad was designed, and the
+       match was retuned with R_term raised to 1.05 kohm, L_in of 7.1 nH
+       and C_sh of 13 by 13 um, because the switch's junction capacitance
+       took the noise margin (design notes, section 10.19).
+     - Row bypass_ron at ss_hot, and the locked noise_figure and s11 rows at
+       every corner with the switches in place.
+
