@@ -983,3 +983,24 @@ conductance, 1.76 ohm at ss_hot for 530 um. Between its terminals it was
 channel. The switch bench now forces a test current across each switch,
 and the bypass is 600 um.
 
+With the switch channels biased through 10 kohm, the change into high gain
+took 0.511 us at tt (settle bench), against 0.5 us, because the bypass
+turns on only once its channel has fallen from vdd to below its threshold,
+against 38 pF on the channel's nodes. The bias resistor at sw_a is now
+3.3 kohm. That first left gl sagging to 0.7 V at ss_cold under the
+charging current, through the 1.1 kohm supply filter, and the shunt switch
+half on for 200 ns. The filter is now 324 ohm with 21.6 pF and gl's stage
+four times wider, and the change takes 0.23 us at worst (ss_cold, into high
+gain). As the shunt switch turns on, its drain falls by vdd and pulls the
+channel nodes to about -0.5 V through the 14.4 pF block for some 40 ns, so
+the bypass conducts briefly and its junctions are forward-biased during
+the change. The output is then between the two gains, inside the settling
+time. In steady low gain at 0 dBm the channel stays 1.30 V or more above
+vss and 1.40 V or more above the gate (rows bypass_junction_low and
+bypass_off_low).
+
+The pad's resistors were first drawn at 2 by 1.5 um and 4 by 1.1 um. The
+poly's mismatch of 12% over the square root of the area gave the low-gain
+gain a sigma of 0.61 dB over 20 samples at tt, and the step would have left
+its window. At 12 by 9 um and 24 by 6.3 um the step's sigma is 0.10 dB.
+
