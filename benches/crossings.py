@@ -159,15 +159,18 @@ def run_sim(benches, corners, settings, out, jobs, schematic=False):
 
 
 # Each bench prints "BENCH CORNER [NAME=VALUE ...]: figures" for every corner
-# of the run. A corner that lacks a bench's line, or whose line is not
-# figures, fails at that corner.
-def read_corners_output(stdout, returncode, message, benches, corners):
+# of the run. Only the lines of the crossing's own settings are read, because
+# rows with settings of their own add lines to the same run. A corner that
+# lacks a bench's line, or whose line is not figures, fails at that corner.
+def read_corners_output(stdout, returncode, message, benches, corners, settings=None):
     figures = {corner: {} for corner in corners}
     failures = {corner: [] for corner in corners}
     seen = set()
     view, missed_row, lines = simout.scan_run(stdout)
     for words, body in lines:
         if words[0] not in benches or words[1] not in figures:
+            continue
+        if not simout.same_settings(words, settings):
             continue
         bench, corner = words[0], words[1]
         seen.add((bench, corner))
@@ -196,7 +199,7 @@ def read_corners_output(stdout, returncode, message, benches, corners):
 
 def simulate(benches, corners, settings, out, jobs, schematic=False):
     stdout, returncode, message = run_sim(benches, corners, settings, out, jobs, schematic)
-    return read_corners_output(stdout, returncode, message, benches, corners)
+    return read_corners_output(stdout, returncode, message, benches, corners, settings)
 
 # ==============================================================================
 # Judging and output

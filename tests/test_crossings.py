@@ -115,6 +115,14 @@ def test_each_corner_of_a_shared_run_keeps_its_own_figures(monkeypatch):
     assert len(fake.calls) == 4
 
 
+def test_lines_of_a_row_with_its_own_settings_are_left_out(monkeypatch):
+    extra = "noise tt gain_low=1.0: nf_db=21.3\nac tt c_wind=0.9: gain_db=16.1, cmrr_db=12.0\n"
+    rows, _, _ = run(monkeypatch, [("tt", "tt", {})], FakeSignoff(extra=extra))
+    assert rows["tt"]["nf_db"] == 6.12
+    assert rows["tt"]["cmrr_db"] == 31.0
+    assert rows["tt"]["misses"] == ""
+
+
 def test_figure_left_out_of_a_line_fails(monkeypatch):
     fake = FakeSignoff(edit=lambda text: without(text, "cmrr_db"))
     rows, _, _ = run(monkeypatch, [("tt", "tt", {})], fake)

@@ -30,3 +30,27 @@ def test_failure_line_is_a_problem():
     assert figures == {}
     assert problems == ["sp: the deck of bench sp failed; see run.log"]
     assert view is None
+
+
+def test_lines_of_other_settings_are_left_out():
+    text = OUTPUT + "noise tt gain_low=1.0: nf_db=21.3\nac tt c_wind=0.9: gain_db=16.1, cmrr_db=38.0\n"
+    figures, problems, _ = simout.read_output(text, ["ac", "noise"])
+    assert figures == {"gain_db": 15.289, "cmrr_db": 40.123, "nf_db": 5.9353}
+    assert problems == []
+    low, problems, _ = simout.read_output(text, ["noise"], {"gain_low": "1"})
+    assert low == {"nf_db": 21.3}
+    assert problems == []
+
+
+def test_a_bench_seen_only_at_other_settings_is_silent():
+    text = "sp tt gain_low=1.0: s11_db=-17.2\n"
+    figures, problems, _ = simout.read_output(text, ["sp"])
+    assert figures == {}
+    assert problems == ["sp: no figures printed"]
+
+
+def test_range_line_keeps_its_settings():
+    assert simout.line_settings(["ac", "tt", "c_wind=0.9", "mismatch"]) == {"c_wind": 0.9}
+    assert simout.line_settings(["ac", "tt", "mismatch"]) == {}
+    assert simout.line_settings(["ac", "tt", "odd"]) is None
+

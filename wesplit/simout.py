@@ -74,17 +74,47 @@ def scan_run(stdout):
     return view, missed_row, lines
 
 
+# The NAME=VALUE settings of a line's head after its corner, with values
+# as numbers where they are ("c_wind=0.9", "gain_low=1.0"). A trailing
+# "mismatch" marks the range line of the samples and is not a setting.
+def line_settings(words):
+    settings = {}
+    heads = words[2:-1] if words[-1:] == ["mismatch"] else words[2:]
+    for word in heads:
+        name, separator, value = word.partition("=")
+        if not separator:
+            return None
+        settings[name] = number_or_text(value)
+    return settings
+
+
+def number_or_text(value):
+    try:
+        return float(value)
+    except ValueError:
+        return str(value)
+
+
+# Rows that carry their own settings (gain_low, c_wind) add lines of those
+# settings to a run, so a reader keeps only the lines of the settings that
+# it asked for, none by default.
+def same_settings(words, wanted=None):
+    found = line_settings(words)
+    wanted = {name: number_or_text(value) for name, value in (wanted or {}).items()}
+    return found == wanted
+
+
 # Each bench prints "BENCH CORNER: name=value, ..." (a range and its sigma
 # for each name over mismatch samples), and the run ends with a line that
 # names the views. A bench that printed no line, or a line that is not
 # figures, is a problem.
-def read_lines(stdout, benches):
+def read_lines(stdout, benches, settings=None):
     lines, problems = [], []
     seen = set()
     view, _, found = scan_run(stdout)
     for words, body in found:
         bench = words[0]
-        if bench not in benches:
+        if bench not in benches or not same_settings(words, settings):
             continue
         seen.add(bench)
         parsed = parse_figures(body)
@@ -97,8 +127,8 @@ def read_lines(stdout, benches):
     return lines, problems, view
 
 
-def read_output(stdout, benches):
-    lines, problems, view = read_lines(stdout, benches)
+def read_output(stdout, benches, settings=None):
+    lines, problems, view = read_lines(stdout, benches, settings)
     figures = {}
     for _, parsed in lines:
         figures.update(parsed)
