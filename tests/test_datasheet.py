@@ -417,6 +417,20 @@ def test_committed_rows_are_the_limits(name, config):
         assert entry["Status"] == status + " (stretch)" * bool(row.get("stretch")), row["name"]
 
 
+def test_low_gain_rows_are_those_run_in_low_gain_or_across_the_change():
+    assert datasheet.low_gain_row({"name": "s11_low", "at": {"gain_low": 1}})
+    assert datasheet.low_gain_row({"name": "gain_step"})
+    assert not datasheet.low_gain_row({"name": "cmrr_coil_tolerance", "at": {"c_wind": [0.9, 1.1]}})
+    assert not datasheet.low_gain_row({"name": "s11"})
+
+
+def test_committed_low_gain_table_holds_every_low_gain_row():
+    rows, _ = datasheet.config_rows(ROOT, "signoff/wesplit.toml")
+    lines = region(COMMITTED.read_text(), "low_gain")
+    table = [dict(zip(datasheet.RUN_HEADERS, datasheet.split_table_line(line))) for line in lines[3:]]
+    assert [entry["Row"] for entry in table] == [row["name"] for row in rows if datasheet.low_gain_row(row)]
+
+
 def test_committed_outside_area_matches_the_netlists():
     config = tomllib.loads((ROOT / "signoff" / "wesplit.toml").read_text())
     drawn = {cell["name"] for cell in config.get("cell", []) if "layout" in cell}

@@ -34,6 +34,7 @@ RUNS = {
 # name            source
 TABLES = {
     "characteristics": ("run",     "wesplit"),
+    "low_gain":        ("run_low", "wesplit"),
     "core":            ("run",     "wesplit_core"),
     "core_area":       ("area",    "wesplit_core"),
     "outside_area":    ("outside", "wesplit"),
@@ -41,6 +42,10 @@ TABLES = {
     "iip3":            ("record",  "iip3.csv"),
     "model":           ("record",  "model.csv"),
 }
+
+# The low-gain mode's rows: those run with gain_low high, and those that
+# judge the change between the modes
+MODE_ROWS = ("gain_step", "gain_step_coil_tolerance", "gain_settle", "bypass_ron")
 
 CORE_CELL   = "wesplit_core"
 COIL_CELL   = "wesplit_coil"
@@ -331,13 +336,19 @@ def held_at(entries):
     return text
 
 
-def run_rows(root, run):
+def low_gain_row(row):
+    return "gain_low" in row.get("at", {}) or row["name"] in MODE_ROWS
+
+
+def run_rows(root, run, keep=lambda row: True):
     rows, typical = config_rows(root, run.config)
     if len(rows) != len(run.table):
         raise DatasheetError(f"{run.folder}: the run's table has {len(run.table)} rows, "
                              f"the limits of {run.config} {len(rows)}")
     lines = []
     for row, printed in zip(rows, run.table):
+        if not keep(row):
+            continue
         name = row["name"]
         if printed["Row"] != row.get("about", name):
             raise DatasheetError(f"{run.folder}: row '{printed['Row']}' where '{row.get('about', name)}' was expected")
@@ -631,6 +642,8 @@ def region_body(name, sources, cache):
     stamp = run_stamp(sources.root, run)
     if kind == "run":
         body = table(RUN_HEADERS, run_rows(sources.root, run))
+    elif kind == "run_low":
+        body = table(RUN_HEADERS, run_rows(sources.root, run, low_gain_row))
     elif kind == "area":
         body = core_area_lines(run)
     else:

@@ -10,7 +10,7 @@ wesplit takes the single-ended 50 ohm antenna-side signal of a Bluetooth Low Ene
 
 Balance comes from even-mode transmission cancellation. Each differential pair's common node is given the impedance Zcp = -Z21odd/2 at 2.44 GHz rather than the highest impedance available (Viallon et al., *An Original SiGe Active Differential Output Power Splitter for Millimetre-wave Applications*, sections II and III.B).
 
-The input network steps 50 ohm up to a poly gate termination through a series coil, L_in. A common-source pair, driven on one gate, sets the gain and converts the signal. Its tail is tuned by two spirals in series with a MIM DC block, and its loads are made slightly unequal to cancel the residual that the tail's conductance leaves in phase with the output. A source-follower pair with a shared drain node drives the mixer through coupling capacitors, and the coil that feeds that node, L_drn, tunes it with a MIM capacitor. A mirror from a 20 uA reference biases every stage, and the enable pin switches it. The IP has no trim and no logic.
+The input network steps 50 ohm up to a poly gate termination through a series coil, L_in. Ahead of the coil, at the 50 ohm side, a T pad of about 16 dB is switched in by the gain_low pin for inputs up to 0 dBm, and in high gain a series nfet bypasses it. The pair, its tuned common nodes and the bias are the same in both modes. A common-source pair, driven on one gate, sets the gain and converts the signal. Its tail is tuned by two spirals in series with a MIM DC block, and its loads are made slightly unequal to cancel the residual that the tail's conductance leaves in phase with the output. A source-follower pair with a shared drain node drives the mixer through coupling capacitors, and the coil that feeds that node, L_drn, tunes it with a MIM capacitor. A mirror from a 20 uA reference biases every stage, and the enable pin switches it. The IP has no trim and no logic beyond the two inverters that drive the gain switches.
 
 The blocks and the nets between them are shown below. The drawn core, wesplit_core, holds both stages, the common-node capacitors and their sinks. The coils, the input network, the bias and the supply filters lie outside it.
 
@@ -20,8 +20,9 @@ The blocks and the nets between them are shown below. The drawn core, wesplit_co
                   | rf_x      | g_p    r_gate
  rf_in --->+------+-------+   +------/\/\---+-->+-------------------------+--> out_p
            | wesplit_input|                     | wesplit_core            |
-           | Cin, R_term  |----------/\/\------>| stage 1: M1 M2, RL,     |--> out_n
-           +--------------+   g_n    r_gate     |   Mt, C_blk             |
+ gain_low->| pad, bypass, |----------/\/\------>| stage 1: M1 M2, RL,     |--> out_n
+           | Cin, R_term  |   g_n    r_gate     |   Mt, C_blk             |
+           +--------------+                     |                         |
                  ^ vg                           | stage 2: Mf1 Mf2, Ms1   |
                  |                              |   Ms2, C_drn, Cc1 Cc2   |
  iref, en --->+--------------+                  +----+--------------+-----+
@@ -39,6 +40,7 @@ The pins of the top level, wesplit in spice/wesplit.spice, are listed in the tab
 | out_p | output    | In-phase output, AC-coupled to the mixer's gate    |
 | out_n | output    | Anti-phase output, AC-coupled to the mixer's gate  |
 | en    | input     | Enable, CMOS level, high is on                     |
+| gain_low | input  | Low-gain mode, CMOS level, high is low gain        |
 | iref  | input     | 20 uA bias current, shunted to vss while en is low |
 | vdd   | supply    | 1.62 to 1.98 V, 1.8 V nominal                      |
 | vss   | ground    |                                                    |
@@ -113,7 +115,16 @@ The View column names the netlist of each block as the run records it. The run's
 
 The items that are not closed yet stand in signoff/pending with their reasons and best figures.
 
-### 4.2 Drawn core
+### 4.2 Low-gain mode
+
+With gain_low high the pad is switched in. The table below holds the low-gain rows of the project and the rows that judge the change between the modes, from the same run as section 4.1. The gain step is the high-gain gain less the low-gain gain at 2.44 GHz, with both taken as the differential output over the input-port voltage. gain_settle is the time from a gain_low edge, driven through 1 kohm with a 100 ps edge, until the differential output stays within 1 dB of its final amplitude, the worse of the two directions. The change into high gain is the slower, because the bypass turns on only as its channel's bias falls from vdd through 3.3 kohm.
+
+<!-- table: low_gain -->
+<!-- end table -->
+
+The off bypass is held with its channel at least 1.3 V above vss and above its gate over the swing of a 0 dBm input (rows bypass_junction_low and bypass_off_low), so no off switch turns on and no junction is forward-biased. The supply current is the same in both modes, because the switches carry no DC current.
+
+### 4.3 Drawn core
 
 The drawn core alone is held to the main figure of the specification by its own run, in the table below, which also checks its DRC and LVS and extracts it.
 
@@ -127,7 +138,7 @@ Generated by `make datasheet` from `signoff run signoff/wesplit_core.toml` (buil
 
 <!-- end table -->
 
-### 4.3 Balance over 100 mismatch samples
+### 4.4 Balance over 100 mismatch samples
 
 The sign-off holds balance over 20 samples at each corner. The record in the table below takes 100 samples at the five corners, and at ss_cold and ff_hot with every coil's winding capacitance moved by 10% (`make mismatch SAMPLES=100`).
 
@@ -147,7 +158,7 @@ Generated by `make datasheet` from doc/records/mismatch.csv, made by `benches/mi
 
 <!-- end table -->
 
-### 4.4 Model against the transistors
+### 4.5 Model against the transistors
 
 The figures that the two-port model predicts at tt are compared with those of the whole transistor circuit in the table below (`make model`).
 
@@ -182,9 +193,9 @@ Generated by `make datasheet` from doc/records/model.csv, made by `signoff sim s
 
 <!-- end table -->
 
-### 4.5 Linearity
+### 4.6 Linearity
 
-The input third-order intercept is given in the table below, from a two-tone transient with tones at 2.43 and 2.45 GHz (`make twotone`).
+The input third-order intercept is given in the table below, from a two-tone transient with tones at 2.43 and 2.45 GHz (`make twotone`), in high gain at three corners and in low gain at tt.
 
 <!-- table: iip3 -->
 
@@ -202,7 +213,7 @@ Generated by `make datasheet` from doc/records/iip3.csv, made by `make twotone`,
 
 ### 5.1 Wideband response
 
-Figure 1 shows gain, CMRR, phase imbalance, S11 and noise figure at each corner from `make wideband`. Its data, with the command, view and date of the run, is doc/records/wideband.csv.
+Figure 1 shows gain, CMRR, phase imbalance, S11 and noise figure in high gain at each corner from `make wideband`. Its data, with the command, view and date of the run, is doc/records/wideband.csv.
 
 ![Wideband response](records/wideband.png)
 
@@ -210,23 +221,31 @@ Figure 1 shows gain, CMRR, phase imbalance, S11 and noise figure at each corner 
 
 ### 5.2 Two-tone linearity
 
-Figure 2 shows the fundamental and third-order output against the input power per tone from `make twotone`. Its data is doc/records/twotone.csv, and the intercepts are those of section 4.5.
+Figure 2 shows the fundamental and third-order output against the input power per tone from `make twotone`. Its data is doc/records/twotone.csv, and the intercepts are those of section 4.6.
 
 ![Two-tone linearity](records/twotone.png)
 
 *Figure 2. Fundamental and third-order products against input power per tone, nominal.*
 
-### 5.3 Range crossings
+### 5.3 Compression in both modes
+
+Figure 3 shows the gain against available input power at tt in both modes, with each mode's 1 dB compression point marked, from the compression bench (`make compression`). Its data, with the run that made it, is doc/records/compression.csv.
+
+![Compression in both modes](compression.png)
+
+*Figure 3. Gain against available input power at 2.44 GHz in high and low gain, tt, nominal.*
+
+### 5.4 Range crossings
 
 The benches were also run at the crossings of the specification's ranges (`make crossings`): every step at the five corners, with every coil 5% low and high, every coil's winding capacitance 20% low and high and every coil's Q at 7.5, and the four crossings of the passives against the transistors. Each crossing's figures and each bias device's margin from triode are in doc/records/crossings.csv, whose header names its command, commit and date, and in doc/records/crossings.rst. A crossing that misses its aim is listed in signoff/pending.
 
 ## 6 Layout
 
-The core is drawn by layout/wesplit_core.py, a klayout.db script (`make layout`), and shown in Figure 3. The pair is a common-centroid row of 4 um fingers contacted at both ends, and the loads are interleaved with dummies. The followers, sinks and coupling capacitors are mirrored about the pair's axis, on which Mt, C_blk, the tail trim C_tune and C_drn are placed.
+The core is drawn by layout/wesplit_core.py, a klayout.db script (`make layout`), and shown in Figure 4. The pair is a common-centroid row of 4 um fingers contacted at both ends, and the loads are interleaved with dummies. The followers, sinks and coupling capacitors are mirrored about the pair's axis, on which Mt, C_blk, the tail trim C_tune and C_drn are placed.
 
 ![Layout of the core](layout.png)
 
-*Figure 3. Layout of wesplit_core, plotted by layout/plot.py from the drawn GDS.*
+*Figure 4. Layout of wesplit_core, plotted by layout/plot.py from the drawn GDS.*
 
 ## 7 Area
 
@@ -278,4 +297,4 @@ The whole IP is estimated as the sum of the totals of sections 7.1 and 7.2. Wiri
 
 ## 8 Scope
 
-The specification asks for no logic. The enable pin drives transistor switches inside wesplit_bias, so the IP has no RTL, no reset test and no OpenROAD flow. The coils and the blocks outside the core are not drawn (section 7.2), and the mixer whose input pair loads the outputs is not part of the IP.
+The specification asks for no logic. The enable pin drives transistor switches inside wesplit_bias, so the IP has no RTL, no reset test and no OpenROAD flow. The coils and the blocks outside the core, the gain switches and the pad among them, are not drawn (section 7.2), and the mixer whose input pair loads the outputs is not part of the IP.

@@ -5,6 +5,9 @@ Hand-written text that the generator must leave as it is.
 <!-- table: characteristics -->
 <!-- end table -->
 
+<!-- table: low_gain -->
+<!-- end table -->
+
 Between the tables.
 
 <!-- table: core -->
