@@ -11,7 +11,7 @@
 * global so that the tuning bench can copy them and the crossings can move
 * them. c_wind scales every coil's winding capacitance for the crossings.
 
-.param l_in   = 7.1n
+.param l_in   = 7.2n
 .param l_tail = 6.05n
 .param l_drn  = 9.9n
 .param q_coil = 10

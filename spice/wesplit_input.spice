@@ -91,21 +91,21 @@ XRSC gl_b sh_d vss sky130_fd_pr__res_high_po w=0.35 l=10
 * ==============================================================================
 * Driven gate
 * ==============================================================================
-* 1.05 kohm: 58.7 ohm head plus 17.5 um of 5.73 um body, with the coil's
+* 1.10 kohm: 58.7 ohm head plus 18.5 um of 5.73 um body, with the coil's
 * substrate loss of 3.7 kohm across it. Raised from 711 ohm when the gain
 * switches came in: each 100 ohm more takes about 0.1 dB off the noise
 * figure at ss and 85 C and narrows the match.
-XRTERM vg g_p vss sky130_fd_pr__res_high_po w=5.73 l=17.5
-* 0.34 pF, with the drawn gate and its wiring near the Qp that L_in needs
-XCSH g_p vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+XRTERM vg g_p vss sky130_fd_pr__res_high_po w=5.73 l=18.5
+* 0.31 pF, with the drawn gate and its wiring near the Qp that L_in needs
+XCSH g_p vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 
 * ==============================================================================
 * Held gate
 * ==============================================================================
-* Same 1.05 kohm as R_term so both gates see the same source at low
+* Same 1.10 kohm as R_term so both gates see the same source at low
 * frequency.
 * The 3.6 pF bypass shorts its noise at 2.44 GHz (0.3 ohm real part).
-XRGN vg g_n vss sky130_fd_pr__res_high_po w=5.73 l=17.5
+XRGN vg g_n vss sky130_fd_pr__res_high_po w=5.73 l=18.5
 XCGN g_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=2 m=2
 
 * ==============================================================================
