@@ -31,7 +31,7 @@ SIM    = signoff sim $(CONFIG) $(if $(JOBS),-j $(JOBS))
 SHOW   = $(VPYTHON) -m wesplit.simout
 
 .PHONY: all venv typical corners mismatch tuning crossings test check \
-        layout extract model datasheet wideband twotone clean
+        layout extract model datasheet wideband twotone compression clean
 
 all: typical
 
@@ -156,6 +156,9 @@ wideband: $(CORE_GDS) | $(VPYTHON)
 
 twotone: $(CORE_GDS) | $(VPYTHON)
 	$(VPYTHON) benches/twotone.py
+
+compression: $(CORE_GDS) | $(VPYTHON)
+	$(VPYTHON) benches/compression.py
 
 datasheet: $(CORE_GDS) | $(VPYTHON)
 	@if [ "$(DATASHEET_RUN)" = 1 ] || [ ! -f build/signoff/wesplit/spec/values.csv ] \
