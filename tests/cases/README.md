@@ -32,3 +32,10 @@ c_wind=1.1 over four samples: its printed lines in stdout.txt and each
 sample's post.log under spec/ac/. Sample 2 has the least CMRR, 29.8 dB, and
 sample 3 the largest phase imbalance, 2.61 degrees. tests/test_mismatch.py
 reads it.
+
+compression/ is written by hand for tests/test_compression.py. curves.csv
+gives the gain of each level of both gain modes, from which the test writes
+pure tones on the post's own time grid, and stdout.txt holds what signoff sim
+prints for such a run. The high-gain curve falls from 9.5 to 8.0 dB between
+-10 and -5 dBm, so its 1 dB point is -8.333 dBm. The low-gain curve falls only
+0.5 dB up to 0 dBm, so its sweep stops short of the 1 dB point.
