@@ -62,3 +62,9 @@ def test_heading_names_the_run():
     stamp = datasheet.record_stamp(Path("."), record)
     assert "made by `make twotone`, commit 0123456789ab, 2026-01-01 00:00 UTC" in stamp
     assert "# modes: high gain (gain_low = 0)" in head
+
+
+def test_committed_summary_has_every_series():
+    record = datasheet.read_record(REPO / twotone.SUMMARY)
+    assert record.columns == twotone.SUMMARY_COLUMNS
+    assert [row[:2] for row in record.rows] == [[mode, corner] for mode, corner, _ in twotone.SERIES]
