@@ -156,10 +156,10 @@ wideband: $(CORE_GDS) | $(VPYTHON)
 	$(VPYTHON) benches/wideband.py --out build/wideband
 
 twotone: $(CORE_GDS) | $(VPYTHON)
-	$(VPYTHON) benches/twotone.py
+	$(VPYTHON) benches/twotone.py -j $(or $(JOBS),2)
 
 compression: $(CORE_GDS) | $(VPYTHON)
-	$(VPYTHON) benches/compression.py
+	$(VPYTHON) benches/compression.py -j $(or $(JOBS),2)
 
 datasheet: $(CORE_GDS) | $(VPYTHON)
 	@if [ "$(DATASHEET_RUN)" = 1 ] || [ ! -f build/signoff/wesplit/spec/values.csv ] \

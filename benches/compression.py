@@ -66,10 +66,10 @@ def check_post(config_text):
     return []
 
 
-def simulate(out):
+def simulate(out, jobs=JOBS):
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", CORNER, "--samples", "0",
                "--at", "gain_low=" + ",".join(str(value) for value in MODES.values()),
-               "-j", str(JOBS), "--out", str(out)]
+               "-j", str(jobs), "--out", str(out)]
     print(f"compression: {' '.join(command)}", file=sys.stderr, flush=True)
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -276,6 +276,7 @@ def exit_notes(status, stderr, curves, failures):
 def main():
     parser = argparse.ArgumentParser(description="Record the gain compression of both gain modes.")
     parser.add_argument("--out", default=OUT, help="folder for the runs")
+    parser.add_argument("-j", "--jobs", type=int, default=JOBS, help="cores that signoff sim may use")
     options = parser.parse_args()
     out = Path(options.out)
     if not out.is_absolute():
@@ -288,7 +289,7 @@ def main():
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     commit = records.commit(ROOT)
     try:
-        status, stdout, stderr = simulate(out)
+        status, stdout, stderr = simulate(out, options.jobs)
     except RecordError as error:
         sys.exit(f"compression: {error}")
 

@@ -133,12 +133,12 @@ def series_name(mode, corner):
     return f"{corner}, {mode}"
 
 
-def simulate(mode, corner, powers, out):
+def simulate(mode, corner, powers, out, jobs=JOBS):
     name = series_name(mode, corner)
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", "0",
                "--at", "pin_dbm=" + ",".join(f"{power:g}" for power in powers),
                "--at", f"gain_low={MODES[mode]}",
-               "-j", str(JOBS), "--out", str(out)]
+               "-j", str(jobs), "--out", str(out)]
     print(f"twotone: {' '.join(command)}", file=sys.stderr, flush=True)
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -386,6 +386,7 @@ def plot(path, rows_of, fits):
 def main():
     parser = argparse.ArgumentParser(description="Record the balun's two-tone IIP3.")
     parser.add_argument("--out", default=OUT, help="folder for the runs")
+    parser.add_argument("-j", "--jobs", type=int, default=JOBS, help="cores that signoff sim may use")
     options = parser.parse_args()
     out = Path(options.out)
     if not out.is_absolute():
@@ -403,7 +404,7 @@ def main():
     for mode, corner, powers in SERIES:
         name = series_name(mode, corner)
         folder = series_folder(out, mode, corner)
-        view, simulated = simulate(mode, corner, powers, folder)
+        view, simulated = simulate(mode, corner, powers, folder, options.jobs)
         failures += simulated
         if view and view not in views:
             views.append(view)
