@@ -425,8 +425,8 @@ buses are not included.
 
 L_in carries its winding capacitance and, at g_p, the substrate branch of
 ind_05_125 (3.67 kohm at 2.44 GHz), which sits in parallel with R_term
-(CR-5). The match is L_in of 7.1 nH, C_sh of 13 by 13 um (0.34 pF) and
-R_term of 17.5 um (1.05 kohm, with R_gn the same), with the port's 19.8 pF
+(CR-5). The match is L_in of 7.2 nH, C_sh of 12.5 by 12.5 um (0.31 pF) and
+R_term of 18.5 um (1.10 kohm, with R_gn the same), with the port's 19.8 pF
 block and C_in of 3.6 pF in series, and the gain switches of section 6.4 in
 place. A coil above 7.855 nH raises the noise figure through its series loss
 and the kit's resistance floor. R_term is the main lever, and each 100 ohm
@@ -448,10 +448,39 @@ core, the L_in and C_sh of each line's best S11 at the worst corner).
 
 The bypass was then widened to 600 um, because its resistance between its
 terminals, with the diffusion resistance that its channel conductance
-leaves out, was 2.00 ohm at ss_hot. With 600 um and L_in of 7.1 nH the
-noise figure at ss_hot is 7.48 dB, 0.52 dB inside the 8 dB limit, and S11
-is -10.20 dB at worst (ff_cold), against -12.64 dB without the switches
-(``signoff sim signoff/wesplit.toml ac sp noise --samples 0``).
+leaves out, was 2.00 ohm at ss_hot. With 600 um, R_term of 1.05 kohm and
+L_in of 7.1 nH the nominal rows held (7.53 dB at ss_hot, S11 -10.35 dB),
+but the range crossings (``make crossings``) missed three limits that the
+design without switches met: S11 of -7.83 dB at ss_hot with L_in 5% low,
+-7.88 dB at ff_cold with L_in 5% high, and a noise figure of 8.05 dB at
+ss_hot with every coil's Q at 7.5. The table below gives the attempts at
+those three crossings (``signoff sim signoff/wesplit.toml sp noise --corner
+C --samples 0 --at l_in=...`` and ``--at q_coil=7.5``).
+
+.. table:: Attempts at the crossings that the switches cost
+
+   =========  ======  =======  ==================  ==================  ==============
+   R_term     L_in    C_sh     S11, ss_hot,        S11, ff_cold,       NF, ss_hot,
+                               L_in 5% low         L_in 5% high        Q of 7.5
+   =========  ======  =======  ==================  ==================  ==============
+   1.05 kohm  7.1 nH  13 um    -7.83 dB            -7.88 dB            8.05 dB
+   0.99 kohm  7.1 nH  13 um    -7.99 dB            -7.96 dB            8.13 dB
+   1.10 kohm  7.1 nH  13 um    -7.68 dB            -7.81 dB            7.97 dB
+   1.10 kohm  7.2 nH  12.5 um  -7.62 dB            -8.01 dB            7.98 dB
+   1.10 kohm  7.3 nH  12.5 um  -8.27 dB            -7.36 dB            7.99 dB
+   1.10 kohm  7.4 nH  12 um    -8.17 dB            -7.53 dB            8.01 dB
+   =========  ======  =======  ==================  ==================  ==============
+
+A lower R_term widens the match and raises the noise figure, and L_in
+trades one S11 crossing against the other, so the three cannot all be met
+with the L-section alone. The design takes 1.10 kohm, 7.2 nH and 12.5 um,
+which meets the noise figure with every coil's Q at 7.5 and S11 with L_in
+5% high, and leaves S11 at -7.62 dB at ss_hot with L_in 5% low, listed in
+signoff/pending. The switches' capacitance is what is left to take: a
+narrower bypass within its 2 ohm, or its junctions reverse-biased in high
+gain, are the next attempts. Nominally the noise figure at ss_hot is 7.46 dB
+and S11 -10.70 dB at worst (ss_hot), against -12.64 dB without the
+switches.
 
 6.4 Gain switches and the pad
 -----------------------------
