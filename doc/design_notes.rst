@@ -989,7 +989,7 @@ diffusions are shared between fingers and kept at the contacted minimum.
 The first bypass was given the junction area of one finger (ad of 1.45 um2
 for 106 fingers). With the drawn area of 76.85 um2 each side, the noise
 figure at ss_hot rose from 7.52 to 8.01 dB at the same match, and no L_in
-or C_sh met both rows. R_term was raised from 711 ohm to 1.05 kohm
+or C_sh met both rows. R_term was raised from 711 ohm to 1.05 kohm, and later 1.10 kohm
 (section 6.3).
 
 The inverters first ran from vdd through 5.3 kohm, at the minimum size. At

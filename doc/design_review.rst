@@ -690,8 +690,8 @@ described in the design notes, sections 6.3 and 6.4.
      - serious
      - The bypass's budget is 2 ohm at ss_hot. The noise figure was checked
        with a 530 um switch in place before the pad was designed, and the
-       match was retuned with R_term raised to 1.05 kohm, L_in of 7.1 nH
-       and C_sh of 13 by 13 um, because the switch's junction capacitance
+       match was retuned with R_term raised to 1.10 kohm, L_in of 7.2 nH
+       and C_sh of 12.5 by 12.5 um, because the switch's junction capacitance
        took the noise margin (design notes, section 10.19).
      - Row bypass_ron at ss_hot, and the locked noise_figure and s11 rows at
        every corner with the switches in place.

@@ -6,7 +6,7 @@ Balance comes from even-mode transmission cancellation. Each differential pair's
 
 ## 1 Design
 
-The input network steps 50 ohm up to a 1.05 kohm gate termination through a series coil. Ahead of the coil, at the 50 ohm side, a switched T pad of about 16 dB gives a low-gain mode for inputs up to 0 dBm, selected by the gain_low pin; in high gain a 600 um nfet bypasses it. A common-source pair, driven on one gate, sets the gain and converts the signal. Its tail is tuned by two spirals in series with a MIM DC block and a small MIM trim, and its loads are unequal, RL1 at d_n 6.2% below RL2, because the driven device carries more signal current than the other when the tail has conductance. A source-follower pair with a shared drain node drives the mixer through coupling capacitors, and the coil that feeds that node, with C_drn, tunes it as the second element. Every coil is at most 9.9 nH, the largest spiral of the kit, and carries a spiral's parasitics. A mirror from a 20 uA reference biases everything, and the enable pin switches it.
+The input network steps 50 ohm up to a 1.10 kohm gate termination through a series coil. Ahead of the coil, at the 50 ohm side, a switched T pad of about 16 dB gives a low-gain mode for inputs up to 0 dBm, selected by the gain_low pin; in high gain a 600 um nfet bypasses it. A common-source pair, driven on one gate, sets the gain and converts the signal. Its tail is tuned by two spirals in series with a MIM DC block and a small MIM trim, and its loads are unequal, RL1 at d_n 6.2% below RL2, because the driven device carries more signal current than the other when the tail has conductance. A source-follower pair with a shared drain node drives the mixer through coupling capacitors, and the coil that feeds that node, with C_drn, tunes it as the second element. Every coil is at most 9.9 nH, the largest spiral of the kit, and carries a spiral's parasitics. A mirror from a 20 uA reference biases everything, and the enable pin switches it.
 
 ```
                      L_in (coil)
