@@ -513,24 +513,26 @@ against a 10 kohm load, so that the chain cannot latch in the wrong state
 (section 10.19).
 
 The table below gives the switches and the step at each corner
-(``signoff sim signoff/wesplit.toml switch ac --samples 0``, with ``--at
-gain_low=1`` for the low-gain gain). Each switch's resistance is read
-between its terminals with a test current in its own mode.
+(``signoff sim signoff/wesplit.toml switch gainstep --samples 0``). Each
+switch's resistance is read between its terminals with a test current in
+its own mode.
 
 .. table:: Switches and gain step at each corner
 
    =======  ==========  ==========  ==============  =============  ==========
    Corner   Bypass on   Shunt on    Gain, high      Gain, low      Step
    =======  ==========  ==========  ==============  =============  ==========
-   tt       1.26 ohm    3.79 ohm    16.05 dB        -0.54 dB       16.59 dB
-   ss_cold  1.26 ohm    3.77 ohm    15.24 dB        -0.73 dB       15.97 dB
-   ss_hot   1.77 ohm    5.30 ohm    15.69 dB        -0.82 dB       16.51 dB
-   ff_cold  0.80 ohm    2.39 ohm    15.92 dB        -0.12 dB       16.04 dB
-   ff_hot   1.53 ohm    4.60 ohm    15.90 dB        -0.59 dB       16.49 dB
+   tt       1.26 ohm    3.79 ohm    16.35 dB        -0.24 dB       16.59 dB
+   ss_cold  1.26 ohm    3.77 ohm    15.59 dB        -0.35 dB       15.95 dB
+   ss_hot   1.77 ohm    5.30 ohm    15.88 dB        -0.44 dB       16.32 dB
+   ff_cold  0.80 ohm    2.39 ohm    16.25 dB        0.08 dB        16.18 dB
+   ff_hot   1.53 ohm    4.60 ohm    16.09 dB        -0.38 dB       16.48 dB
    =======  ==========  ==========  ==============  =============  ==========
 
 With every coil's winding capacitance 10% low or high the step lies between
-15.34 and 17.27 dB. The pad's loss moves little between corners, and the
+15.29 and 17.29 dB nominally, and over 20 samples its sigma is 0.10 dB, so
+the row over the coils' tolerance keeps less than 0.1 dB at each end of its
+window (ss_cold, 10% high, and tt, 10% low). The pad's loss moves little between corners, and the
 step moves mostly with the high-gain mode's match, whose port voltage
 changes by 0.9 dB with the coils' capacitance. The shunt leg was set so
 that this spread sits in the middle of the 15 to 17.5 dB window. In low gain
