@@ -100,7 +100,7 @@ corners: $(CORE_GDS) | $(VPYTHON)
 	@status=0; \
 	for corner in $(CORNERS); do \
 	    $(SIM) ac sp noise current --corner $$corner --samples 0 --at vdd=$(VDD) --at temp=$(TEMP) \
-	        --out $(SIM_OUT)/corners | $(SHOW) ac sp noise current || status=1; \
+	        --out $(SIM_OUT)/corners | $(SHOW) ac sp noise current --at vdd=$(VDD) --at temp=$(TEMP) || status=1; \
 	done; \
 	exit $$status
 

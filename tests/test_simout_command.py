@@ -100,3 +100,24 @@ def test_missed_row_follows_the_figures(monkeypatch, capsys):
     status, out, _ = run(monkeypatch, capsys, text, "ac", "--show", "cmrr_db")
     assert status == 0
     assert out.splitlines()[1] == "row cmrr_typical, missed on the schematic: 28.35085 dB (at least 40) at tt"
+
+
+CORNERS = """\
+ac tt temp=-40.0 vdd=1.62: gain_db=16.386, cmrr_db=58.517
+sp tt temp=-40.0 vdd=1.62: s11_db=-15.3, s11_2g44_db=-17.392
+sp tt gain_low=1 temp=-40.0 vdd=1.62: s11_db=-16.708, s11_2g44_db=-16.792
+Not a sign-off. Schematic of wesplit_bias, wesplit_input, wesplit_coil; runs in /tmp/x/spec
+"""
+
+
+def test_settings_given_read_their_own_lines(monkeypatch, capsys):
+    status, out, err = run(monkeypatch, capsys, CORNERS, "ac", "sp", "--at", "vdd=1.62", "--at", "temp=-40",
+                           "--show", "gain_db", "s11_db")
+    assert status == 0, err
+    assert "-15.3" in out and "-16.708" not in out
+
+
+def test_settings_left_out_find_no_lines(monkeypatch, capsys):
+    status, _, err = run(monkeypatch, capsys, CORNERS, "ac", "sp")
+    assert status == 1
+    assert "ac: no figures printed" in err

@@ -154,10 +154,19 @@ def main(argv=None):
     parser.add_argument("benches", nargs="+", metavar="BENCH")
     parser.add_argument("--show", nargs="+", metavar="FIGURE",
                         help="print these figures, one a line with their units, in place of the bench lines")
+    parser.add_argument("--at", action="append", default=[], metavar="NAME=VALUE",
+                        help="read the lines of a run made with these settings, as signoff sim's --at")
     options = parser.parse_args(argv)
 
+    settings = {}
+    for item in options.at:
+        name, separator, value = item.partition("=")
+        if not separator or not name:
+            parser.error(f"--at {item}: expected NAME=VALUE")
+        settings[name] = value
+
     text = sys.stdin.read()
-    lines, problems, view = read_lines(text, options.benches)
+    lines, problems, view = read_lines(text, options.benches, settings)
     figures = {}
     for _, parsed in lines:
         figures.update(parsed)
