@@ -230,6 +230,16 @@ pass (``signoff run signoff/wesplit_core.toml --only drc,lvs``).
    Phase imbalance, c_wind 0.9 and 1.1 (deg)  100      2.05 (ss_cold, c_wind 1.1)
    =========================================  =======  ==========================  ======
 
+These figures are those of the design before the gain switches. With the
+switches in place (section 6.4) the same rows give a CMRR of 36.76 dB
+(ff_hot sample 14), 1.96 degrees, 35.88 dB and 2.13 degrees over the coils'
+tolerance (ff_hot, c_wind 0.9) and 35.97 dB for the mean less three sigma
+(``signoff run signoff/wesplit.toml``), and 36.76 and 35.88 dB over 100
+samples (``make mismatch SAMPLES=100``). The nominal figures did not move.
+The samples did, because signoff draws the mismatch device by device as it
+expands the netlist, and the input block added devices ahead of the core
+(section 9).
+
 3 Saturation margins
 ====================
 
@@ -555,8 +565,10 @@ saturation, gds is Mt's, and each of the 14 bias devices is held to 100 mV.
 
 .. include:: records/crossings.rst
 
-Every crossing meets every limit of the specification. Ten crossings miss
-a bias margin, all at ss_hot_rc_high and all on the gate bias's replica
+Every crossing meets every limit of the specification but one: S11 is
+-7.62 dB at ss_hot with L_in 5% low, against -8 dB, a margin that the gain
+switches' capacitance took (section 6.3). It is listed in signoff/pending.
+Ten crossings miss a bias margin, all at ss_hot_rc_high and all on the gate bias's replica
 pfet Mpr, which is 30 mV from triode there (section 10.17). The miss is
 listed in signoff/pending. Every other bias device keeps 110 mV or more
 (Ms1 at ss_hot_rc_high with L_drn 5% high), and the mixer copy's sink
@@ -568,11 +580,11 @@ approach of each figure.
    ===============  ===============================================  =========  ==========================
    Figure           Crossing                                         Value      Limit
    ===============  ===============================================  =========  ==========================
-   CMRR             ss_hot_rc_high, L_tail 5% high                   34.68 dB   at least 30 dB
+   CMRR             ss_hot_rc_high, L_tail 5% high                   34.69 dB   at least 30 dB
    Phase imbalance  ff_hot_rc_high, L_tail 5% low                    2.41 deg   at most 2.5 deg
-   Noise figure     ss_hot, every coil at the kit spiral's Q of 7.5  7.24 dB    at most 8 dB
-   S11              ss_hot, L_in 5% low                              -9.90 dB   at most -8 dB
-   Gain             ss_hot, every coil at the kit spiral's Q of 7.5  13.19 dB   at least 6 dB
+   Noise figure     ss_hot, every coil at the kit spiral's Q of 7.5  7.98 dB    at most 8 dB
+   S11              ss_hot, L_in 5% low                              -7.62 dB   at most -8 dB
+   Gain             ff_hot_rc_high, L_in 5% high                     12.67 dB   at least 6 dB
    Mt's gds         ss_cold_rc_low, Q of 7.5                         0.871 mS   0.9 mS in the plan's budget
    ===============  ===============================================  =========  ==========================
 
@@ -650,20 +662,22 @@ model bench of the sign-off run.
    ==============================  ======  =======  ======  =======  ======
    Figure                          tt      ss_cold  ss_hot  ff_cold  ff_hot
    ==============================  ======  =======  ======  =======  ======
-   CMRR (dB)                       60.31   38.80    39.89   41.42    37.79
-   Stage 1 alone (dB)              63.07   38.20    38.42   41.78    38.25
-   K, odd mode, least              89.3    77.7     116.2   69.4     110.0
-   \|delta\|, odd mode, largest    0.922   0.919    0.924   0.921    0.925
-   K, even mode, least             137.5   109.6    229.7   100.7    197.5
-   \|delta\|, even mode, largest   0.924   0.921    0.928   0.922    0.929
-   Noise figure (dB)               5.39    4.29     6.92    3.87     6.46
+   CMRR (dB)                       60.26   38.80    39.89   41.41    37.77
+   Stage 1 alone (dB)              63.30   38.21    38.43   41.77    38.22
+   K, odd mode, least              102.4   90.0     135.5   77.9     124.6
+   \|delta\|, odd mode, largest    0.907   0.908    0.904   0.910    0.905
+   K, even mode, least             147.1   119.1    254.8   103.2    200.6
+   \|delta\|, even mode, largest   0.909   0.910    0.908   0.911    0.909
+   Noise figure (dB)               5.74    4.85     7.34    4.18     6.61
+   Gain step (dB)                  16.60   15.95    16.33   16.18    16.48
+   Noise figure, low gain (dB)     21.19   20.22    21.92   20.09    21.65
    ==============================  ======  =======  ======  =======  ======
 
 The largest \|delta\| is at 0.1 GHz, where the input's DC block and the
 output coupling capacitors leave both ports nearly reflecting. With the
 compensation at the loads (section 2), stage 1 alone gives 38.2 dB or more
 at every corner, and stage 2 adds -2.8 to +1.5 dB. The whole circuit's row
-is met at every corner over mismatch (37.31 dB worst, ff_hot sample 9).
+is met at every corner over mismatch (36.76 dB worst, ff_hot sample 14).
 
 9 Tool traps met
 ================

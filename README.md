@@ -43,51 +43,73 @@ The pins are listed in the table below.
 
 ## 2 Results
 
-The table below gives the worst corner of each row, from tt, ss_cold, ss_hot, ff_cold and ff_hot, with the worst of the 20 fixed-seed mismatch samples where a row is held over them. Each bench loads the balun with a transistor copy of the mixer's input pair at its bias. The extracted column comes from `signoff run signoff/wesplit.toml` (commit c96564e72ba4, 2026-12-23), whose decks hold the core's extracted netlist and the schematics of the input network, bias and coils. The run's own table labels its rows "on the schematic" because those blocks have no layout, and its note names them. The model column comes from the model bench of the same run (section 2.1), with the extracted core, at each corner without mismatch.
+The table below gives the worst corner of each row, from tt, ss_cold, ss_hot, ff_cold and ff_hot, with the worst of the 20 fixed-seed mismatch samples where a row is held over them. Each bench loads the balun with a transistor copy of the mixer's input pair at its bias. The extracted column comes from `signoff run signoff/wesplit.toml` (commit 7df57590b480, 2026-12-23), whose decks hold the core's extracted netlist and the schematics of the input network, bias and coils. The run's own table labels its rows "on the schematic" because those blocks have no layout, and its note names them. The model column comes from the model bench of the same run (section 2.2), with the extracted core, at each corner without mismatch.
 
 | Row                                               | Extracted core                | Model (nominal)      | Limit            |
 |---------------------------------------------------|-------------------------------|----------------------|------------------|
-| Gain, differential out over port voltage          | 13.88 dB (ss_hot)             | 13.88 dB (ss_hot)    | at least 6 dB    |
-| Phase imbalance, 2.40 to 2.48 GHz, 20 samples     | 1.86 deg (ff_hot)             | 1.76 deg (ff_hot)    | at most 2.5 deg  |
-| CMRR at 2.44 GHz, 20 samples                      | 37.31 dB (ff_hot)             | 37.79 dB (ff_hot)    | at least 30 dB   |
-| CMRR at tt (stretch)                              | 60.29 dB                      | 60.29 dB             | at least 40 dB   |
-| Whole circuit from enable, CMRR (transient)       | 37.79 dB (ff_hot)             |                      | at least 30 dB   |
-| Input S11, 2.40 to 2.48 GHz                       | -12.64 dB (ss_hot)            | -12.64 dB (ss_hot)   | at most -8 dB    |
-| Noise figure at 2.44 GHz                          | 6.92 dB (ss_hot)              | 6.92 dB (ss_hot)     | at most 8 dB     |
+| Gain, differential out over port voltage          | 15.59 dB (ss_cold)            | 15.59 dB (ss_cold)   | at least 6 dB    |
+| Phase imbalance, 2.40 to 2.48 GHz, 20 samples     | 1.96 deg (ff_hot)             | 1.77 deg (ff_hot)    | at most 2.5 deg  |
+| CMRR at 2.44 GHz, 20 samples                      | 36.76 dB (ff_hot)             | 37.77 dB (ff_hot)    | at least 30 dB   |
+| CMRR at tt (stretch)                              | 60.24 dB                      | 60.26 dB             | at least 40 dB   |
+| Whole circuit from enable, CMRR (transient)       | 37.78 dB (ff_hot)             |                      | at least 30 dB   |
+| Input S11, 2.40 to 2.48 GHz                       | -10.70 dB (ss_hot)            | -10.67 dB (ss_hot)   | at most -8 dB    |
+| Noise figure at 2.44 GHz                          | 7.46 dB (ss_hot)              | 7.34 dB (ss_hot)     | at most 8 dB     |
 | Supply current (tt)                               | 9.00 mA                       |                      | at most 11 mA    |
-| Supply ripple to output, 100 MHz, 20 samples (tt) | -39.94 dB                     | -41.60 dB            | at most -30 dB   |
-| Supply ripple to output, 2.44 GHz, 20 samples (tt) | -40.32 dB                    | -40.61 dB            | at most -30 dB   |
-| Step response, late over early ringing            | 0.0075 (ss_hot)               |                      | at most 0.1      |
-| Input 1 dB compression (tt, stretch)              | -13.86 dBm                    |                      | at least -15 dBm |
-| Odd-mode K, least over 0.1 to 10 GHz              |                               | 69.4 (ff_cold)       | at least 1       |
-| Odd-mode \|delta\|, largest over 0.1 to 10 GHz    |                               | 0.925 (ff_hot)       | at most 1        |
-| Even-mode K, least over 0.1 to 10 GHz             |                               | 100.7 (ff_cold)      | at least 1       |
-| Even-mode \|delta\|, largest over 0.1 to 10 GHz   |                               | 0.929 (ff_hot)       | at most 1        |
+| Supply ripple to output, 100 MHz, 20 samples (tt) | -47.36 dB                     | -55.81 dB            | at most -30 dB   |
+| Supply ripple to output, 2.44 GHz, 20 samples (tt) | -40.23 dB                    | -40.47 dB            | at most -30 dB   |
+| Step response, late over early ringing            | 0.0140 (ss_hot)               |                      | at most 0.1      |
+| Input 1 dB compression (tt, stretch)              | -13.34 dBm                    |                      | at least -15 dBm |
+| Odd-mode K, least over 0.1 to 10 GHz              |                               | 77.9 (ff_cold)       | at least 1       |
+| Odd-mode \|delta\|, largest over 0.1 to 10 GHz    |                               | 0.910 (ff_cold)      | at most 1        |
+| Even-mode K, least over 0.1 to 10 GHz             |                               | 103.2 (ff_cold)      | at least 1       |
+| Even-mode \|delta\|, largest over 0.1 to 10 GHz   |                               | 0.911 (ff_cold)      | at most 1        |
 | Model CMRR less the transistors', magnitude       |                               | 0.022 dB (tt)        | at most 3 dB     |
 | Core area                                         | 8229 um2                      |                      |                  |
 
-The project holds six rows of its own beside the specification's, in signoff/wesplit.toml. They are listed in the table below, from the same run.
+The project holds rows of its own beside the specification's, in signoff/wesplit.toml. Those of the high-gain mode are listed in the table below, from the same run, and those of the low-gain mode in section 2.1.
 
 | Row                                                          | Extracted core      | Limit          |
 |--------------------------------------------------------------|---------------------|----------------|
-| Supply ripple, 100 MHz, 20 samples at every corner           | -38.57 dB (ss_hot)  | at most -30 dB |
-| Supply ripple, 2.44 GHz, 20 samples at every corner          | -39.21 dB (ff_hot)  | at most -30 dB |
-| Worst supply ripple, 0.1 to 3 GHz, 20 samples at every corner | -38.57 dB (ss_hot, 0.1 GHz) | at most -30 dB |
-| CMRR with every coil's winding capacitance 10% low and high, 20 samples at every corner | 36.37 dB (ff_hot, c_wind 0.9) | at least 30 dB |
-| Phase imbalance, 2.40 to 2.48 GHz, coils' capacitance 10% low and high, 20 samples at every corner | 2.03 deg (ff_hot, c_wind 0.9) | at most 2.5 deg |
-| CMRR, mean less three sigma of 20 samples at every corner   | 36.74 dB (ff_hot)   | at least 30 dB |
+| Supply ripple, 100 MHz, 20 samples at every corner           | -44.93 dB (ss_hot)  | at most -30 dB |
+| Supply ripple, 2.44 GHz, 20 samples at every corner          | -38.99 dB (ff_hot)  | at most -30 dB |
+| Worst supply ripple, 0.1 to 3 GHz, 20 samples at every corner | -38.68 dB (ff_hot) | at most -30 dB |
+| CMRR with every coil's winding capacitance 10% low and high, 20 samples at every corner | 35.88 dB (ff_hot, c_wind 0.9) | at least 30 dB |
+| Phase imbalance, 2.40 to 2.48 GHz, coils' capacitance 10% low and high, 20 samples at every corner | 2.13 deg (ff_hot, c_wind 0.9) | at most 2.5 deg |
+| CMRR, mean less three sigma of 20 samples at every corner   | 35.97 dB (ff_hot)   | at least 30 dB |
 
-The specification takes the ripple rows on the schematic. Here they are signed off on the extracted core, like every other row. The model's ripple figures are nominal, without the loads' mismatch that sets the rows. The drawn core alone is also held to the specification's main figure by signoff/wesplit_core.toml (row core_cmrr, least 37.79 dB at ff_hot in `signoff run signoff/wesplit_core.toml`, commit c96564e72ba4), which adds DRC, LVS and extraction. The schematic view (`--schematic`, no wiring) is not signed off: nominal, it gives a CMRR of 30.8 to 48.0 dB and 3.57 degrees of phase imbalance at ff_hot (`signoff sim signoff/wesplit.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --schematic`), because the loads' ratio and the coils are set for the drawn core.
+### 2.1 Low-gain mode
 
-The coils that can be drawn cost rejection against the landed design, whose coils were larger than the kit's largest spiral: the worst CMRR over mismatch fell from 34.57 to 31.22 dB (`signoff run signoff/wesplit.toml` on each design). The residual was in phase with the output, set by the tail's conductance. RL1 made 6.2% lower than RL2 cancels it, and the tail's element as two spirals of 6.05 nH holds the quadrature part over the coils' tolerance: the worst CMRR over 20 samples is now 37.31 dB (`signoff run signoff/wesplit.toml`, commit c96564e72ba4), and over 100 samples 36.96 dB at the five corners and 36.09 dB with the coils' capacitance 10% off (`make mismatch SAMPLES=100`, doc/records/mismatch.csv), against 30.04 dB before (doc/design_notes.rst, section 2). The stretch row of 40 dB at tt is met at 60.29 dB (same run).
+With gain_low high, a T pad of about 16 dB is switched in ahead of L_in, and the bypass nfet that carries the signal in high gain is off. The pair, its tuned common nodes and the bias are the same in both modes, so balance holds in low gain as it does in high gain. The rows of the low-gain mode are the project's own, in signoff/wesplit.toml, and are listed in the table below from the same run. The gain step is the high-gain gain less the low-gain gain at 2.44 GHz, both as the differential output over the port voltage. The mode-change time is the time from a gain_low edge, driven through 1 kohm with a 100 ps edge, until the differential output stays within 1 dB of its final amplitude, the worse of the two directions.
 
-The range crossings (`make crossings`, nominal) run every step at the five corners and at the four ends of the passives against the transistors, and are recorded in doc/records/crossings.csv with every bias device's margin from triode. Every crossing meets every limit; the least CMRR is 34.68 dB and the largest phase imbalance 2.41 degrees. One bias device falls short of the 100 mV that each is held to: the gate bias's replica pfet is 30 mV from triode with ss devices at 85 C and the passives high, where the resistors' high corner lifts the gate bias. It stands in signoff/pending (doc/design_notes.rst, section 10.17).
+| Row                                                                 | Extracted core                      | Limit                  |
+|---------------------------------------------------------------------|-------------------------------------|------------------------|
+| Gain step, 20 samples at every corner                               | 15.74 to 16.79 dB                   | 15 to 17.5 dB          |
+| Gain step, coils' capacitance 10% low and high, 20 samples          | 15.10 (ss_cold) to 17.48 dB (tt)    | 15 to 17.5 dB          |
+| Input 1 dB compression, low gain (tt)                               | 2.66 dBm                            | at least 0 dBm         |
+| Whole circuit at 0 dBm, low gain, tone CMRR (transient)             | 36.30 dB (ff_hot)                   | at least 30 dB         |
+| Off bypass at 0 dBm: channel above its gate                         | 1400 mV (ss_cold)                   | at least 0 mV          |
+| Off bypass at 0 dBm: channel above vss                              | 1298 mV (ss_cold)                   | at least 0 mV          |
+| Mode change, either direction                                       | 0.230 us (ss_cold, into high gain)  | at most 0.5 us         |
+| CMRR at 2.44 GHz, low gain, 20 samples                              | 36.76 dB (ff_hot)                   | at least 30 dB         |
+| Phase imbalance, low gain, 20 samples                               | 1.96 deg (ff_hot)                   | at most 2.5 deg        |
+| Input S11, low gain, 2.40 to 2.48 GHz                               | -15.75 dB (ss_hot)                  | at most -8 dB          |
+| Noise figure, low gain                                              | 21.93 dB (ss_hot)                   | at most 25 dB          |
+| Supply current, low gain (tt)                                       | 9.00 mA                             | at most 11 mA          |
+| Bypass switch on-resistance, between its terminals (ss_hot)         | 1.77 ohm                            | at most 2 ohm          |
+
+The step over the coils' tolerance uses nearly all of its window (0.10 dB left at the bottom and 0.02 dB at the top), because the high-gain mode's port voltage moves by 0.7 dB each way with the coils' winding capacitance while the pad's does not. The bypass costs the high-gain mode its noise and match margins: the noise figure at ss_hot rose from 6.92 to 7.46 dB and the worst S11 from -12.64 to -10.70 dB, after R_term was raised to 1.10 kohm and the L-section retuned (doc/design_notes.rst, sections 6.3 and 6.4).
+
+The specification takes the ripple rows on the schematic. Here they are signed off on the extracted core, like every other row. The model's ripple figures are nominal, without the loads' mismatch that sets the rows. The drawn core alone is also held to the specification's main figure by signoff/wesplit_core.toml (row core_cmrr, least 37.77 dB at ff_hot in `signoff run signoff/wesplit_core.toml`, commit 7df57590b480), which adds DRC, LVS and extraction. The schematic view (`--schematic`, no wiring) is not signed off: nominal, it gives a CMRR of 30.8 to 48.0 dB and 3.57 degrees of phase imbalance at ff_hot (`signoff sim signoff/wesplit.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --schematic`), because the loads' ratio and the coils are set for the drawn core.
+
+The coils that can be drawn cost rejection against the landed design, whose coils were larger than the kit's largest spiral: the worst CMRR over mismatch fell from 34.57 to 31.22 dB (`signoff run signoff/wesplit.toml` on each design). The residual was in phase with the output, set by the tail's conductance. RL1 made 6.2% lower than RL2 cancels it, and the tail's element as two spirals of 6.05 nH holds the quadrature part over the coils' tolerance: the worst CMRR over 20 samples is now 36.76 dB (`signoff run signoff/wesplit.toml`, commit 7df57590b480), and over 100 samples 36.76 dB at the five corners and 35.88 dB with the coils' capacitance 10% off (`make mismatch SAMPLES=100`, doc/records/mismatch.csv), against 30.04 dB before the compensation (doc/design_notes.rst, section 2). The gain switches leave balance as it was: the pair and its common nodes see the same circuit in both modes, and the low-gain rows give the same CMRR and phase imbalance. The stretch row of 40 dB at tt is met at 60.24 dB (same run).
+
+The range crossings (`make crossings`, nominal) run every step at the five corners and at the four ends of the passives against the transistors, and are recorded in doc/records/crossings.csv with every bias device's margin from triode. Every crossing meets every limit but one: S11 is -7.62 dB at ss_hot with L_in 5% low, against -8 dB, because the gain switches' capacitance narrowed the match (doc/design_notes.rst, section 6.3). The least CMRR is 34.69 dB, the largest phase imbalance 2.41 degrees and the largest noise figure 7.98 dB (ss_hot, every coil's Q at 7.5). One bias device falls short of the 100 mV that each is held to: the gate bias's replica pfet is 30 mV from triode with ss devices at 85 C and the passives high, where the resistors' high corner lifts the gate bias (section 10.17). Both stand in signoff/pending.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its least, typical and greatest value over the corners, the wideband and two-tone records, the area, and points to signoff/pending for the open items. It is written by `make datasheet`. The records under doc/records/ are made outside continuous integration with the extracted core. `make wideband` sweeps every corner from 0.5 to 6.3 GHz, and `make twotone` gives the input third-order intercept at tt, ss_cold and ff_hot, with tones at 2.43 and 2.45 GHz: -4.18 dBm at tt, -5.06 dBm at ss_cold and -3.91 dBm at ff_hot (doc/records/iip3.csv).
 
-### 2.1 The equation model
+### 2.2 The equation model
 
-wesplit/model.py is the model bench. It predicts gain, CMRR, stage 1's share of it (stage1_cmrr_db), amplitude and phase imbalance over the band, S11, the two ripple figures and the noise figure from the design's equations (wesplit/equations.py), with parameters from block simulations at the corner (wesplit/parameters.py): each transistor's admittances from an AC run of a copy held at its operating point, each passive part run alone, and the drawn core's wiring capacitance read net by net from the extracted netlist. It prints the needed and presented Zcp of both common nodes beside CMRR. The stability rows take the odd- and even-mode two-ports from the blocks' simulated multi-ports, joined by scikit-rf. The same run simulates the whole circuit, and row model_agreement holds the two CMRRs within 3 dB; they differ by 0.022 dB at most (tt) in `make model`, and the planted slip of the tail spirals moves both to 1.64 dB at tt (the patch applied to a copy, `signoff sim signoff/wesplit.toml model --corner tt`). `make model` prints every figure beside the transistors' at tt and writes the five corners to doc/records/model.csv. doc/design_notes.rst, section 8, gives the equations, the terms that the first cut missed and the model's figures at every corner.
+wesplit/model.py is the model bench. It predicts gain, CMRR, stage 1's share of it (stage1_cmrr_db), amplitude and phase imbalance over the band, S11, the two ripple figures and the noise figure from the design's equations (wesplit/equations.py), with parameters from block simulations at the corner (wesplit/parameters.py): each transistor's admittances from an AC run of a copy held at its operating point, each passive part run alone, and the drawn core's wiring capacitance read net by net from the extracted netlist. It prints the needed and presented Zcp of both common nodes beside CMRR. The stability rows take the odd- and even-mode two-ports from the blocks' simulated multi-ports, joined by scikit-rf. The same run simulates the whole circuit, and row model_agreement holds the two CMRRs within 3 dB; they differ by 0.022 dB at most (tt) in `make model`, and the planted slip of the tail spirals moves both to 1.64 dB at tt (the patch applied to a copy, `signoff sim signoff/wesplit.toml model --corner tt`). The model includes the gain switches and the pad, and predicts the low-gain gain, S11 and noise figure and the gain step; at tt it gives a step of 16.60 dB and a low-gain noise figure of 21.19 dB against the transistors' 16.59 and 21.20 dB. `make model` prints every figure beside the transistors' at tt and writes the five corners to doc/records/model.csv. doc/design_notes.rst, section 8, gives the equations, the terms that the first cut missed and the model's figures at every corner.
 
 ## 3 Use
 
@@ -102,7 +124,7 @@ The other targets are listed in the table below.
 
 | Target                           | What it does                                                                 |
 |----------------------------------|------------------------------------------------------------------------------|
-| `make corners VDD=1.62 TEMP=-40` | the ac, sp, noise and current benches at that supply and temperature over the five process corners |
+| `make corners VDD=1.62 TEMP=-40` | the ac, sp, noise and current benches at that supply and temperature over the five process corners, in high gain |
 | `make mismatch`                  | the ripple bench over 20 samples at tt, and the ac bench over 20 samples at every corner |
 | `make mismatch SAMPLES=100`      | the worst CMRR and phase imbalance of 100 samples at the five corners, at ss_cold with c_wind 1.1 and at ff_hot with c_wind 0.9, written to doc/records/mismatch.csv |
 | `make tuning`                    | the common-node admittances against -Z21odd/2 (schematic)                     |
@@ -110,7 +132,8 @@ The other targets are listed in the table below.
 | `make crossings`                 | the benches at the crossings of the specification's ranges, with every coil 5% low and high, every coil's winding capacitance 20% low and high, and every coil's Q at 7.5, each at the five corners and the four passive crossings, with every bias device's margin from triode, written to doc/records/crossings.csv |
 | `make model`                     | the model bench at the five corners, printed beside the whole circuit's figures at tt and written to doc/records/model.csv |
 | `make wideband`                  | gain, CMRR, imbalance, S11 and noise figure from 0.5 to 6.3 GHz at the five corners, written to doc/records/wideband.csv and .png |
-| `make twotone`                   | IIP3 at tt, ss_cold and ff_hot from a two-tone transient, written to doc/records/twotone.csv, iip3.csv and twotone.png |
+| `make twotone`                   | IIP3 in high gain at tt, ss_cold and ff_hot and in low gain at tt from a two-tone transient, written to doc/records/twotone.csv, iip3.csv and twotone.png |
+| `make compression`               | the gain against input power at tt in both modes with each mode's 1 dB point, written to doc/records/compression.csv and doc/compression.png |
 | `make datasheet`                 | doc/datasheet.md from the records and the last sign-off run, which it starts if there is none (`DATASHEET_RUN=1` always starts one) |
 
 The records are made outside continuous integration, with the extracted core, and each CSV names its command, view and date.
@@ -119,6 +142,6 @@ The first command on a fresh machine makes a Python virtual environment in .venv
 
 ## 4 Sign-off
 
-The project needs the `signoff` command, which judges every row of the specification on the project's benches at the five corners of process, supply and temperature, with fixed-seed mismatch where matching matters. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason and best figure. Both configurations end in SIGNOFF PASS: every binding row of the specification and every row of the project's own is met at every corner, and every part that the specification asks for is built. signoff/pending, which continuous integration prints, lists what is still short of its aim: the gate bias's replica pfet, 30 mV from triode at the crossing of ss devices at 85 C with the passives high, against the 100 mV that every bias device is held to.
+The project needs the `signoff` command, which judges every row of the specification on the project's benches at the five corners of process, supply and temperature, with fixed-seed mismatch where matching matters. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason and best figure. Both configurations end in SIGNOFF PASS: every binding row of the specification and every row of the project's own is met at every corner, and every part that the specification asks for is built. signoff/pending, which continuous integration prints, lists what is still short of its aim at the range crossings (`make crossings`): the gate bias's replica pfet, 30 mV from triode at the crossing of ss devices at 85 C with the passives high, against the 100 mV that every bias device is held to, and S11 of -7.62 dB at ss_hot with L_in 5% low, against -8 dB, which the gain switches' capacitance cost.
 
-The locked limits are signoff/wesplit.limits.toml and signoff/wesplit_core.limits.toml. signoff/wesplit.toml names the blocks and benches, and gives the core its layout, so that its rows run on the extracted core. signoff/wesplit_core.toml holds the drawn core alone, for DRC, LVS and its own row. The benches are plain ngspice decks in benches/, and wesplit/measure.py turns the files that they write into figures. The model bench is a command, wesplit/model.py, that runs its own decks through the sign-off's header and netlist. Three planted faults, patches in tests/faults/ that the sign-off applies to a copy, check that a slip is caught: R_term's length typed 1.15 um for 11.5 um (caught by row s11), each tail spiral typed 0.605 nH for 6.05 nH (caught by row model_cmrr), and the coupling capacitors' via3 left out of the drawing (caught by LVS). A fault inside the drawn core's SPICE would move no figure, because every run simulates its extracted netlist, so the circuit faults lie outside it.
+The locked limits are signoff/wesplit.limits.toml and signoff/wesplit_core.limits.toml. signoff/wesplit.toml names the blocks and benches, and gives the core its layout, so that its rows run on the extracted core. signoff/wesplit_core.toml holds the drawn core alone, for DRC, LVS and its own row. The benches are plain ngspice decks in benches/, and wesplit/measure.py turns the files that they write into figures. The model bench is a command, wesplit/model.py, that runs its own decks through the sign-off's header and netlist. Four planted faults, patches in tests/faults/ that the sign-off applies to a copy, check that a slip is caught: R_term's length typed 1.85 um for 18.5 um (caught by row noise_figure), each tail spiral typed 0.605 nH for 6.05 nH (caught by row model_cmrr), the pad's shunt resistor typed 63 um long for 6.3 um (caught by row gain_step), and the coupling capacitors' via3 left out of the drawing (caught by LVS). A fault inside the drawn core's SPICE would move no figure, because every run simulates its extracted netlist, so the circuit faults lie outside it.
