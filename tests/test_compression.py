@@ -165,6 +165,18 @@ def test_exit_not_explained_fails(tmp_path):
     assert failures == ["signoff sim exited 2 (error: out of disk)"]
     assert compression.exit_notes(0, "", found, []) == []
 
+
+def test_exit_of_a_row_of_the_other_mode_is_noted(tmp_path):
+    rows = curves() + [{"mode": "low gain", "pin_dbm": "5", "gain_db": "-7.5"}]
+    text = stdout().replace("gain_low=1.0: the post", "gain_low=1.0: ip1db_dbm=2.5, gain_small_db=-6 the post")
+    found, _, failures = compression.gather(write_run(tmp_path, rows), text)
+    missed = "row ip1db_low, missed on the schematic: -13.3 dBm (at least 0) at tt gain_low=0.0\n"
+    assert compression.exit_notes(1, "", found, failures, missed) == [
+        "signoff sim exited 1, because row ip1db_low judged both modes' points against its own mode's limit"]
+    assert failures == []
+    assert compression.exit_notes(2, "", found, failures, missed) == []
+    assert failures == ["signoff sim exited 2 (no message)"]
+
 # ==============================================================================
 # Bench, post and output
 # ==============================================================================
