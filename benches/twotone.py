@@ -32,14 +32,15 @@ JOBS    = 2
 # ==============================================================================
 # Modes, corners and tone powers
 # ==============================================================================
-# The low-gain powers sit 16 dB above the high-gain ones, about the gain
-# step, to keep both series equally far from compression and from the
-# numerical floor.
+# The low-gain powers sit 21 dB above the high-gain ones. At 16 dB above,
+# the same distance from compression as the gain step, the lowest point's
+# third-order product lay near the numerical floor (-133 dBm) and bent the
+# first slope to 3.25; the low-gain IIP3 near +12 dBm leaves room above.
 
 MODES = {"high gain": 0, "low gain": 1}
 
 HIGH_POWERS_DBM = [-50, -45, -40, -35, -30, -25, -20]
-LOW_POWERS_DBM  = [-34, -29, -24, -19, -14, -9, -4]
+LOW_POWERS_DBM  = [-29, -24, -19, -14, -9, -4, 1]
 
 # mode         corner     powers
 SERIES = [

@@ -20,10 +20,10 @@ spec.loader.exec_module(twotone)
 def test_series_cover_both_modes():
     assert [(mode, corner) for mode, corner, _ in twotone.SERIES] == [
         ("high gain", "tt"), ("high gain", "ss_cold"), ("high gain", "ff_hot"), ("low gain", "tt")]
-    assert [power - 16 for power in twotone.LOW_POWERS_DBM] == twotone.HIGH_POWERS_DBM
+    assert [power - 21 for power in twotone.LOW_POWERS_DBM] == twotone.HIGH_POWERS_DBM
     assert twotone.describe_series() == (
         "high gain (gain_low = 0) at tt, ss_cold, ff_hot, pin_dbm -50 to -20 in steps of 5; "
-        "low gain (gain_low = 1) at tt, pin_dbm -34 to -4 in steps of 5")
+        "low gain (gain_low = 1) at tt, pin_dbm -29 to 1 in steps of 5")
 
 
 @pytest.mark.parametrize("mode, power, name", [
