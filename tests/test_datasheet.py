@@ -398,6 +398,9 @@ def test_committed_tables_name_their_runs():
 
 
 def limit_of(row):
+    if "min" in row and "max" in row:
+        return (f"at least {row['min']:g}, at most {row['max']:g}",
+                lambda value: row["min"] <= value <= row["max"])
     if "min" in row:
         return f"at least {row['min']:g}", lambda value: value >= row["min"]
     return f"at most {row['max']:g}", lambda value: value <= row["max"]
