@@ -105,7 +105,7 @@ The coils that can be drawn cost rejection against the landed design, whose coil
 
 The range crossings (`make crossings`, nominal) run every step at the five corners and at the four ends of the passives against the transistors, and are recorded in doc/records/crossings.csv with every bias device's margin from triode. Every crossing meets every limit but one: S11 is -7.62 dB at ss_hot with L_in 5% low, against -8 dB, because the gain switches' capacitance narrowed the match (doc/design_notes.rst, section 6.3). The least CMRR is 34.69 dB, the largest phase imbalance 2.41 degrees and the largest noise figure 7.98 dB (ss_hot, every coil's Q at 7.5). One bias device falls short of the 100 mV that each is held to: the gate bias's replica pfet is 30 mV from triode with ss devices at 85 C and the passives high, where the resistors' high corner lifts the gate bias (section 10.17). Both stand in signoff/pending.
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its least, typical and greatest value over the corners, the wideband and two-tone records, the area, and points to signoff/pending for the open items. It is written by `make datasheet`. The records under doc/records/ are made outside continuous integration with the extracted core. `make wideband` sweeps every corner from 0.5 to 6.3 GHz, and `make twotone` gives the input third-order intercept at tt, ss_cold and ff_hot, with tones at 2.43 and 2.45 GHz: -4.18 dBm at tt, -5.06 dBm at ss_cold and -3.91 dBm at ff_hot (doc/records/iip3.csv).
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its least, typical and greatest value over the corners, the wideband and two-tone records, the area, and points to signoff/pending for the open items. It is written by `make datasheet`. The records under doc/records/ are made outside continuous integration with the extracted core. `make wideband` sweeps every corner from 0.5 to 6.3 GHz in high gain, and `make twotone` gives the input third-order intercept with tones at 2.43 and 2.45 GHz: in high gain -3.73 dBm at tt, -4.02 dBm at ss_cold and -3.87 dBm at ff_hot, and in low gain 12.49 dBm at tt (doc/records/iip3.csv). `make compression` records the gain against input power in both modes at tt, with 1 dB points of -13.34 dBm in high gain and 2.66 dBm in low gain (doc/records/compression.csv and doc/compression.png).
 
 ### 2.2 The equation model
 
