@@ -747,6 +747,32 @@ A sign-off run hashes its decks, netlists and drawing but not the project's
 own readers and model, so the datasheet names the last commit that changed
 either.
 
+The low-gain rows (``at = {gain_low = 1}``) add a line at gain_low=1 to
+every run of the ac, sp, noise, current and compression benches, so
+``make typical`` first printed the low-gain S11 and noise figure as the
+typical ones, and ``make crossings`` judged all 94 crossings on the
+low-gain noise figure of about 20 dB. wesplit.simout and the crossings now
+read only the lines of the settings that they ran with, and ``make
+corners`` names its supply and temperature to the reader
+(tests/test_simout.py, tests/test_crossings.py).
+
+``signoff sim --at NAME=...`` also refuses a parameter that only a listed
+cell uses, such as a size in spice/wesplit_input.spice, so the sweeps of
+the match and the pad moved each size into spice/wesplit.spice as a
+parameter for the trial and back into the cell as a number.
+
+A run of the compression bench over both modes (``--at gain_low=0,1``)
+exits 1 because row ip1db_low judges the high-gain point against the
+low-gain limit. The compression record notes that exit by the row's name
+rather than failing on it.
+
+The gain switches' on-resistance read as the inverse of the channel
+conductance at the operating point leaves out the diffusion resistance
+that the kit's model puts outside the channel (section 10.19). The switch
+bench forces a test current between the switch's own nets, which ngspice
+connects from the top level by their full names
+(``xdut.xmatch.xinput.sw_a``).
+
 10 Design failures
 ==================
 
