@@ -1075,3 +1075,15 @@ poly's mismatch of 12% over the square root of the area gave the low-gain
 gain a sigma of 0.61 dB over 20 samples at tt, and the step would have left
 its window. At 12 by 9 um and 24 by 6.3 um the step's sigma is 0.10 dB.
 
+The planted slip of R_term (its length a decade short) was aimed at row
+s11. With the switches in place and R_term at 1.10 kohm the slip leaves S11
+near -10 dB at every corner, so it was no longer caught there. It now
+raises the noise figure to 12.9 dB at ss_hot and is aimed at row
+noise_figure (``signoff sim signoff/wesplit.toml noise`` on a copy with the
+patch applied, and the faults check of the sign-off run).
+
+The first two-tone record of the low-gain mode took its tones 16 dB above
+the high-gain powers, from -34 dBm. The third-order product at -34 dBm lay
+near the numerical floor (-133 dBm), the first slope read 3.25, and the fit
+found no range. The low-gain powers now start at -29 dBm, and the fit holds
+from -29 to -4 dBm (``make twotone``, doc/records/iip3.csv).

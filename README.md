@@ -97,7 +97,7 @@ With gain_low high, a T pad of about 16 dB is switched in ahead of L_in, and the
 | Supply current, low gain (tt)                                       | 9.00 mA                             | at most 11 mA          |
 | Bypass switch on-resistance, between its terminals (ss_hot)         | 1.77 ohm                            | at most 2 ohm          |
 
-The step over the coils' tolerance uses nearly all of its window (0.10 dB left at the bottom and 0.02 dB at the top), because the high-gain mode's port voltage moves by 0.7 dB each way with the coils' winding capacitance while the pad's does not. The bypass costs the high-gain mode its noise and match margins: the noise figure at ss_hot rose from 6.92 to 7.46 dB and the worst S11 from -12.64 to -10.70 dB, after R_term was raised to 1.10 kohm and the L-section retuned (doc/design_notes.rst, sections 6.3 and 6.4).
+The step over the coils' tolerance uses nearly all of its window (0.10 dB left at the bottom and 0.02 dB at the top, same run), because the high-gain mode's port voltage moves by 0.7 dB each way with the coils' winding capacitance while the pad's does not (`signoff sim signoff/wesplit.toml gainstep --samples 0 --at c_wind=0.9,1,1.1`). The bypass costs the high-gain mode its noise and match margins: the noise figure at ss_hot rose from 6.92 to 7.46 dB and the worst S11 from -12.64 to -10.70 dB (`signoff run signoff/wesplit.toml` at commits c96564e72ba4 and 7df57590b480), after R_term was raised to 1.10 kohm and the L-section retuned (doc/design_notes.rst, sections 6.3 and 6.4).
 
 The specification takes the ripple rows on the schematic. Here they are signed off on the extracted core, like every other row. The model's ripple figures are nominal, without the loads' mismatch that sets the rows. The drawn core alone is also held to the specification's main figure by signoff/wesplit_core.toml (row core_cmrr, least 37.77 dB at ff_hot in `signoff run signoff/wesplit_core.toml`, commit 7df57590b480), which adds DRC, LVS and extraction. The schematic view (`--schematic`, no wiring) is not signed off: nominal, it gives a CMRR of 30.8 to 48.0 dB and 3.57 degrees of phase imbalance at ff_hot (`signoff sim signoff/wesplit.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --schematic`), because the loads' ratio and the coils are set for the drawn core.
 
@@ -109,7 +109,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its le
 
 ### 2.2 The equation model
 
-wesplit/model.py is the model bench. It predicts gain, CMRR, stage 1's share of it (stage1_cmrr_db), amplitude and phase imbalance over the band, S11, the two ripple figures and the noise figure from the design's equations (wesplit/equations.py), with parameters from block simulations at the corner (wesplit/parameters.py): each transistor's admittances from an AC run of a copy held at its operating point, each passive part run alone, and the drawn core's wiring capacitance read net by net from the extracted netlist. It prints the needed and presented Zcp of both common nodes beside CMRR. The stability rows take the odd- and even-mode two-ports from the blocks' simulated multi-ports, joined by scikit-rf. The same run simulates the whole circuit, and row model_agreement holds the two CMRRs within 3 dB; they differ by 0.022 dB at most (tt) in `make model`, and the planted slip of the tail spirals moves both to 1.64 dB at tt (the patch applied to a copy, `signoff sim signoff/wesplit.toml model --corner tt`). The model includes the gain switches and the pad, and predicts the low-gain gain, S11 and noise figure and the gain step; at tt it gives a step of 16.60 dB and a low-gain noise figure of 21.19 dB against the transistors' 16.59 and 21.20 dB. `make model` prints every figure beside the transistors' at tt and writes the five corners to doc/records/model.csv. doc/design_notes.rst, section 8, gives the equations, the terms that the first cut missed and the model's figures at every corner.
+wesplit/model.py is the model bench. It predicts gain, CMRR, stage 1's share of it (stage1_cmrr_db), amplitude and phase imbalance over the band, S11, the two ripple figures and the noise figure from the design's equations (wesplit/equations.py), with parameters from block simulations at the corner (wesplit/parameters.py): each transistor's admittances from an AC run of a copy held at its operating point, each passive part run alone, and the drawn core's wiring capacitance read net by net from the extracted netlist. It prints the needed and presented Zcp of both common nodes beside CMRR. The stability rows take the odd- and even-mode two-ports from the blocks' simulated multi-ports, joined by scikit-rf. The same run simulates the whole circuit, and row model_agreement holds the two CMRRs within 3 dB; they differ by 0.022 dB at most (tt) in `make model`, and the planted slip of the tail spirals moves both to 1.64 dB at tt (the patch applied to a copy, `signoff sim signoff/wesplit.toml model --corner tt`). The model includes the gain switches and the pad, and predicts the low-gain gain, S11 and noise figure and the gain step; at tt it gives a step of 16.60 dB and a low-gain noise figure of 21.19 dB against the transistors' 16.59 and 21.20 dB (`make model`, doc/records/model.csv). `make model` prints every figure beside the transistors' at tt and writes the five corners to doc/records/model.csv. doc/design_notes.rst, section 8, gives the equations, the terms that the first cut missed and the model's figures at every corner.
 
 ## 3 Use
 
