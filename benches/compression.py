@@ -18,7 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from wesplit import measure, records  # noqa: E402
+from wesplit import measure, records, simout  # noqa: E402
 
 CONFIG = "signoff/wesplit.toml"
 BENCH  = "compression"
@@ -28,7 +28,7 @@ OUT    = "build/compression"
 CORNER = "tt"
 JOBS   = 2
 
-MODES = {"high gain": 0, "low gain": 1}
+MODES = records.GAIN_MODES
 
 # ==============================================================================
 # Window, as the bench's post takes it
@@ -83,23 +83,22 @@ def run_folder(out, mode):
 
 
 def printed_view(stdout):
-    for line in stdout.splitlines():
-        if line.startswith("Not a sign-off."):
-            view = line.removeprefix("Not a sign-off.").split("; runs in")[0].strip()
-            return view[:1].lower() + view[1:]
-    return "view not printed"
+    view, _, _ = simout.scan_run(stdout)
+    if view is None:
+        return "view not printed"
+    return view[:1].lower() + view[1:]
 
 
 # The bench's own line for one mode: its figures, or the post's complaint
 def printed_result(stdout, mode):
-    prefix = f"{BENCH} {CORNER} gain_low={float(MODES[mode])}: "
-    for line in stdout.splitlines():
-        if line.startswith(prefix):
-            text = line.removeprefix(prefix)
-            figures = dict(re.findall(r"(\w+)=([-+\d.eE]+)", text))
-            if "ip1db_dbm" in figures:
-                return float(figures["ip1db_dbm"]), text
-            return None, text
+    _, _, lines = simout.scan_run(stdout)
+    for words, body in lines:
+        if words[:2] != [BENCH, CORNER] or not simout.same_settings(words, {"gain_low": MODES[mode]}):
+            continue
+        figures = simout.parse_figures(body)
+        if figures and "ip1db_dbm" in figures:
+            return figures["ip1db_dbm"], body
+        return None, body
     return None, None
 
 # ==============================================================================
@@ -270,8 +269,7 @@ def exit_notes(status, stderr, curves, failures, stdout=""):
     if short and not failures:
         return [f"signoff sim exited {status}, because the bench's post finds no "
                 f"1 dB point in {' and '.join(short)}"]
-    missed = [line.split(",")[0].removeprefix("row ") for line in stdout.splitlines()
-              if line.startswith("row ") and ", missed" in line]
+    missed = simout.missed_rows(stdout)
     if status == 1 and missed and not short and not failures:
         return [f"signoff sim exited 1, because row {' and '.join(missed)} judged both modes' "
                 f"points against its own mode's limit"]

@@ -37,7 +37,7 @@ JOBS    = 2
 # third-order product lay near the numerical floor (-133 dBm) and bent the
 # first slope to 3.25; the low-gain IIP3 near +12 dBm leaves room above.
 
-MODES = {"high gain": 0, "low gain": 1}
+MODES = records.GAIN_MODES
 
 HIGH_POWERS_DBM = [-50, -45, -40, -35, -30, -25, -20]
 LOW_POWERS_DBM  = [-29, -24, -19, -14, -9, -4, 1]

@@ -41,6 +41,14 @@ def stdout():
     return (CASE / "stdout.txt").read_text()
 
 
+# The case's output as it reads where the low-gain sweep reaches its 1 dB
+# point at 2.5 dBm
+def low_gain_reached():
+    lines = stdout().splitlines()
+    lines[1] = "compression tt gain_low=1.0: ip1db_dbm=2.5, gain_small_db=-6"
+    return "\n".join(lines) + "\n"
+
+
 def level_name(power):
     return f"compression_{power:g}.txt"
 
@@ -158,7 +166,7 @@ def test_exit_explained_by_a_missed_point(tmp_path):
 
 def test_exit_not_explained_fails(tmp_path):
     rows = curves() + [{"mode": "low gain", "pin_dbm": "5", "gain_db": "-7.5"}]
-    text = stdout().replace("gain_low=1.0: the post", "gain_low=1.0: ip1db_dbm=2.5, gain_small_db=-6 the post")
+    text = low_gain_reached()
     found, _, failures = compression.gather(write_run(tmp_path, rows), text)
     assert failures == []
     assert compression.exit_notes(2, "error: out of disk\n", found, failures) == []
@@ -168,7 +176,7 @@ def test_exit_not_explained_fails(tmp_path):
 
 def test_exit_of_a_row_of_the_other_mode_is_noted(tmp_path):
     rows = curves() + [{"mode": "low gain", "pin_dbm": "5", "gain_db": "-7.5"}]
-    text = stdout().replace("gain_low=1.0: the post", "gain_low=1.0: ip1db_dbm=2.5, gain_small_db=-6 the post")
+    text = low_gain_reached()
     found, _, failures = compression.gather(write_run(tmp_path, rows), text)
     missed = "row ip1db_low, missed on the schematic: -13.3 dBm (at least 0) at tt gain_low=0.0\n"
     assert compression.exit_notes(1, "", found, failures, missed) == [
@@ -229,3 +237,9 @@ def test_record_names_its_run_and_the_missed_point(tmp_path):
     compression.plot(figure, "title", found)
     assert figure.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert figure.stat().st_size < 100_000
+
+
+def test_a_line_that_is_not_figures_gives_no_point():
+    text = stdout().replace("gain_low=1.0: the post", "gain_low=1.0: ip1db_dbm=2.5, gain_small_db=-6 the post")
+    figure, body = compression.printed_result(text, "low gain")
+    assert figure is None and body.startswith("ip1db_dbm=2.5")

@@ -54,3 +54,10 @@ def test_range_line_keeps_its_settings():
     assert simout.line_settings(["ac", "tt", "mismatch"]) == {}
     assert simout.line_settings(["ac", "tt", "odd"]) is None
 
+
+
+def test_missed_rows_are_named():
+    text = ("row gain, met on the schematic: 15.3 dB (at least 6) at tt\n"
+            "row ip1db_low, missed on the schematic: -13.3 dBm (at least 0) at tt gain_low=0.0\n")
+    assert simout.missed_rows(text) == ["ip1db_low"]
+    assert simout.scan_run(text)[1] is True

@@ -18,3 +18,7 @@ def commit(root):
     except (OSError, subprocess.CalledProcessError):
         return "commit unknown"
     return f"commit {head}" + (" with local changes" if changed else "")
+
+
+# gain_low of each mode, as the records name the modes
+GAIN_MODES = {"high gain": 0, "low gain": 1}

@@ -55,6 +55,18 @@ def parse_figures(body):
     return figures
 
 
+# A row's verdict line ("row gain, missed on the schematic: ...") gives the
+# row's name where the row missed its limit
+def missed_row_name(line):
+    if line.startswith("row ") and ", missed" in line:
+        return line.removeprefix("row ").split(",")[0]
+    return None
+
+
+def missed_rows(stdout):
+    return [name for name in map(missed_row_name, stdout.splitlines()) if name]
+
+
 # The parts of a run's output that the readers use: the views that it
 # names, whether any row missed its limit, and each bench line as the words
 # of its head ("ac tt c_wind=0.9 mismatch") and its body.
@@ -64,7 +76,7 @@ def scan_run(stdout):
         if line.startswith("Not a sign-off."):
             view = line.removeprefix("Not a sign-off.").split("; runs in")[0].strip()
             continue
-        if line.startswith("row ") and ", missed" in line:
+        if missed_row_name(line):
             missed_row = True
             continue
         head, separator, body = line.partition(": ")
