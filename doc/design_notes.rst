@@ -388,10 +388,21 @@ corners, nominal.
 The core (both stages, C_blk, C_tune, C_drn, the coupling capacitors and the
 sinks) is drawn by layout/wesplit_core.py and is 109.4 by 75.2 um, 8229 um2
 (wesplit_core.area_um2 from ``signoff run signoff/wesplit_core.toml``). It
-has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and
-matches its schematic in LVS. Every row
-of signoff/wesplit.toml is simulated with its extracted netlist, which holds
-771 fF of wiring capacitance (wesplit_core.wiring_fF, same run).
+passes that run's DRC, the kit's KLayout deck sky130A_mr.drc with its
+front-end, back-end and grid groups and Magic's full rules, and matches its
+schematic in LVS. Every row of signoff/wesplit.toml is simulated with its
+extracted netlist, which holds 771 fF of wiring capacitance
+(wesplit_core.wiring_fF, same run).
+
+Neither deck sees the npc around a poly contact. Magic reads no npc from a
+GDS and draws its own, and sky130A_mr.drc checks that npc only inside the
+standard cells' core area. The kit's rule licon.15 asks for 0.1 um of npc
+around every poly contact, and tests/test_layout_rules.py holds the drawn
+core to it. The kit's older deck, sky130A.lydrc, with its front-end group
+switched on in a copy outside the project and run on one thread with
+KLayout 0.30.8, reports no licon.15 item on the drawing. It reports 533
+capm.10, 40 licon.7, 10 m4.5ab and 3 capm.2b items, which have not been
+examined.
 
 6.1 Matching in the drawing
 ---------------------------

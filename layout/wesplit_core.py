@@ -354,7 +354,9 @@ for part in (RIGHT, LEFT):
         bars.append((left, right, "X"))
 dummy_edge = pair_half + DUMMY_GAP + PAIR_DUMMIES * (SD_W + PAIR_L) - SD_W + 0.02
 
-# bars contacted at both ends, two by two licons each
+# bars contacted at both ends, two by two licons each, within 0.255 um of the
+# bar's centre; npc reaches NPC_ENCLOSURE beyond the outer bars' licons
+bar_npc_half = max(abs(left + right) / 2 for left, right, _ in bars) + 0.255 + NPC_ENCLOSURE
 join_inner = dummy_edge + 0.6
 join_outer = join_inner + 1.3
 pair_ring_x = join_outer + 0.4 + 0.6
@@ -364,7 +366,7 @@ for sign, edge in ((1, finger_w), (-1, 0.0)):
     row1 = tuple(sorted((near + sign * 0.08, near + sign * 0.59)))
     row2 = tuple(sorted((edge + sign * 1.10, edge + sign * 1.70)))
     rows[sign] = (row1, row2)
-    rect("npc", -dummy_edge, near - sign * 0.02, dummy_edge, near + sign * 0.69)
+    rect("npc", -bar_npc_half, near - sign * 0.02, bar_npc_half, near + sign * 0.69)
     first, second = ("A", "B") if sign > 0 else ("B", "A")
     for left, right, unit in bars:
         cx = (left + right) / 2

@@ -26,7 +26,7 @@ The input network steps 50 ohm up to a 1.10 kohm gate termination through a seri
 
 The blocks are hand-written SPICE subcircuits in spice/. The drawn core, wesplit_core, holds both stages (wesplit_stage1 and wesplit_stage2), the common-node capacitors and their sinks. The top level wesplit.spice holds the core, the input network, the bias, the coils (L_in, L_drn and the two spirals of the tail's element, lumped, each at most 9.9 nH, each with the winding and substrate parasitics of the kit's spirals and a terminal Q of 10 at 2.44 GHz, or less where the kit's own series resistance sets it; spice/wesplit_coil.spice gives the rule), the two supply filters and the computed gate resistance of the pair. It groups them into three subcircuits, the input network with L_in (wesplit_match), the core with its gate resistors, the tail's spirals, L_drn and the supply filters (wesplit_amp), and the bias, which are the blocks that the two-port model simulates apart. The specification asks for no logic. The enable pin drives transistor switches inside wesplit_bias, so the project has no RTL, no reset test and no OpenROAD flow.
 
-The core is drawn by layout/wesplit_core.py, a klayout.db script, and is 109.4 by 75.2 um (8229 um2, wesplit_core.area_um2 from `signoff run signoff/wesplit_core.toml`). The pair is a common-centroid row of 4 um fingers contacted at both ends, the loads are interleaved with dummies, and the followers, sinks and coupling capacitors are mirrored about the pair's axis, on which Mt, C_blk, the tail trim C_tune and C_drn sit. Every row of the specification is simulated with the core's extracted netlist. doc/layout.png (made by layout/plot.py) shows the drawing, and doc/design_notes.rst records the design, its failures and the retuning on the extracted core.
+The core is drawn by layout/wesplit_core.py, a klayout.db script, and is 109.4 by 75.2 um (8229 um2, wesplit_core.area_um2 from `signoff run signoff/wesplit_core.toml`). The pair is a common-centroid row of 4 um fingers contacted at both ends, the loads are interleaved with dummies, and the followers, sinks and coupling capacitors are mirrored about the pair's axis, on which Mt, C_blk, the tail trim C_tune and C_drn sit. Every row of the specification is simulated with the core's extracted netlist. The sign-off's DRC does not see the npc around poly contacts outside the standard cells (Magic reads no npc from a GDS), so tests/test_layout_rules.py holds every poly contact of the drawing inside npc by the kit's 0.1 um (rule licon.15). doc/layout.png (made by layout/plot.py) shows the drawing, and doc/design_notes.rst records the design, its failures and the retuning on the extracted core.
 
 The pins are listed in the table below.
 
