@@ -354,9 +354,11 @@ for part in (RIGHT, LEFT):
         bars.append((left, right, "X"))
 dummy_edge = pair_half + DUMMY_GAP + PAIR_DUMMIES * (SD_W + PAIR_L) - SD_W + 0.02
 
-# bars contacted at both ends, two by two licons each, within 0.255 um of the
-# bar's centre; npc reaches NPC_ENCLOSURE beyond the outer bars' licons
-bar_npc_half = max(abs(left + right) / 2 for left, right, _ in bars) + 0.255 + NPC_ENCLOSURE
+# bars contacted at both ends, two by two licons each; npc reaches
+# NPC_ENCLOSURE beyond the outer bars' licons
+bar_licon_x = (-0.255, 0.085)
+bar_npc_half = (max(abs(left + right) / 2 for left, right, _ in bars)
+                + bar_licon_x[1] + CONTACT + NPC_ENCLOSURE)
 join_inner = dummy_edge + 0.6
 join_outer = join_inner + 1.3
 pair_ring_x = join_outer + 0.4 + 0.6
@@ -372,7 +374,7 @@ for sign, edge in ((1, finger_w), (-1, 0.0)):
         cx = (left + right) / 2
         rect("poly", left, near, right, near + sign * 0.67)
         for dy in (0.08, 0.42):
-            for dx in (-0.255, 0.085):
+            for dx in bar_licon_x:
                 y = near + sign * dy
                 rect("licon", cx + dx, y, cx + dx + CONTACT, y + sign * CONTACT)
         rect("li", cx - 0.335, row1[0], cx + 0.335, row1[1])

@@ -1,9 +1,8 @@
 # ------------------------------------------------------------------------------
 # test_layout_rules.py
-# Kit rules that Magic's DRC cannot see
+# Kit rules that the sign-off's DRC cannot see
 # ------------------------------------------------------------------------------
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -24,8 +23,7 @@ NPC_REACH   = 0.10      # licon.15, npc around a poly contact
 def core(tmp_path_factory):
     """The core drawn afresh in a folder of its own."""
     folder = tmp_path_factory.mktemp("layout")
-    subprocess.run([sys.executable, str(SCRIPT)], cwd=folder, check=True,
-                   env=dict(os.environ), capture_output=True, text=True)
+    subprocess.run([sys.executable, str(SCRIPT)], cwd=folder, check=True)
     layout = db.Layout()
     layout.read(str(folder / "build" / "gds" / "wesplit_core.gds"))
     return layout
@@ -42,18 +40,22 @@ def first(shapes):
 # ==============================================================================
 # npc around poly contacts
 # ==============================================================================
-# Magic reads no npc from a GDS and draws its own on output, so a poly contact
-# with too little npc passes the sign-off's DRC and still breaks the kit's rule.
+# Magic reads no npc from a GDS and draws its own on output, and the kit's
+# KLayout deck checks npc around poly contacts only inside standard cells, so
+# a poly contact with too little npc passes the sign-off's DRC.
 
-def test_poly_contacts_have_npc(core):
-    poly_contacts = region(core, LICON) & region(core, POLY)
+@pytest.fixture(scope="module")
+def poly_contacts(core):
+    return region(core, LICON) & region(core, POLY)
+
+
+def test_poly_contacts_have_npc(core, poly_contacts):
     assert not poly_contacts.is_empty()
     bare = poly_contacts - region(core, NPC)
     assert bare.is_empty(), f"poly contacts outside npc: {first(bare)}"
 
 
-def test_npc_encloses_poly_contacts_by_its_rule(core):
-    poly_contacts = region(core, LICON) & region(core, POLY)
+def test_npc_encloses_poly_contacts_by_its_rule(core, poly_contacts):
     reach = int(round(NPC_REACH / core.dbu))
     short = region(core, NPC).enclosing_check(poly_contacts, reach)
     assert short.is_empty(), (
