@@ -1036,6 +1036,13 @@ With the 192 um pair simulated at the junction areas of a 128 um device,
 the least CMRR over the corners read 1.3 dB higher, so the pair's source
 diffusions are shared between fingers and kept at the contacted minimum.
 
+The npc strip over each row of the pair's gate bars ended at the outer
+dummy bars' poly, 0.055 um beyond their outer poly contacts, against the
+0.1 um of the kit's rule licon.15, at eight contacts. The sign-off's DRC
+passed it (section 6). The strip now reaches 0.1 um beyond the outer bars'
+contacts, and tests/test_layout_rules.py holds every poly contact to the
+rule. The extracted netlist is the same as before.
+
 10.19 Design failures of the gain switches
 ------------------------------------------
 
